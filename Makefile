@@ -1,0 +1,35 @@
+# muntrackhold build and benches
+
+SHELL := /bin/bash
+CELLS := phase_gen drivers th_half
+CONFIG := signoff/muntrackhold.toml
+BENCHES := func startup hold comp sfdr settle stress power
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist benches test tests signoff clean
+
+all: netlist benches
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+# xschem writes no netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@test -s $@
+
+benches: netlist
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+test: tests signoff
+
+tests:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,29 @@
+* muntrackhold compensation, dummies enabled and disabled
+.include ../spice/th_top.spice
+.include fixture.spice
+.param vdiff=0.5 enable=1
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd*enable}
+vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
+vinp vinp 0 {vcm+vdiff/2}
+vinn vinn 0 {vcm-vdiff/2}
+
+.tran 10p {5*tper+0.5n}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(vinp) v(vinn) v(outp) v(outn)
+run
+wrdata comp_on.dat clk vinp vinn outp outn
+
+* en is static, so the second run starts from an operating point with en low
+alterparam enable=0
+reset
+run
+wrdata comp_off.dat clk vinp vinn outp outn
+quit
+.endc
+.end

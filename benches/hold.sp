@@ -1,0 +1,29 @@
+* muntrackhold hold error at 0.5 V differential
+.include ../spice/th_top.spice
+.include fixture.spice
+.param vdiff=0.5
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
+vinp vinp 0 {vcm+vdiff/2}
+vinn vinn 0 {vcm-vdiff/2}
+
+.tran 10p {5*tper+0.5n}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(vinp) v(vinn) v(inp) v(inn) v(outp) v(outn) v(xth.xhalfp.g_main) v(xth.xhalfn.g_main) v(xth.xhalfp.g_dummy) v(xth.xhalfn.g_dummy) v(xth.xhalfp.aux) v(xth.xhalfn.aux)
+run
+let gmainp = v(xth.xhalfp.g_main)
+let gmainn = v(xth.xhalfn.g_main)
+let gdummyp = v(xth.xhalfp.g_dummy)
+let gdummyn = v(xth.xhalfn.g_dummy)
+let auxp = v(xth.xhalfp.aux)
+let auxn = v(xth.xhalfn.aux)
+wrdata hold.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn
+quit
+.endc
+.end

@@ -1,0 +1,150 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {clock inverter} 40 -420 0 0 0.3 0.3 {}
+T {clock doubler} 300 -420 0 0 0.3 0.3 {}
+T {boost capacitor and charging} 700 -420 0 0 0.3 0.3 {}
+T {gate switch} 1100 -420 0 0 0.3 0.3 {}
+T {discharge} 1500 -420 0 0 0.3 0.3 {}
+C {ipin.sym} 40 -500 0 0 {name=p1 lab=clk}
+C {iopin.sym} 40 -470 0 0 {name=p2 lab=s}
+C {opin.sym} 200 -500 0 0 {name=p3 lab=g}
+C {iopin.sym} 200 -470 0 0 {name=p4 lab=vdd}
+C {iopin.sym} 320 -470 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MINVP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {twice the nmos for equal edges} 140 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -300 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} 120 -330 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=clkb}
+C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=MINVN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives the bottom-plate switch, the discharge gate and the doubler; fast so the gate fall is steep} 140 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -180 0 0 {name=l5 lab=clk}
+C {lab_pin.sym} 120 -210 0 1 {name=l6 lab=clkb}
+C {lab_pin.sym} 120 -150 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 120 -180 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -300 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {34 fF lifts d1 by about 0.75 vdd against its load} 370 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 -330 0 1 {name=l9 lab=d1}
+C {lab_pin.sym} 340 -270 0 1 {name=l10 lab=clkb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -180 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {mirror of C1} 370 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 -210 0 1 {name=l11 lab=d2}
+C {lab_pin.sym} 340 -150 0 1 {name=l12 lab=clk}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -60 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {refills d1 only, small} 380 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -60 0 0 {name=l13 lab=d2}
+C {lab_pin.sym} 360 -90 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 360 -30 0 1 {name=l15 lab=d1}
+C {lab_pin.sym} 360 -60 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 60 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror of M1} 380 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 60 0 0 {name=l17 lab=d1}
+C {lab_pin.sym} 360 30 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 360 90 0 1 {name=l19 lab=d2}
+C {lab_pin.sym} 360 60 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MPRE W=0.42 L=0.15 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds top near vdd - vt at power-up, so the first doubled gate stays under 2.1 V; minimum size} 740 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 -300 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 720 -330 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 720 -270 0 1 {name=l23 lab=top}
+C {lab_pin.sym} 720 -300 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -180 0 0 {name=MCHG W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {refills the boost capacitor well inside the hold phase} 740 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 -180 0 0 {name=l25 lab=d1}
+C {lab_pin.sym} 720 -210 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 720 -150 0 1 {name=l27 lab=top}
+C {lab_pin.sym} 720 -180 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {588 fF sets a_m near 0.93 against the gate load} 730 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 -70 0 1 {name=l29 lab=top}
+C {lab_pin.sym} 700 -10 0 1 {name=l30 lab=bot}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds the bottom plate at ground against the gate charge drawn at turn-on} 740 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 100 0 0 {name=l31 lab=clkbd}
+C {lab_pin.sym} 720 70 0 1 {name=l32 lab=bot}
+C {lab_pin.sym} 720 130 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 720 100 0 1 {name=l34 lab=vss}
+T {bottom-plate delay} 40 80 0 0 0.3 0.3 {}
+T {MBOT lets go of the plate only after MBIN conducts, so the plate never dips below ground at turn-on, and takes it only after g has fallen} 40 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=MDLY1P W=2 L=0.6 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long channel for about 0.3 ns} 140 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 220 0 0 {name=l69 lab=clkb}
+C {lab_pin.sym} 120 190 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 120 250 0 1 {name=l71 lab=clkbm}
+C {lab_pin.sym} 120 220 0 1 {name=l72 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 340 0 0 {name=MDLY1N W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long channel for about 0.3 ns} 140 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 340 0 0 {name=l73 lab=clkb}
+C {lab_pin.sym} 120 310 0 1 {name=l74 lab=clkbm}
+C {lab_pin.sym} 120 370 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 120 340 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 220 0 0 {name=MDLY2P W=2 L=0.6 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {same as the first stage} 380 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 220 0 0 {name=l77 lab=clkbm}
+C {lab_pin.sym} 360 190 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 360 250 0 1 {name=l79 lab=clkbd}
+C {lab_pin.sym} 360 220 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 340 0 0 {name=MDLY2N W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as the first stage} 380 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 340 0 0 {name=l81 lab=clkbm}
+C {lab_pin.sym} 360 310 0 1 {name=l82 lab=clkbd}
+C {lab_pin.sym} 360 370 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 360 340 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MP W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lifts g in about 0.2 ns; well on the boosted plate} 1140 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 -300 0 0 {name=l35 lab=pg}
+C {lab_pin.sym} 1120 -330 0 1 {name=l36 lab=top}
+C {lab_pin.sym} 1120 -270 0 1 {name=l37 lab=g}
+C {lab_pin.sym} 1120 -300 0 1 {name=l38 lab=top}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -180 0 0 {name=MPU W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds pg on the plate while g is low} 1140 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 -180 0 0 {name=l39 lab=g}
+C {lab_pin.sym} 1120 -210 0 1 {name=l40 lab=top}
+C {lab_pin.sym} 1120 -150 0 1 {name=l41 lab=pg}
+C {lab_pin.sym} 1120 -180 0 1 {name=l42 lab=top}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=MKICK W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pulls pg to the bottom plate at turn-on, lets go at once at turn-off} 1140 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 -60 0 0 {name=l43 lab=clk}
+C {lab_pin.sym} 1120 -90 0 1 {name=l44 lab=pg}
+C {lab_pin.sym} 1120 -30 0 1 {name=l45 lab=bot}
+C {lab_pin.sym} 1120 -60 0 1 {name=l46 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 60 0 0 {name=MREL W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reliability device, keeps pg on the bottom plate so MP sees only the boost voltage} 1140 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 60 0 0 {name=l47 lab=g}
+C {lab_pin.sym} 1120 30 0 1 {name=l48 lab=pg}
+C {lab_pin.sym} 1120 90 0 1 {name=l49 lab=bot}
+C {lab_pin.sym} 1120 60 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 180 0 0 {name=MBIN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {puts the bottom plate on the input} 1140 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 180 0 0 {name=l51 lab=g}
+C {lab_pin.sym} 1120 150 0 1 {name=l52 lab=bot}
+C {lab_pin.sym} 1120 210 0 1 {name=l53 lab=s}
+C {lab_pin.sym} 1120 180 0 1 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MCAS W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode at vdd keeps MDIS within vdd. Wide for a steep fall of g, which keeps the charge split of MS alike at every corner} 1540 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 -300 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1520 -330 0 1 {name=l56 lab=g}
+C {lab_pin.sym} 1520 -270 0 1 {name=l57 lab=dis}
+C {lab_pin.sym} 1520 -300 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=MDIS W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same width as MCAS} 1540 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 -180 0 0 {name=l59 lab=clkb}
+C {lab_pin.sym} 1520 -210 0 1 {name=l60 lab=dis}
+C {lab_pin.sym} 1520 -150 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 1520 -180 0 1 {name=l62 lab=vss}
+C {capa.sym} 1500 -40 0 0 {name=Cw_g value=5f}
+T {wire estimate, gate strap to MS and MSA} 1530 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 -70 0 1 {name=l63 lab=g}
+C {lab_pin.sym} 1500 -10 0 1 {name=l64 lab=vss}
+C {capa.sym} 1500 80 0 0 {name=Cw_top value=3f}
+T {wire estimate} 1530 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 50 0 1 {name=l65 lab=top}
+C {lab_pin.sym} 1500 110 0 1 {name=l66 lab=vss}
+C {capa.sym} 1500 200 0 0 {name=Cw_bot value=3f}
+T {wire estimate} 1530 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 170 0 1 {name=l67 lab=bot}
+C {lab_pin.sym} 1500 230 0 1 {name=l68 lab=vss}

@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and fix. Figures come from the schematic unless stated otherwise.
+
+## Charge split of the main switch moved with the corner
+
+The first boot_main discharged g_main through a 6 um cascode and a 6 um pull-down. With ideal clocks, the error at 0.5 V differential with the dummies disabled was -1.42 mV at tt, -0.11 mV at ss_cold and -3.08 mV at ff_cold, while the dummies added a nearly constant +1.1 to +1.4 mV. The compensated error therefore ranged from +1.05 mV (ss_cold) to -1.65 mV (ff_cold). The slow gate fall let the share of channel charge that reaches CH depend on the corner.
+
+The cascode and pull-down were widened to 20 um and the clock inverter of the cell to 4/8 um. The error with the dummies disabled then stayed between -0.56 and -0.96 mV at the four corners.
+
+## Dummy over-compensated with a large boot_aux capacitor
+
+With a 295 fF boost capacitor in boot_aux the dummy returned about 1.3 mV against 0.9 mV of main-switch error, so the residual at tt was about 50 % (ideal clocks, steep gate fall). The boost capacitor of boot_aux was reduced to 133 fF, which lowers the dummy gate gain (k a_aux from 0.94 to 0.88). The compensated error was then +0.03 mV at tt and at most 0.43 mV in magnitude at the other three corners.
+
+## Bottom plate of boot_main dipped below ground at turn-on
+
+The stress measurement found 2.54 V from gate to source on MKICK of boot_main, and a transient forward bias of 0.77 V on the bottom-plate junctions, at the start of every track phase. When the clock rises, MP draws the charge of the g_main load from the boost capacitor while the bottom plate floats, because MBOT has already let go and MBIN conducts only once g_main has risen. The plate fell to about -0.6 V.
+
+A clock-gated NMOS from the bottom plate to the input was tried first. It charged the plate to the input before MKICK could pull the PMOS gate down, so MP never turned on and g_main stayed below 0.3 V. It was removed.
+
+The fix keeps the plate at ground until MBIN conducts. MBOT of boot_main is driven through two long-channel inverters (about 0.3 ns) and widened to 8 um. The dip is now -0.06 to -0.12 V (ideal clocks, all four corners). The same delay in boot_aux would drain CA into ground through MBIN and MBOT, so boot_aux keeps the plain release and is mended as described below. The two cells are therefore the same booster except for the bottom-plate timing.
+
+## Bottom plate of boot_aux dipped below ground at turn-on
+
+The stress bench then found 2.40 V on MKICK of boot_aux at tt, with the aux plate at -0.6 V when its input sat at 0.4 V. Two causes were found. First, MKICK followed the clock directly, so MP connected the plate to g_dummy while MDIS still held g_dummy at ground for one inverter delay, and the boost capacitor drained into the discharge path. MKICK of boot_aux now follows clkd, the clock after a second inverter, so it conducts only once MDIS has let go. A series pair (clk and clkd) was tried first and left a floating node between the two devices, which sat 90 mV below ground at the end of the off phase. It was replaced by the single device.
+
+Second, the g_dummy load draws its charge from the boost capacitor while the plate floats, until MBIN conducts. MBON (2 um, gate clkd) now feeds the plate from the aux node from the moment MBOT lets go. Because MBON lifts the plate toward the aux node, MKICK was widened to 4 um and MPU became a weak keeper (0.42/1 um), so that the kick still turns MP on at an aux level of 1.4 V. The dip is now -0.10 to -0.11 V at tt, ss_cold and ff_cold (ideal clocks). With the dummy stronger, the boost capacitor of boot_aux was raised from 133 fF back to 295 fF, which gave a residual of 0.8 % at tt.
+
+An earlier check of the aux plate read its minimum after the second run of the deck, with the dummies disabled, and so reported no dip. Each measure of an enabled run now sits directly after that run.
+
+## Main-switch error moves with the corner under real clocks
+
+With the transistor phase generator and drivers, the error with the dummies disabled is -0.48 mV at tt, -0.72 mV at ss_hot, -1.03 mV at ss_cold and -2.43 mV at ff_cold (schematic, comp bench run by `signoff sim` at each corner), while the dummies add a nearly constant +0.5 mV. The hold error at ff_cold is therefore -1.93 mV, outside the specification's 1.5 mV.
+
+Part of the spread comes from the turn-off of boot_main. MP stays on until g_main has fallen below the plate by a threshold, so MDIS also discharges the boost capacitor, whose bottom plate still sits on the input through MBIN while MS conducts. A trial that lifted the gate of MP at the clock edge through a 19 fF capacitor from clkb, with MREL as a weak keeper, moved the error with the dummies disabled to -1.25 mV at tt and +0.44 mV at ff_cold. This confirms the mechanism but did not close the row, and it was not kept.
