@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CELLS := phase_gen drivers th_half
 CONFIG := signoff/muntrackhold.toml
-BENCHES := func startup hold comp sfdr settle stress power
+BENCHES := clocking func startup hold comp sfdr settle stress power
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlist benches test tests signoff clean
@@ -19,7 +19,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem
 	@test -s $@
 
 benches: netlist
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
 test: tests signoff
 
