@@ -1,0 +1,84 @@
+Design review
+=============
+
+The architecture was reviewed before design by reviewers who had no part in it, working from the specification, the architecture and the locked limits. A second review of the same documents added two cases. The table gives each failing case, its severity, the fix, and the bench, test or run that shows it closed or open. Figures are from the schematic, from ``make benches`` (``signoff sim`` at tt) on 2026-12-24 unless a corner is named. The figures at every corner are in the results table of the README, from the sign-off run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by, and what it printed
+   * - R1
+     - With the bottom plate of CH grounded, both channel charges enter the balance, and first-cut gains left a residual of 60 to 140 % at tt.
+     - serious
+     - The hold bench prints a_m and k a_aux. The balance was set by simulation: a steep fall of g_main (20 um discharge path) and a 295 fF boost capacitor in boot_aux.
+     - hold and comp at tt: a_m 0.924, k a_aux 0.926, residual 0.78 %. Open at the other corners, where the dummies under-compensate (design notes, main-switch error).
+   * - R2
+     - boot_aux pulls the aux node below ground at 0.4 V a side, at ff_cold and low capacitance.
+     - serious
+     - MBON feeds the bottom plate of boot_aux from the aux node, and the aux node is printed by the stress bench.
+     - stress at tt: aux node 144 mV at the end of the hold at 0.4 V a side. The ff_cold figure is in the sign-off run.
+   * - R3
+     - The skew window measured the wrong events. MS and MSA must be off before boot_aux draws on CA.
+     - serious
+     - The hold bench prints the order margin (cut-off of MS to g_dummy at 10 %), held to 20 ps or more by the project row order_margin.
+     - hold at tt: order margin 95 ps, dummy done 293 ps.
+   * - R4
+     - Rows with only a maximum were fed signed figures.
+     - serious
+     - Every lone-max figure is a magnitude. The junction figure is floored at 0. tcltest cases feed negative and unequal values in both orders.
+     - ``tclsh tests/all.tcl``: 86 passed, 0 failed.
+   * - R5
+     - A PMOS charging device in a well on the boosted plate is forward-biased by its own current.
+     - serious
+     - NMOS charging device (MCHG) with a doubled gate. The only PMOS on the boosted node are MP and its keeper MPU.
+     - stress at tt: no junction of the boost cells forward-biased at a phase end. The worst, 0.010 mV, is a stack node in drivers (open).
+   * - R6
+     - The stress bench did not apply the first track phase after a full-scale step.
+     - serious
+     - The stress bench applies the 2 V differential step both ways, then the full-scale sine.
+     - stress at tt: 2.27 V, on MP of boot_aux at its turn-on. Open, see the design notes.
+   * - R7
+     - A circuit fault planted in boot_aux cannot reach the rows once th_half is drawn.
+     - serious
+     - Circuit faults go in drivers or phase_gen. The layout fault goes in the script of th_half.
+     - Not built yet. The faults are listed in signoff/pending.
+   * - R8
+     - The en-low run of comp was not pinned down.
+     - minor
+     - One deck run twice with alterparam and reset. The en-low run measures no g_dummy edge.
+     - comp at tt: g_dummy stayed under 1.3 mV with en low. Residual 0.78 %.
+   * - R9
+     - The en latch can start metastable if clk starts low.
+     - minor
+     - Every bench starts the clock high. No bench measures before its fourth cycle except startup.
+     - clocking at tt: the latch comes up with en_latched equal to en. dummy_low_mv 0.022 with en low.
+   * - R10
+     - The CI time estimate left out fault reruns, builds and extraction.
+     - minor
+     - One period of the whole circuit was timed at ss_cold before the long benches.
+     - hold at ss_cold, one thread: 1.6 s a period (8.4 s for five periods with its operating point). CI wall time is printed by .ci/run.
+   * - R11
+     - Three budget lines could not judge what they claimed.
+     - minor
+     - a_m is measured, the settling bench judges the error directly, and the track window runs from g_main at 90 % to cut-off, held to 8 ns or more by the row track_window.
+     - hold at tt: track window 9.33 ns. settle at tt: 0.0005 mV.
+   * - R12
+     - Model noise would set the SFDR of the short agreement record.
+     - minor
+     - The model is to run noiseless on the 64-point record and with noise on the 4096-point run.
+     - Not built yet. The model bench is listed in signoff/pending.
+   * - S1
+     - The startup row passes a circuit that never starts, because both held values would be 0 V.
+     - serious
+     - The startup bench applies 0.5 V differential, and the project row startup_tracks holds the tenth held value within 4 mV of the input.
+     - startup at tt: change 0.001 mV, tenth held value 0.003 mV from the input.
+   * - S2
+     - The NMOS that charges a boost capacitor sees about 2.5 V from gate to source at the first clock edge after power-up, with the capacitor empty.
+     - serious
+     - MPRE holds the boosted plate near vdd less a threshold from power-up. The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors, and judges from the first edge.
+     - stress at tt: MCHG is not the worst device. At ff_cold the result is in the sign-off run.

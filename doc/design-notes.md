@@ -33,3 +33,11 @@ An earlier check of the aux plate read its minimum after the second run of the d
 With the transistor phase generator and drivers, the error with the dummies disabled is -0.48 mV at tt, -0.72 mV at ss_hot, -1.03 mV at ss_cold and -2.43 mV at ff_cold (schematic, comp bench run by `signoff sim` at each corner), while the dummies add a nearly constant +0.5 mV. The hold error at ff_cold is therefore -1.93 mV, outside the specification's 1.5 mV.
 
 Part of the spread comes from the turn-off of boot_main. MP stays on until g_main has fallen below the plate by a threshold, so MDIS also discharges the boost capacitor, whose bottom plate still sits on the input through MBIN while MS conducts. A trial that lifted the gate of MP at the clock edge through a 19 fF capacitor from clkb, with MREL as a weak keeper, moved the error with the dummies disabled to -1.25 mV at tt and +0.44 mV at ff_cold. This confirms the mechanism but did not close the row, and it was not kept.
+
+## Open: MP of boot_aux sees 2.27 V at its turn-on
+
+With MBON in place, the stress bench at tt reports 2.27 V from drain to source on MP of boot_aux, at a turn-on during the full-scale sine (schematic, `signoff sim ... stress --corner tt`). MBON lifts the bottom plate, and with it the boosted plate, to the aux level plus vdd before MP has charged g_dummy, so MP briefly holds the whole boosted level across its channel. MBON trades this against the plate dip that it removed. A weaker or later MBON, or a kick referred to the boosted plate, are the candidates. The row is open.
+
+## Open: stack node in the enable latch
+
+The same run reports a forward bias of 0.010 mV at a phase end, on the source of the stack device under the keeper of the enable latch in drivers. The node between XM35 and XM36 settles toward ground through XM36 and is still 10 uV below it 0.2 ns before the clock edge. The row limit is 0 mV, so the row is open until the node is tied or given time to settle.
