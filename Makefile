@@ -6,7 +6,7 @@ CONFIG := signoff/muntrackhold.toml
 BENCHES := clocking func startup hold comp sfdr settle stress power
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist benches test tests signoff clean
+.PHONY: all netlist benches plots test tests signoff clean
 
 all: netlist benches
 
@@ -20,6 +20,10 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem
 
 benches: netlist
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
+
+# needs gnuplot and a hold run at tt from make benches
+plots:
+	gnuplot -e "data='build/signoff/muntrackhold.sim.hold/spec/hold/tt/hold.dat'" doc/plots/hold_edge.gp > doc/plots/hold_edge.png
 
 test: tests signoff
 

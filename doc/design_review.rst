@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the specification, the architecture and the locked limits. A second review of the same documents added two cases. The table gives each failing case, its severity, the fix, and the bench, test or run that shows it closed or open. Figures are from the schematic, from ``make benches`` (``signoff sim`` at tt) on 2026-12-24 unless a corner is named. The figures at every corner are in the results table of the README, from the sign-off run named there.
+The cases R1 to R12 were found in the architecture before any circuit was designed, by hand calculation and by reading the specification, the architecture and the locked limits. Nothing was simulated to find them. Cases S1 and S2 were found later in the same way. The table gives each failing case, its severity, the fix, and the bench, test or run that shows it closed or open. Figures are from the schematic, from ``make benches`` (``signoff sim`` at tt) on 2026-12-24 unless a corner is named. The figures at every corner are in the results table of the README, from the sign-off run named there.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - A circuit fault planted in boot_aux cannot reach the rows once th_half is drawn.
      - serious
      - Circuit faults go in drivers or phase_gen. The layout fault goes in the script of th_half.
-     - Not built yet. The faults are listed in signoff/pending.
+     - The fault dummy_chain_on_track (a patch to drivers) fails compensation at tt, 189 % in a trial run on a patched copy. The fault that must move the model and the layout fault are not built yet and are listed in signoff/pending.
    * - R8
      - The en-low run of comp was not pinned down.
      - minor

@@ -39,6 +39,19 @@ proc side_edges {table side start end track_start} {
         track [expr {($cut - $on) * 1e9}]
 }
 
+# differential gain from one pair of columns to another, averaged over a window
+proc gain {table output input from to zero_message} {
+    set time [measure::column $table time]
+    set numerator [measure::average $time \
+        [measure::difference [measure::column $table ${output}p] [measure::column $table ${output}n]] $from $to]
+    set denominator [measure::average $time \
+        [measure::difference [measure::column $table ${input}p] [measure::column $table ${input}n]] $from $to]
+    if {$denominator == 0.0} {
+        measure::fail $zero_message
+    }
+    expr {$numerator / $denominator}
+}
+
 measure::run {
     set dummies 1
     set arguments {}
@@ -69,25 +82,11 @@ measure::run {
     # gate tracking before the hold
     set from [expr {$start - 1.5e-9}]
     set to [expr {$start - 0.5e-9}]
-    set gate [measure::average $time \
-        [measure::difference [measure::column $table gmainp] [measure::column $table gmainn]] $from $to]
-    set switch_input [measure::average $time \
-        [measure::difference [measure::column $table inp] [measure::column $table inn]] $from $to]
-    if {$switch_input == 0.0} {
-        measure::fail "the switch input differential is zero before the hold"
-    }
-    lappend figures a_m [expr {$gate / $switch_input}]
+    lappend figures a_m [gain $table gmain in $from $to "the switch input differential is zero before the hold"]
 
     if {$dummies} {
         set from [expr {$end - 1e-9}]
-        set dummy [measure::average $time \
-            [measure::difference [measure::column $table gdummyp] [measure::column $table gdummyn]] $from $end]
-        set aux [measure::average $time \
-            [measure::difference [measure::column $table auxp] [measure::column $table auxn]] $from $end]
-        if {$aux == 0.0} {
-            measure::fail "the auxiliary differential is zero in the hold"
-        }
-        lappend figures k_a_aux [expr {$dummy / $aux}]
+        lappend figures k_a_aux [gain $table gdummy aux $from $end "the auxiliary differential is zero in the hold"]
 
         # track phase ahead of the hold
         set track_start ""

@@ -74,6 +74,10 @@ Every figure below comes from the schematic (netlists written by xschem from the
 
 At tt the hold bench reads a_m = 0.924 and k a_aux = 0.926. With the dummies disabled the error at 0.5 V differential is -0.48 mV at tt. The stress bench reads the aux node at 144 mV at tt and 96 mV at ff_cold at the end of a hold with 0.4 V on that side (printed, not judged). One clock period of the whole circuit takes about 1.6 s of one CPU at ss_cold.
 
+![Sampling edge at tt](doc/plots/hold_edge.png)
+
+The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, from the schematic at tt (hold bench of `make benches` on 2026-12-24). It is written by doc/plots/hold_edge.gp through `make plots`, which needs gnuplot.
+
 Everything not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 ## Building and testing
@@ -86,5 +90,7 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Tcl 8.6 with 
 | `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`) |
 
 `.ci/run` installs the Debian packages that it needs, builds the netlists from source and runs the two parts of `make test`. It closes with a line `N passed, N failed` and the CI wall time.
+
+The configuration plants one fault, tests/faults/dummy_chain_on_track.patch, which feeds the dummy chain of drivers from the track phase. `signoff run` applies it to a copy of the project and requires the compensation row to fail there.
 
 One bench at one corner runs with `signoff sim signoff/muntrackhold.toml hold --corner tt`. The benches are plain ngspice decks in benches/. Each writes a small table into its run folder, and a Tcl script in meas/ computes the figures from it. The test inputs written for those scripts are in tests/cases/.

@@ -41,3 +41,7 @@ With MBON in place, the stress bench at tt reports 2.27 V from drain to source o
 ## Open: stack node in the enable latch
 
 The same run reports a forward bias of 0.010 mV at a phase end, on the source of the stack device under the keeper of the enable latch in drivers. The node between XM35 and XM36 settles toward ground through XM36 and is still 10 uV below it 0.2 ns before the clock edge. The row limit is 0 mV, so the row is open until the node is tied or given time to settle.
+
+## Open: doubler at the first clock edges after power-up
+
+The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors. MPRE holds the boosted plate near vdd less a threshold from power-up, and MCHG of boot_main then peaks at 2.07 V from gate to source at ff_cold. The doubler itself is not yet protected. Its two nodes idle below their steady levels, so the first lift spreads them by more than vdd. At ff_cold the cross-coupled devices reach 2.35 V (boot_aux) and 2.22 V (boot_main) from gate to source at the first edges, and MCHG of boot_aux 2.20 V (read from the stress record of the CI run). A start-up level for the doubler nodes, or a smaller lift with a stronger MCHG, are the candidates.
