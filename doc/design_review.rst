@@ -21,7 +21,7 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - boot_aux pulls the aux node below ground at 0.4 V a side, at ff_cold and low capacitance.
      - serious
      - MBON feeds the bottom plate of boot_aux from the aux node, and the aux node is printed by the stress bench.
-     - stress at tt: aux node 144 mV at the end of the hold at 0.4 V a side. The ff_cold figure is in the sign-off run.
+     - stress: aux node 144 mV at tt and 96 mV at ff_cold at the end of the hold at 0.4 V a side, just under the 100 mV budget. No junction of MSA is forward-biased at a phase end.
    * - R3
      - The skew window measured the wrong events. MS and MSA must be off before boot_aux draws on CA.
      - serious
@@ -41,7 +41,7 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - The stress bench did not apply the first track phase after a full-scale step.
      - serious
      - The stress bench applies the 2 V differential step both ways, then the full-scale sine.
-     - stress at tt: 2.27 V, on MP of boot_aux at its turn-on. Open, see the design notes.
+     - stress: 2.27 V at tt and 2.43 V at ff_cold, on MP of boot_aux at its turn-on. MS is not the worst device. Open, see the design notes.
    * - R7
      - A circuit fault planted in boot_aux cannot reach the rows once th_half is drawn.
      - serious
@@ -81,4 +81,4 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - The NMOS that charges a boost capacitor sees about 2.5 V from gate to source at the first clock edge after power-up, with the capacitor empty.
      - serious
      - MPRE holds the boosted plate near vdd less a threshold from power-up. The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors, and judges from the first edge.
-     - stress at tt: MCHG is not the worst device. At ff_cold the result is in the sign-off run.
+     - stress at ff_cold: MCHG of boot_main 2.07 V. The doubler devices reach 2.35 V and MCHG of boot_aux 2.20 V at the first edges. Open, listed under stress_voltage.
