@@ -29,7 +29,7 @@ Each half tracks its input through a bootstrapped NMOS switch (MS). When MS open
 | inp, inn | in | differential input, 0.9 V common mode, 1 Vpp a side full scale |
 | outp, outn | out | held outputs, the top plates of the sampling capacitors |
 | clk | in | sampling clock, high to track, sampled on the falling edge |
-| en | in | static; high enables the dummy switches. A change reaches the dummies only in the next hold phase |
+| en | in | static; high enables the dummy switches. The latch in drivers passes it while phi_track is high, up to 0.5 ns after the falling clock edge, so a change never disturbs a hold that has started |
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
 
 ## Blocks

@@ -45,3 +45,15 @@ The same run reports a forward bias of 0.010 mV at a phase end, on the source of
 ## Open: doubler at the first clock edges after power-up
 
 The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors. MPRE holds the boosted plate near vdd less a threshold from power-up, and MCHG of boot_main then peaks at 2.07 V from gate to source at ff_cold. The doubler itself is not yet protected. Its two nodes idle below their steady levels, so the first lift spreads them by more than vdd. At ff_cold the cross-coupled devices reach 2.35 V (boot_aux) and 2.22 V (boot_main) from gate to source at the first edges, and MCHG of boot_aux 2.20 V (read from the stress record of the CI run). A start-up level for the doubler nodes, or a smaller lift with a stronger MCHG, are the candidates.
+
+## Non-overlap spread too wide with inverter delay stages
+
+The first phase_gen took each feedback of the NAND pair after inverter delay stages. The non-overlap then varied by a factor of 3.0 to 3.2 between ss and ff, which cannot fit 50 to 150 ps. The NAND outputs now feed each other directly, each loaded with an NMOS gate capacitor (W 2 um, L 1.8 um). The spread is about 1.7, and the non-overlap is 71 ps at ff_cold and 120 ps at ss_hot.
+
+## Binned models abort on wide NMOS at ss
+
+A prototype of drivers run with the kit's binned library stopped at ss (Pclm not positive) on an NMOS of 7 um or more at L 0.15 um, because the bin is chosen on total width. The continuous models that sign-off loads do not show the fault, but every NMOS of drivers stays under 7 um and the output device is repeated instead. The binned library also gave a non-overlap about 15 % away from the continuous models, so the MOS load was tuned with the sign-off header.
+
+## Enable change at the sampling edge
+
+A change of en applied exactly at the falling clock edge still reached that hold, because phi_track stays high for 0.3 to 0.5 ns after clk falls and the latch is transparent until then. A change during the hold phase never reaches the running hold. en therefore needs about 0.5 ns of setup before the sampling edge.
