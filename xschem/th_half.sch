@@ -17,14 +17,14 @@ C {lab_pin.sym} 80 -220 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 240 -240 0 1 {name=l3 lab=g_main}
 C {lab_pin.sym} 160 -310 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 160 -170 0 1 {name=l5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 0 {name=MS W=40 L=0.15 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {about 30 ohm at tt and under 60 ohm at ss_hot for SFDR near Nyquist; 5 um fingers} 540 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 0 {name=MS W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {20 um halves the pedestal of 40 um and with it the corner spread of the held error; about 60 ohm at tt, 5 um fingers} 540 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 -240 0 0 {name=l6 lab=g_main}
 C {lab_pin.sym} 520 -270 0 1 {name=l7 lab=in}
 C {lab_pin.sym} 520 -210 0 1 {name=l8 lab=out}
 C {lab_pin.sym} 520 -240 0 1 {name=l9 lab=vss}
 T {body on the substrate, a body on in would forward-bias the drain in hold} 540 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MD W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MD W=10 L=0.15 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {dummy, half of MS, source and drain both on out} 540 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 -80 0 0 {name=l10 lab=g_dummy}
 C {lab_pin.sym} 520 -110 0 1 {name=l11 lab=out}
@@ -35,7 +35,7 @@ T {1.2 pF sampling capacitor, bottom plate grounded} 930 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -270 0 1 {name=l14 lab=out}
 C {lab_pin.sym} 900 -210 0 1 {name=l15 lab=vss}
 T {auxiliary track and hold} 40 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MSA W=8 L=0.15 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MSA W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {time constant of MS scaled by CA over CH, on the same gate as MS} 540 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 100 0 0 {name=l16 lab=g_main}
 C {lab_pin.sym} 520 70 0 1 {name=l17 lab=in}
