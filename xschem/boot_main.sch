@@ -136,15 +136,3 @@ C {lab_pin.sym} 1480 -180 0 0 {name=l59 lab=clkb}
 C {lab_pin.sym} 1520 -210 0 1 {name=l60 lab=dis}
 C {lab_pin.sym} 1520 -150 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1520 -180 0 1 {name=l62 lab=vss}
-C {capa.sym} 1500 -40 0 0 {name=Cw_g value=5f}
-T {wire estimate, gate strap to MS and MSA} 1530 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 -70 0 1 {name=l63 lab=g}
-C {lab_pin.sym} 1500 -10 0 1 {name=l64 lab=vss}
-C {capa.sym} 1500 80 0 0 {name=Cw_top value=3f}
-T {wire estimate} 1530 70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 50 0 1 {name=l65 lab=top}
-C {lab_pin.sym} 1500 110 0 1 {name=l66 lab=vss}
-C {capa.sym} 1500 200 0 0 {name=Cw_bot value=3f}
-T {wire estimate} 1530 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 170 0 1 {name=l67 lab=bot}
-C {lab_pin.sym} 1500 230 0 1 {name=l68 lab=vss}

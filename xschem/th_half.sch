@@ -51,20 +51,3 @@ C {lab_pin.sym} 80 240 0 0 {name=l23 lab=aux}
 C {lab_pin.sym} 240 220 0 1 {name=l24 lab=g_dummy}
 C {lab_pin.sym} 160 150 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 160 290 0 1 {name=l26 lab=vss}
-T {wire estimates} 1200 -380 0 0 0.3 0.3 {}
-C {capa.sym} 1200 -240 0 0 {name=Cw_in value=8f}
-T {input strap to MS, MSA and the bottom-plate switch} 1230 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -270 0 1 {name=l27 lab=in}
-C {lab_pin.sym} 1200 -210 0 1 {name=l28 lab=vss}
-C {capa.sym} 1200 -100 0 0 {name=Cw_out value=10f}
-T {output strap to CH and the comparator} 1230 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -130 0 1 {name=l29 lab=out}
-C {lab_pin.sym} 1200 -70 0 1 {name=l30 lab=vss}
-C {capa.sym} 1200 40 0 0 {name=Cw_aux value=3f}
-T {aux node} 1230 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 10 0 1 {name=l31 lab=aux}
-C {lab_pin.sym} 1200 70 0 1 {name=l32 lab=vss}
-C {capa.sym} 1200 180 0 0 {name=Cw_dummy value=3f}
-T {dummy gate strap} 1230 170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 150 0 1 {name=l33 lab=g_dummy}
-C {lab_pin.sym} 1200 210 0 1 {name=l34 lab=vss}
