@@ -1,5 +1,7 @@
 * muntrackhold hold error at 0.5 V differential
 .include ../spice/th_top.spice
+.include ../build/netlist/phase_gen.spice
+.include ../build/netlist/drivers.spice
 .include fixture.spice
 .param vdiff=0.5
 

@@ -329,6 +329,7 @@ foreach {nets width} $tracks {
     }
     set y [expr {$yc - $width / 2 - $track_space}]
 }
+set channel_bottom [expr {$y + $track_space}]
 
 # switches: MSA, MS and MD side by side on the output track
 set msa [mos MSA n {*}$size(MSA) {left 0} {in aux} g_main vss]
@@ -347,7 +348,7 @@ if {[lindex [dict get $ba MCAS] 4] - 0.115 < [lindex $md 6] + 0.6} {
 }
 
 # capacitors under the channel
-set ymim [expr {$track_y(top) - $track_w(top) / 2 - $mim_space}]
+set ymim [expr {$channel_bottom - $mim_space}]
 lassign $size(CH) w l
 set xch [expr {([lindex $ms 0] + [lindex $md 0]) / 2 - $w / 2 - 1}]
 lassign [mim CH {*}$size(CH) [list left $xch] $ymim out vss] ch0 ch1
