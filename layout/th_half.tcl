@@ -387,15 +387,14 @@ gds write $out_dir/th_half.gds
 # the pair: th_half and its mirror image, for the area and the picture
 load th_pair -silent
 box values 0 0 0 0
-getcell th_half child 0 0 parent 0 0
-select cell th_half_0
-lassign [select bbox] x0 y0 x1 y1
-set width [expr {$x1 - $x0}]
+getcell th_half
 box values 0 0 0 0
 getcell th_half h
+select cell th_half_0
+lassign [select bbox] x0 y0 x1 y1
 select cell th_half_1
-move e [um [expr {$width + 2.0}]]
-select clear
+lassign [select bbox] u0 v0 u1 v1
+shift th_half_1 [expr {$x1 + 2.0 - $u0}] [expr {$y0 - $v0}]
 select top cell
 gds write $out_dir/th_pair.gds
 quit -noprompt
