@@ -346,6 +346,7 @@ set ba [boost ba $boot_aux right [list stripe 1 [expr {[lindex $md 4] + $strap}]
 if {[lindex [dict get $ba MCAS] 4] - 0.115 < [lindex $md 6] + 0.6} {
     error "boot_aux overlaps MD; widen strap_gap"
 }
+puts "gate straps [format %.2f $strap] um on metal3"
 
 # capacitors under the channel
 set ymim [expr {$channel_bottom - $mim_space}]

@@ -57,3 +57,30 @@ A prototype of drivers run with the kit's binned library stopped at ss (Pclm not
 ## Enable change at the sampling edge
 
 A change of en applied exactly at the falling clock edge still reached that hold, because phi_track stays high for 0.3 to 0.5 ns after clk falls and the latch is transparent until then. A change during the hold phase never reaches the running hold. en therefore needs about 0.5 ns of setup before the sampling edge.
+
+## Unused gate pad of the kit's MOS under the metal1 minimum area
+
+The kit's generator draws a single-finger MOS with a gate contact at both ends. Only the top one is wired in th_half, and the bottom pad alone is 0.29 by 0.23 um of metal1, under the 0.083 um2 of met1.6. Magic's full rules flagged it on every single-finger device with L 0.15 um. The layout script extends that pad to 0.29 by 0.31 um.
+
+## Capacitor tabs next to the MIM
+
+The first tabs dropped each MIM plate to metal2 through a via stack 1.0 um above the plate. Magic's full rules require 1.34 um from capm to any metal3 of another net (capm.11), and the metal3 pad of the stack alone was under the 0.24 um2 of met3.6. The stack now sits 1.4 um above the plate with a 0.5 um square metal3 pad, and the channel keeps 2.0 um from the capacitor row.
+
+## No free column for the doubler capacitors' stubs
+
+With vss as the lowest track of the channel, the tap of every guard ring crossed the whole channel on metal2, and the 4 um doubler capacitors below found no column for their own stubs. The channel now has vss and vdd at the top, next to the devices, and the tracks that the capacitors reach at the bottom.
+
+## Compensation balance moved after extraction
+
+Removing the estimated wire loads from the schematic, and then extracting the layout, each moved the balance between the main gate and the dummy gate. The figures below are at tt, from `signoff sim signoff/muntrackhold.toml` with `--samples 0`.
+
+| Run | Netlist | err_mv | a_m | k_a_aux | err_off_mv | residual_pct |
+|---|---|---|---|---|---|---|
+| hold, comp | schematic with the estimated wire loads | | 0.924 | 0.926 | | 0.78 |
+| hold, comp | schematic without them | 0.597 | 0.934 | 0.954 | -0.536 | 111.4 |
+| hold, comp | extracted th_half (capacitance only) | -0.776 | 0.898 | 0.898 | -0.732 | 106.1 |
+| hold at ss_cold | extracted th_half | -0.590 | 0.906 | 0.912 | | |
+
+In the schematic without the estimates the dummy over-compensates (+1.13 mV of dummy charge against -0.54 mV of main-switch error). In the extraction it returns almost nothing (-0.04 mV). At the end of the hold the dummy gate swings 0.699 of the input difference, against 0.837 in the schematic, because the held aux level falls further when boot_aux's bottom plate joins CA (0.779 of the input difference against 0.878) and because a_aux is lower. The extraction puts 16.6 fF of wiring on g_dummy (8 fF estimated) and about 20 fF on the bottom plate of boot_aux besides its coupling to the boosted plate (3 fF estimated). Magic also extracts a coupling between the two plates of every MIM on top of the device, 52.5 fF on a bare 24.35 um MIM (4.4 %), which adds in the same proportion to CH, CA and both boost capacitors. g_main carries 26.2 fF of wiring.
+
+The balance is to be set again on the extracted netlist, with the boot_aux capacitor or the load on g_dummy, at every corner. Until then the compensation row fails on the extraction, and the layout fault that lengthens g_dummy (130 % at tt) cannot show a change from pass to fail.
