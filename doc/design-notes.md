@@ -76,7 +76,7 @@ Removing the estimated wire loads from the schematic, and then extracting the la
 
 | Run | Netlist | err_mv | a_m | k_a_aux | err_off_mv | residual_pct |
 |---|---|---|---|---|---|---|
-| hold, comp | schematic with the estimated wire loads | | 0.924 | 0.926 | | 0.78 |
+| hold, comp | schematic with the estimated wire loads, in the sign-off run of the first circuit | | 0.924 | 0.926 | | 0.78 |
 | hold, comp | schematic without them | 0.597 | 0.934 | 0.954 | -0.536 | 111.4 |
 | hold, comp | extracted th_half (capacitance only) | -0.776 | 0.898 | 0.898 | -0.732 | 106.1 |
 | hold at ss_cold | extracted th_half | -0.590 | 0.906 | 0.912 | | |
