@@ -163,8 +163,7 @@ proc free_x {xfrom xto y0 y1} {
         }
         if {$clear} { return $x }
     }
-    puts stderr "no free column between $xfrom and $xto"
-    return $xfrom
+    error "no free column between $xfrom and $xto"
 }
 
 # local nets of a boost cell share the track of the same name in the other cell
