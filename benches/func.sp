@@ -6,25 +6,27 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 
-* one level a period from the fourth hold, changed 1 ns into each track phase
-vinp vinp 0 pwl(0 0.4625
-+ {4*tper+1n} 0.4625 {4*tper+1.1n} 0.5875
-+ {5*tper+1n} 0.5875 {5*tper+1.1n} 0.7125
-+ {6*tper+1n} 0.7125 {6*tper+1.1n} 0.8375
-+ {7*tper+1n} 0.8375 {7*tper+1.1n} 0.9625
-+ {8*tper+1n} 0.9625 {8*tper+1.1n} 1.0875
-+ {9*tper+1n} 1.0875 {9*tper+1.1n} 1.2125
-+ {10*tper+1n} 1.2125 {10*tper+1.1n} 1.3375)
-vinn vinn 0 pwl(0 1.3375
-+ {4*tper+1n} 1.3375 {4*tper+1.1n} 1.2125
-+ {5*tper+1n} 1.2125 {5*tper+1.1n} 1.0875
-+ {6*tper+1n} 1.0875 {6*tper+1.1n} 0.9625
-+ {7*tper+1n} 0.9625 {7*tper+1.1n} 0.8375
-+ {8*tper+1n} 0.8375 {8*tper+1.1n} 0.7125
-+ {9*tper+1n} 0.7125 {9*tper+1.1n} 0.5875
-+ {10*tper+1n} 0.5875 {10*tper+1.1n} 0.4625)
+* nine levels from -1.0 to +1.0 V differential, one a period from the fourth hold, changed 1 ns into each track phase
+vinp vinp 0 pwl(0 0.4
++ {4*tper+1n} 0.4 {4*tper+1.1n} 0.525
++ {5*tper+1n} 0.525 {5*tper+1.1n} 0.65
++ {6*tper+1n} 0.65 {6*tper+1.1n} 0.775
++ {7*tper+1n} 0.775 {7*tper+1.1n} 0.9
++ {8*tper+1n} 0.9 {8*tper+1.1n} 1.025
++ {9*tper+1n} 1.025 {9*tper+1.1n} 1.15
++ {10*tper+1n} 1.15 {10*tper+1.1n} 1.275
++ {11*tper+1n} 1.275 {11*tper+1.1n} 1.4)
+vinn vinn 0 pwl(0 1.4
++ {4*tper+1n} 1.4 {4*tper+1.1n} 1.275
++ {5*tper+1n} 1.275 {5*tper+1.1n} 1.15
++ {6*tper+1n} 1.15 {6*tper+1.1n} 1.025
++ {7*tper+1n} 1.025 {7*tper+1.1n} 0.9
++ {8*tper+1n} 0.9 {8*tper+1.1n} 0.775
++ {9*tper+1n} 0.775 {9*tper+1.1n} 0.65
++ {10*tper+1n} 0.65 {10*tper+1.1n} 0.525
++ {11*tper+1n} 0.525 {11*tper+1.1n} 0.4)
 
-.tran 10p {11*tper+0.5n}
+.tran 10p {12*tper+0.5n}
 
 .control
 set wr_singlescale

@@ -13,9 +13,10 @@ measure::run {
     set worst -1.0
     foreach sample $samples {
         lassign $sample start end held input
-        set error [expr {abs($held - $input)}]
-        if {$error > $worst} {
-            set worst $error
+        set error [expr {$held - $input}]
+        measure::note [format "held error at %+.1f mV differential: %+.4f mV" [expr {$input * 1e3}] [expr {$error * 1e3}]]
+        if {abs($error) > $worst} {
+            set worst [expr {abs($error)}]
             set level $input
         }
     }
