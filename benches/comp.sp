@@ -1,15 +1,21 @@
 * muntrackhold compensation, dummies enabled and disabled
 .include ../spice/th_top.spice
 .include fixture.spice
-.param vdiff=0.5 enable=1
+.param enable=1
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd*enable}
 vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
-vinp vinp 0 {vcm+vdiff/2}
-vinn vinn 0 {vcm-vdiff/2}
 
-.tran 10p {5*tper+0.5n}
+* 0.5 V differential for five holds, then 0.25 V and 1.0 V for three holds each
+vinp vinp 0 pwl(0 1.15
++ {5*tper+1n} 1.15 {5*tper+1.1n} 1.025
++ {8*tper+1n} 1.025 {8*tper+1.1n} 1.4)
+vinn vinn 0 pwl(0 0.65
++ {5*tper+1n} 0.65 {5*tper+1.1n} 0.775
++ {8*tper+1n} 0.775 {8*tper+1.1n} 0.4)
+
+.tran 10p {11*tper+0.5n}
 
 .control
 set wr_singlescale
