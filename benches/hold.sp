@@ -1,4 +1,4 @@
-* muntrackhold hold error at 0.5 V differential
+* muntrackhold hold error at 0.5 V differential, edge order at 0.5 V and 1.0 V differential
 .include ../spice/th_top.spice
 .include fixture.spice
 .param vdiff=0.5
@@ -15,7 +15,7 @@ vinn vinn 0 {vcm-vdiff/2}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(clk) v(vinp) v(vinn) v(inp) v(inn) v(outp) v(outn) v(xth.xhalfp.g_main) v(xth.xhalfn.g_main) v(xth.xhalfp.g_dummy) v(xth.xhalfn.g_dummy) v(xth.xhalfp.aux) v(xth.xhalfn.aux)
+save v(clk) v(vinp) v(vinn) v(inp) v(inn) v(outp) v(outn) v(xth.xhalfp.g_main) v(xth.xhalfn.g_main) v(xth.xhalfp.g_dummy) v(xth.xhalfn.g_dummy) v(xth.xhalfp.aux) v(xth.xhalfn.aux) v(xth.xhalfp.xba.bot) v(xth.xhalfn.xba.bot)
 run
 let gmainp = v(xth.xhalfp.g_main)
 let gmainn = v(xth.xhalfn.g_main)
@@ -23,7 +23,23 @@ let gdummyp = v(xth.xhalfp.g_dummy)
 let gdummyn = v(xth.xhalfn.g_dummy)
 let auxp = v(xth.xhalfp.aux)
 let auxn = v(xth.xhalfn.aux)
-wrdata hold.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn
+let botp = v(xth.xhalfp.xba.bot)
+let botn = v(xth.xhalfn.xba.bot)
+wrdata hold.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn botp botn
+
+* 1.4 V and 0.4 V a side, for the edge order at both ends of the range
+alterparam vdiff=1.0
+reset
+run
+let gmainp = v(xth.xhalfp.g_main)
+let gmainn = v(xth.xhalfn.g_main)
+let gdummyp = v(xth.xhalfp.g_dummy)
+let gdummyn = v(xth.xhalfn.g_dummy)
+let auxp = v(xth.xhalfp.aux)
+let auxn = v(xth.xhalfn.aux)
+let botp = v(xth.xhalfp.xba.bot)
+let botn = v(xth.xhalfn.xba.bot)
+wrdata hold_full.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn botp botn
 quit
 .endc
 .end
