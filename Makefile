@@ -4,9 +4,11 @@ SHELL := /bin/bash
 CELLS := phase_gen drivers th_half
 CONFIG := signoff/muntrackhold.toml
 BENCHES := clocking func startup hold comp sfdr settle stress power
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist benches plots test tests signoff clean
+.PHONY: all netlist benches plots crossings crossings-table test tests signoff clean
 
 all: netlist benches
 
@@ -24,6 +26,32 @@ benches: netlist
 # needs gnuplot and a hold run at tt from make benches
 plots:
 	gnuplot -e "data='build/signoff/muntrackhold.sim.hold/spec/hold/tt/hold.dat'" doc/plots/hold_edge.gp > doc/plots/hold_edge.png
+
+# Runs outside CI. Each bench takes its corners in turn, because signoff empties
+# a bench's run folder before every run; two lanes of benches run side by side.
+crossings: netlist
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@{ echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "commit $$(git rev-parse --short HEAD)"; \
+	  if [ -z "$$(git status --porcelain)" ]; then echo "changes none"; else echo "changes with uncommitted changes"; fi; \
+	} > build/crossings/run.txt
+	@start=$$(date +%s); \
+	lane() { \
+	  for bench in "$$@"; do for corner in $(CROSSING_CORNERS); do \
+	    folder=build/crossings/$$corner/$$bench; mkdir -p $$folder; bench_start=$$(date +%s); \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 > $$folder/sim.log 2>&1; \
+	    echo $$? > $$folder/status; \
+	    cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log $$folder/ 2>/dev/null; \
+	    echo "$$bench at $$corner: exit $$(cat $$folder/status), $$(( $$(date +%s) - bench_start )) s"; \
+	  done; done; \
+	}; \
+	lane stress clocking & lane comp hold & wait; \
+	echo "seconds $$(( $$(date +%s) - start ))" >> build/crossings/run.txt
+	$(MAKE) --no-print-directory crossings-table
+
+crossings-table:
+	tclsh crossings/table.tcl build/crossings doc/crossings.md
 
 test: tests signoff
 
