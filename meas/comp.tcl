@@ -49,9 +49,11 @@ proc comp::slope {errors} {
     expr {$sxy / $sxx}
 }
 
+# Below 1 uV, or 1 uV per V, without compensation the ratio would be one of
+# rounding noise in the record, so the residual is refused there.
 proc comp::residual {on off what} {
-    if {$off == 0.0} {
-        measure::fail "the $what without compensation is exactly zero"
+    if {abs($off) < 1e-3} {
+        measure::fail "the $what without compensation is below 1e-3 ([format %.3g $off])"
     }
     expr {100.0 * abs($on) / abs($off)}
 }

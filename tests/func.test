@@ -38,6 +38,42 @@ test func-2.3 {warm-up holds are left out} -body {
     support::figure [support::run func [func_record warm {0.009 0.008 0.007 0.0001 0.0001 0.0001 0.0001 0.0002}]] err_mv
 } -match near -result {0.2 1e-6}
 
+test func-2.4 {a positive worst beats a smaller negative one} -body {
+    set result [support::run func [func_record positive {0 0 0 0.0004 0.0013 -0.0012 0.0001 0.0002}]]
+    list [support::figure $result err_mv] [support::figure $result worst_level_mv]
+} -result {1.3 250}
+
+test func-2.5 {a negative worst beats a smaller positive one} -body {
+    set result [support::run func [func_record negative {0 0 0 0.0004 -0.0013 0.0012 0.0001 0.0002}]]
+    list [support::figure $result err_mv] [support::figure $result worst_level_mv]
+} -result {1.3 250}
+
+# signed errors in the log
+
+proc logged {result} {
+    lmap line [split [string trim [dict get $result stdout]] \n] {
+        if {![regexp {^held error at (\S+) mV differential: (\S+) mV$} $line -> level error]} {
+            continue
+        }
+        list $level $error
+    }
+}
+
+test func-2.6 {each counted hold is logged with its signed error at its level} -body {
+    logged [support::run func [func_record signed {0.005 0.005 0.005 0.0004 -0.0013 0.0009 0.0011 -0.0002}]]
+} -result {{-750.0 +0.4000} {+250.0 -1.3000} {+500.0 +0.9000} {+750.0 +1.1000} {+950.0 -0.2000}}
+
+test func-2.7 {the staircase of the bench, nine levels from -1.0 to +1.0 V} -body {
+    set nine {-1.0 -1.0 -1.0 -1.0 -0.75 -0.5 -0.25 0.0 0.25 0.5 0.75 1.0}
+    set errors {0 0 0 0.0005 -0.0002 -0.0004 -0.0004 -0.0004 -0.0004 -0.0004 -0.0006 -0.0009}
+    set folder [support::folder nine]
+    set columns [support::clocked 12 $nine $errors [support::zeros 12]]
+    support::write_table [file join $folder func.dat] [support::record_end 12] $columns
+    set result [support::run func $folder]
+    list [support::figure $result err_mv] [support::figure $result worst_level_mv] \
+        [lmap pair [logged $result] {lindex $pair 0}]
+} -result {0.9 1000 {-1000.0 -750.0 -500.0 -250.0 +0.0 +250.0 +500.0 +750.0 +1000.0}}
+
 test func-3.1 {an inverted clock takes the track phases as holds} -body {
     set folder [func_record inverted [lrepeat 8 0.0007] [lrepeat 8 0.0003]]
     set normal [support::figure [support::run func $folder] err_mv]

@@ -4,78 +4,125 @@ namespace import tcltest::*
 set cycles 4
 set last_rise [support::rise 3]
 set last_fall [support::fall 3]
-set switch_input {p 1.149 n 0.651}
 set dummy_high {p 1.7 n 1.6}
+set aux_level {p 0.94 n 0.86}
 
-proc boosted {side} {
-    expr {0.97 * [dict get $::switch_input $side] + 1.75}
+# switch input of each side at 0.5 V and 1.0 V differential, 1 mV inside the source
+proc switch_input {side level} {
+    set sign [expr {$side eq "p" ? 1 : -1}]
+    expr {0.9 + $sign * ($level / 2.0 - 0.001)}
 }
 
-# One side of the switch pair. The main gate falls over 0.2 ns starting cut
-# ns after the clk fall and rises over 0.4 ns starting on ns after the clk
-# rise, and the dummy gate rises over 0.2 ns starting dummy ns after the fall.
-proc side {name cut dummy on} {
+proc boosted {side level} {
+    expr {0.97 * [switch_input $side $level] + 1.75}
+}
+
+# One side of the switch pair, with times in ns after the clk edges. The main
+# gate falls over 0.2 ns from cut after the fall and rises over 0.4 ns from on
+# after the rise. The dummy gate rises over 0.2 ns from dummy. The boot_aux
+# plate moves by kick V over 0.2 ns from plate, and the aux node falls by drop V
+# over 0.2 ns from node.
+proc side {name level timing} {
+    set timing [dict merge {kick 0.5 node 0.4 drop 0.1} $timing]
+    dict with timing {}
     set gate {}
     set dummy_gate {}
+    set bottom {}
+    set aux_node {}
+    set rest [dict get $::aux_level $name]
     for {set k 0} {$k < $::cycles} {incr k} {
-        lappend gate [expr {[support::rise $k] + $on}] 0.4 [boosted $name]
+        set next [support::rise [expr {$k + 1}]]
+        lappend gate [expr {[support::rise $k] + $on}] 0.4 [boosted $name $level]
         lappend gate [expr {[support::fall $k] + $cut}] 0.2 0.0
         lappend dummy_gate [expr {[support::fall $k] + $dummy}] 0.2 [dict get $::dummy_high $name]
-        lappend dummy_gate [expr {[support::rise [expr {$k + 1}]] + 0.2}] 0.2 0.2
+        lappend dummy_gate [expr {$next + 0.2}] 0.2 0.2
+        lappend bottom [expr {[support::fall $k] + $plate}] 0.2 $kick
+        lappend bottom [expr {$next + 0.2}] 0.2 0.0
+        lappend aux_node [expr {[support::fall $k] + $node}] 0.2 [expr {$rest - $drop}]
+        lappend aux_node [expr {$next + 0.3}] 0.2 $rest
     }
     dict create \
-        in$name [support::constant [dict get $::switch_input $name]] \
+        in$name [support::constant [switch_input $name $level]] \
         gmain$name [support::steps 0.0 $gate] \
-        gdummy$name [support::steps 0.2 $dummy_gate]
+        gdummy$name [support::steps 0.2 $dummy_gate] \
+        bot$name [support::steps 0.0 $bottom] \
+        aux$name [support::steps $rest $aux_node]
 }
 
-proc hold_record {folder pedestal p n {drop {}}} {
-    set levels [lrepeat $::cycles 0.5]
+proc write_record {path level pedestal p n drop} {
+    set levels [lrepeat $::cycles $level]
     set columns [support::clocked $::cycles $levels [lrepeat $::cycles $pedestal] [support::zeros $::cycles]]
-    set columns [dict merge $columns [side p {*}$p] [side n {*}$n] \
-        [dict create auxp [support::constant 0.94] auxn [support::constant 0.86]]]
+    set columns [dict merge $columns [side p $level $p] [side n $level $n]]
     foreach name $drop {
         dict unset columns $name
     }
-    support::write_table [file join $folder hold.dat] [support::record_end $::cycles] $columns
+    support::write_table $path [support::record_end $::cycles] $columns
+}
+
+# both records of the bench, the 1.0 V one with the 0.5 V timing unless given
+proc hold_record {folder pedestal p n {drop {}} {full_p {}} {full_n {}}} {
+    if {$full_p eq ""} {
+        set full_p $p
+    }
+    if {$full_n eq ""} {
+        set full_n $n
+    }
+    write_record [file join $folder hold.dat] 0.5 $pedestal $p $n $drop
+    write_record [file join $folder hold_full.dat] 1.0 $pedestal $full_p $full_n $drop
     return $folder
 }
 
 # expected edge figures of one side, from the waveforms above
-proc cut_off {side cut} {
-    set in [dict get $::switch_input $side]
-    set share [expr {1.0 - ($in + 0.5) / [boosted $side]}]
+proc cut_off {side level cut} {
+    set in [switch_input $side $level]
+    set share [expr {1.0 - ($in + 0.5) / [boosted $side $level]}]
     expr {$::last_fall + $cut + 0.2 * $share}
 }
 
-proc order_ps {side cut dummy on} {
-    expr {($::last_fall + $dummy + 0.02 - [cut_off $side $cut]) * 1e3}
+proc order_ps {side level timing} {
+    set timing [dict merge {kick 0.5 node 0.4 drop 0.1} $timing]
+    dict with timing {}
+    set plate_move [expr {$::last_fall + $plate + 0.2 * 0.01 / abs($kick)}]
+    set node_move [expr {$::last_fall + $node + 0.2 * 0.01 / $drop}]
+    expr {(min($plate_move, $node_move) - [cut_off $side $level $cut]) * 1e3}
 }
 
-proc done_ps {side cut dummy on} {
+proc done_ps {timing} {
+    dict with timing {}
     expr {($dummy + 0.18 - $cut - 0.1) * 1e3}
 }
 
-proc track_ns {side cut dummy on} {
-    expr {[cut_off $side $cut] - ($::last_rise + $on + 0.36)}
+proc track_ns {side level timing} {
+    dict with timing {}
+    expr {[cut_off $side $level $cut] - ($::last_rise + $on + 0.36)}
 }
+
+proc order_note {result side level} {
+    foreach line [split [dict get $result stdout] \n] {
+        if {[regexp "^order margin, $side half at $level V: (\\S+) ps to the first move of the (.*)\$" $line -> value what]} {
+            return [list $value $what]
+        }
+    }
+    return "no note for $side at $level V"
+}
+
+set early {cut 0.1 dummy 0.4 on 0.3 plate 0.22}
+set late {cut 0.15 dummy 0.6 on 0.5 plate 0.5 node 0.3}
 
 # pedestal
 
 test hold-1.1 {a held offset of +0.7 mV reads back} -body {
-    set result [support::run hold [hold_record [support::folder plus] 0.0007 {0.1 0.4 0.3} {0.15 0.6 0.5}]]
-    support::figure $result err_mv
+    support::figure [support::run hold [hold_record [support::folder plus] 0.0007 $early $late]] err_mv
 } -match near -result {0.7 0.01}
 
 test hold-1.2 {a held offset of -0.7 mV reads back} -body {
-    set result [support::run hold [hold_record [support::folder minus] -0.0007 {0.1 0.4 0.3} {0.15 0.6 0.5}]]
-    support::figure $result err_mv
+    support::figure [support::run hold [hold_record [support::folder minus] -0.0007 $early $late]] err_mv
 } -match near -result {-0.7 0.01}
 
 # ratios
 
 test hold-2.1 {gate tracking ratio} -body {
-    set result [support::run hold [hold_record [support::folder ratio] 0.0 {0.1 0.4 0.3} {0.15 0.6 0.5}]]
+    set result [support::run hold [hold_record [support::folder ratio] 0.0 $early $late]]
     support::figure $result a_m
 } -match near -result {0.97 1e-6}
 
@@ -83,64 +130,144 @@ test hold-2.2 {dummy to auxiliary ratio} -body {
     support::figure $result k_a_aux
 } -match near -result {1.25 1e-6}
 
-# edges, with the worse side first on p, then on n
+# order margin: the plate leads on p, the aux node on n
 
-set early {0.1 0.4 0.3}
-set late {0.15 0.6 0.5}
+test hold-3.1 {order margin to the plate move, p at 0.5 V} -body {
+    lindex [order_note $result p 1.150] 0
+} -match near -result [list [order_ps p 0.5 $early] 0.01]
 
-test hold-3.1 {order margin takes the smaller side (p)} -body {
-    set result [support::run hold [hold_record [support::folder order_p] 0.0 $early $late]]
+test hold-3.2 {order margin to the aux node move, n at 0.5 V} -body {
+    lindex [order_note $result n 0.650] 0
+} -match near -result [list [order_ps n 0.5 $late] 0.01]
+
+test hold-3.3 {the first move is named on each side} -body {
+    list [lindex [order_note $result p 1.150] 1] [lindex [order_note $result n 0.650] 1]
+} -result {{boot_aux bottom plate} {aux node}}
+
+test hold-3.4 {the plate margin of p is 124 ps less its cut-off share} -body {
+    lindex [order_note $result p 1.150] 0
+} -match near -result [list [expr {(0.224 - 0.1 - 0.2 * (1.0 - 1.649 / 2.864530)) * 1e3}] 0.01]
+
+test hold-3.5 {order margin takes the smallest, here p} -body {
     support::figure $result order_ps
-} -match near -result [list [expr {min([order_ps p {*}$early], [order_ps n {*}$late])}] 0.01]
+} -match near -result [list [expr {min([order_ps p 0.5 $early], [order_ps n 0.5 $late], [order_ps p 1.0 $early], [order_ps n 1.0 $late])}] 0.01]
 
-test hold-3.2 {the p side is the smaller one here} -body {
-    expr {[order_ps p {*}$early] < [order_ps n {*}$late]}
+test hold-3.6 {p is the smaller side here} -body {
+    expr {[order_ps p 0.5 $early] < [order_ps n 0.5 $late]}
 } -result 1
 
-test hold-3.3 {done time takes the larger side (n)} -body {
+test hold-3.7 {done time takes the larger side (n)} -body {
     support::figure $result done_ps
-} -match near -result [list [done_ps n {*}$late] 0.01]
+} -match near -result [list [done_ps $late] 0.01]
 
-test hold-3.4 {track time takes the smaller side (p)} -body {
+test hold-3.8 {track time takes the smaller side} -body {
     support::figure $result track_ns
-} -match near -result [list [expr {min([track_ns p {*}$early], [track_ns n {*}$late])}] 1e-5]
+} -match near -result [list [expr {min([track_ns p 0.5 $early], [track_ns n 0.5 $late])}] 1e-5]
 
-test hold-3.5 {order margin takes the smaller side (n)} -body {
+test hold-3.9 {order margin takes the smaller side, here n} -body {
     set result [support::run hold [hold_record [support::folder order_n] 0.0 $late $early]]
     support::figure $result order_ps
-} -match near -result [list [order_ps n {*}$early] 0.01]
+} -match near -result [list [expr {min([order_ps n 0.5 $early], [order_ps n 1.0 $early])}] 0.01]
 
-test hold-3.6 {done time takes the larger side (p)} -body {
+test hold-3.10 {done time takes the larger side, here p} -body {
     support::figure $result done_ps
-} -match near -result [list [done_ps p {*}$late] 0.01]
+} -match near -result [list [done_ps $late] 0.01]
 
-test hold-3.7 {a dummy edge ahead of the cut-off gives a negative margin} -body {
-    set swapped {0.3 0.1 0.3}
-    set result [support::run hold [hold_record [support::folder swapped] 0.0 $swapped $late]]
-    expr {[support::figure $result order_ps] < 0}
-} -result 1
+# levels: the smaller margin in the 1.0 V record, then in the 0.5 V one
 
-test hold-3.8 {a dummy edge ahead of the cut-off reads its own size} -body {
+set tight {cut 0.1 dummy 0.4 on 0.3 plate 0.2}
+
+test hold-4.1 {the 1.0 V record holds the smallest margin} -body {
+    set result [support::run hold [hold_record [support::folder full_low] 0.0 $early $late {} $tight $late]]
     support::figure $result order_ps
-} -match near -result [list [order_ps p 0.3 0.1 0.3] 0.01]
+} -match near -result [list [order_ps p 1.0 $tight] 0.01]
+
+test hold-4.2 {the 0.5 V record holds the smallest margin} -body {
+    set result [support::run hold [hold_record [support::folder half_low] 0.0 $tight $late {} $early $late]]
+    support::figure $result order_ps
+} -match near -result [list [order_ps p 0.5 $tight] 0.01]
+
+test hold-4.3 {the 1.0 V record is read at its own levels} -body {
+    list [expr {abs([lindex [order_note $result p 1.400] 0] - [order_ps p 1.0 $early]) < 0.01}] \
+        [lindex [order_note $result n 0.400] 1]
+} -result {1 {aux node}}
+
+test hold-4.4 {done and track times come from the 0.5 V record only} -body {
+    set result [support::run hold [hold_record [support::folder half_only] 0.0 $early $late {} \
+        {cut 0.1 dummy 0.9 on 0.7 plate 0.22} $late]]
+    list [expr {abs([support::figure $result done_ps] - [done_ps $late]) < 0.01}] \
+        [expr {abs([support::figure $result track_ns] - min([track_ns p 0.5 $early], [track_ns n 0.5 $late])) < 1e-5}]
+} -result {1 1}
+
+# sign and order of the edges
+
+set kicked {cut 0.1 dummy 0.4 on 0.3 plate 0.2 kick -0.1}
+
+test hold-5.1 {a plate kicked below ground counts as a move} -body {
+    set result [support::run hold [hold_record [support::folder kicked] 0.0 $kicked $late]]
+    support::figure $result order_ps
+} -match near -result [list [order_ps p 0.5 $kicked] 0.01]
+
+test hold-5.2 {a plate move ahead of the cut-off gives a negative margin of its own size} -body {
+    set swapped {cut 0.3 dummy 0.4 on 0.3 plate 0.1}
+    set result [support::run hold [hold_record [support::folder swapped] 0.0 $swapped $late]]
+    list [expr {[support::figure $result order_ps] < 0}] \
+        [expr {abs([support::figure $result order_ps] - [order_ps p 0.5 $swapped]) < 0.01}]
+} -result {1 1}
+
+test hold-5.3 {an aux node moving ahead of the plate sets the margin} -body {
+    set node_first {cut 0.1 dummy 0.4 on 0.3 plate 0.5 node 0.2}
+    set result [support::run hold [hold_record [support::folder node_first] 0.0 $node_first $late]]
+    list [expr {abs([support::figure $result order_ps] - [order_ps p 0.5 $node_first]) < 0.01}] \
+        [lindex [order_note $result p 1.150] 1]
+} -result {1 {aux node}}
 
 # options and refusals
 
-test hold-4.1 {without dummies only the error and the ratio are printed} -body {
-    set plain [hold_record [support::folder plain] 0.0007 $early $late {gdummyp gdummyn auxp auxn}]
+test hold-6.1 {without dummies only the error and the ratio are printed} -body {
+    set plain [support::folder plain]
+    write_record [file join $plain hold.dat] 0.5 0.0007 $early $late {gdummyp gdummyn auxp auxn botp botn}
     set result [support::run hold --no-dummy $plain]
     list [lsort [dict keys [dict get $result figures]]] [support::figure $result err_mv]
 } -match glob -result {{a_m err_mv} 0.7*}
 
-test hold-4.2 {a missing dummy column is refused} -body {
+test hold-6.2 {a missing dummy column is refused} -body {
     support::refused [support::run hold $plain]
 } -result 1
 
-test hold-4.3 {a missing file is refused} -body {
+test hold-6.3 {a missing plate column is refused} -body {
+    support::refused [support::run hold [hold_record [support::folder noplate] 0.0 $early $late botn]]
+} -result 1
+
+test hold-6.4 {a missing 1.0 V record is refused} -body {
+    set folder [hold_record [support::folder nofull] 0.0 $early $late]
+    file delete [file join $folder hold_full.dat]
+    support::refused [support::run hold $folder]
+} -result 1
+
+test hold-6.5 {a garbled line in the 1.0 V record is refused} -body {
+    set folder [hold_record [support::folder garbled] 0.0 $early $late]
+    set path [file join $folder hold_full.dat]
+    set lines [split [support::read_file $path] \n]
+    lset lines 30 [string map {e+00 e+0O} [lindex $lines 30]]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    set result [support::run hold $folder]
+    list [support::refused $result] [string match "*hold_full.dat: line 31*" [dict get $result stderr]]
+} -result {1 1}
+
+test hold-6.6 {neither the plate nor the aux node moving is refused} -body {
+    set still {cut 0.1 dummy 0.4 on 0.3 plate 0.22 kick 0.005 drop 0.005}
+    set result [support::run hold [hold_record [support::folder still] 0.0 $still $late]]
+    list [support::refused $result] [string match "*neither botp nor auxp*" [dict get $result stderr]]
+} -result {1 1}
+
+test hold-6.7 {a missing file is refused} -body {
     support::refused [support::run hold [support::folder empty]]
 } -result 1
 
-test hold-4.4 {the run folder comes from SIGNOFF_DIR} -setup {
+test hold-6.8 {the run folder comes from SIGNOFF_DIR} -setup {
     set saved [array get env SIGNOFF_DIR]
     set env(SIGNOFF_DIR) [hold_record [support::folder environment] -0.0007 $early $late]
 } -body {
@@ -150,7 +277,7 @@ test hold-4.4 {the run folder comes from SIGNOFF_DIR} -setup {
     array set env $saved
 } -match near -result {-0.7 0.01}
 
-test hold-4.5 {a record with no complete hold is refused} -body {
+test hold-6.9 {a record with no complete hold is refused} -body {
     set folder [support::folder flat]
     support::write_table [file join $folder hold.dat] 10.0 [dict create \
         clk [support::constant 1.8] vinp [support::constant 1.15] vinn [support::constant 0.65] \
