@@ -57,3 +57,33 @@ A prototype of drivers run with the kit's binned library stopped at ss (Pclm not
 ## Enable change at the sampling edge
 
 A change of en applied exactly at the falling clock edge still reached that hold, because phi_track stays high for 0.3 to 0.5 ns after clk falls and the latch is transparent until then. A change during the hold phase never reaches the running hold. en therefore needs about 0.5 ns of setup before the sampling edge.
+
+## Open: order margin under the first draw on CA
+
+The order margin is measured from the cut-off of MS (g_main falling through the input plus 0.5 V) to the first draw on CA, which is the earlier of the boot_aux bottom plate moving 10 mV from its level at the start of the hold and the aux node moving 10 mV from its level at the cut-off. Taken that way, the margin is 6.0 ps at tt against the row's 20 ps. The first move is the bottom plate of boot_aux, kicked below ground by the turn-off of MBOT (down to -0.10 V), 6 to 12 ps after the cut-off. MBON connects the plate to the aux node only 47 to 53 ps after the cut-off. On the p half the aux node also moves by 10 mV 13 to 14 ps after the cut-off, through the channel charge of MSA itself.
+
+| Bench | Corner | Netlist | Order margin (ps) | First move |
+|---|---|---|---|---|
+| hold, p at 1.15 V | tt | schematic | 10.6 | boot_aux bottom plate, downward |
+| hold, n at 0.65 V | tt | schematic | 7.8 | boot_aux bottom plate, downward |
+| hold, p at 1.40 V | tt | schematic | 11.6 | boot_aux bottom plate, downward |
+| hold, n at 0.40 V | tt | schematic | 6.0 | boot_aux bottom plate, downward |
+
+## Open: held error depends on the previous sample
+
+The held error of a sample depends on the level of the sample before it. In the comp bench at tt, the first hold after a step from 0.5 to 0.25 V differential reads +0.43 mV and the third +0.03 mV, and the first hold after a step from 0.25 to 1.0 V reads -1.68 mV and the third -0.52 mV. The dummies disabled show the same shift (+0.40 and -1.18 mV), so it comes from the main switch, at about -1.6 mV for each volt of step. The track phase itself settles to 0.0005 mV (settle bench), so the shift arises at the sampling edge. The function staircase, which steps by 0.25 V every period, therefore reads about 0.4 mV below the static hold error at the same level. The cause has not been isolated.
+
+| Bench | Corner | Netlist | Step (V differential) | First hold (mV) | Third hold (mV) |
+|---|---|---|---|---|---|
+| comp, dummies enabled | tt | schematic | 0.5 to 0.25 | +0.429 | +0.034 |
+| comp, dummies enabled | tt | schematic | 0.25 to 1.0 | -1.676 | -0.517 |
+| comp, dummies disabled | tt | schematic | 0.5 to 0.25 | +0.203 | -0.202 |
+| comp, dummies disabled | tt | schematic | 0.25 to 1.0 | -2.691 | -1.513 |
+
+## Open: transient forward bias of the boot_main delay inverters
+
+The stress bench reads a peak forward bias of 334 mV at tt on the drain junction of MDLY1N in boot_main, against the 180 mV that keeps the charge of a forward-biased junction under 0.1 LSB. The delay inverters kick their outputs past the rails when the clock crosses them.
+
+| Bench | Corner | Netlist | Peak forward bias (mV) | Junction |
+|---|---|---|---|---|
+| stress | tt | schematic | 334 | xth.xhalfp.xbm.xmdly1n drain-body |
