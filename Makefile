@@ -34,7 +34,7 @@ crossings: netlist
 	@mkdir -p build/crossings
 	@{ echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  echo "commit $$(git rev-parse --short HEAD)"; \
-	  if [ -z "$$(git status --porcelain)" ]; then echo "changes none"; else echo "changes with uncommitted changes"; fi; \
+	  if [ -z "$$(git status --porcelain -- . ':!doc/crossings.md')" ]; then echo "changes none"; else echo "changes with uncommitted changes"; fi; \
 	} > build/crossings/run.txt
 	@start=$$(date +%s); \
 	lane() { \
