@@ -1,8 +1,8 @@
 # sizes in the schematic's terms: MOS total W, fingers, L; MIM W, L
 array set size {
-    MS          {40 8 0.15}
-    MD          {20 4 0.15}
-    MSA         {8 2 0.15}
+    MS          {20 4 0.15}
+    MD          {10 2 0.15}
+    MSA         {4 1 0.15}
     CH          {24.35 24.35}
     CA          {10.34 10.34}
 
@@ -24,7 +24,7 @@ array set size {
     bm.MBIN     {4 1 0.15}
     bm.MCAS     {20 4 0.15}
     bm.MDIS     {20 4 0.15}
-    bm.CB       {17 17}
+    bm.CB       {16 16}
     bm.C1       {4 4}
     bm.C2       {4 4}
 

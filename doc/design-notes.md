@@ -84,3 +84,45 @@ Removing the estimated wire loads from the schematic, and then extracting the la
 In the schematic without the estimates the dummy over-compensates (+1.13 mV of dummy charge against -0.54 mV of main-switch error). In the extraction it returns almost nothing (-0.04 mV). At the end of the hold the dummy gate swings 0.699 of the input difference, against 0.837 in the schematic, because the held aux level falls further when boot_aux's bottom plate joins CA (0.779 of the input difference against 0.878) and because a_aux is lower. The extraction puts 16.6 fF of wiring on g_dummy (8 fF estimated) and about 20 fF on the bottom plate of boot_aux besides its coupling to the boosted plate (3 fF estimated). Magic also extracts a coupling between the two plates of every MIM on top of the device, 52.5 fF on a bare 24.35 um MIM (4.4 %), which adds in the same proportion to CH, CA and both boost capacitors. g_main carries 26.2 fF of wiring.
 
 The balance is to be set again on the extracted netlist, with the boot_aux capacitor or the load on g_dummy, at every corner. Until then the compensation row fails on the extraction, and the layout fault that lengthens g_dummy (130 % at tt) cannot show a change from pass to fail.
+
+## Open: order margin under the first draw on CA
+
+The order margin is measured from the cut-off of MS (g_main falling through the input plus 0.5 V) to the first draw on CA, which is the earlier of the boot_aux bottom plate moving 10 mV from its level at the start of the hold and the aux node moving 10 mV from its level at the cut-off. Taken that way, the margin is 6.0 ps at tt against the row's 20 ps. The first move is the bottom plate of boot_aux, kicked below ground by the turn-off of MBOT (down to -0.10 V), 6 to 12 ps after the cut-off. MBON connects the plate to the aux node only 47 to 53 ps after the cut-off. On the p half the aux node also moves by 10 mV 13 to 14 ps after the cut-off, through the channel charge of MSA itself.
+
+| Bench | Corner | Netlist | Order margin (ps) | First move |
+|---|---|---|---|---|
+| hold, p at 1.15 V | tt | schematic | 10.6 | boot_aux bottom plate, downward |
+| hold, n at 0.65 V | tt | schematic | 7.8 | boot_aux bottom plate, downward |
+| hold, p at 1.40 V | tt | schematic | 11.6 | boot_aux bottom plate, downward |
+| hold, n at 0.40 V | tt | schematic | 6.0 | boot_aux bottom plate, downward |
+
+## Open: held error depends on the previous sample
+
+The held error of a sample depends on the level of the sample before it. In the comp bench at tt, the first hold after a step from 0.5 to 0.25 V differential reads +0.43 mV and the third +0.03 mV, and the first hold after a step from 0.25 to 1.0 V reads -1.68 mV and the third -0.52 mV. The dummies disabled show the same shift (+0.40 and -1.18 mV), so it comes from the main switch, at about -1.6 mV for each volt of step. The track phase itself settles to 0.0005 mV (settle bench), so the shift arises at the sampling edge. The function staircase, which steps by 0.25 V every period, therefore reads about 0.4 mV below the static hold error at the same level. The cause has not been isolated.
+
+| Bench | Corner | Netlist | Step (V differential) | First hold (mV) | Third hold (mV) |
+|---|---|---|---|---|---|
+| comp, dummies enabled | tt | schematic | 0.5 to 0.25 | +0.429 | +0.034 |
+| comp, dummies enabled | tt | schematic | 0.25 to 1.0 | -1.676 | -0.517 |
+| comp, dummies disabled | tt | schematic | 0.5 to 0.25 | +0.203 | -0.202 |
+| comp, dummies disabled | tt | schematic | 0.25 to 1.0 | -2.691 | -1.513 |
+
+## Open: transient forward bias of the boot_main delay inverters
+
+The stress bench reads a peak forward bias of 334 mV at tt on the drain junction of MDLY1N in boot_main, against the 180 mV that keeps the charge of a forward-biased junction under 0.1 LSB. The delay inverters kick their outputs past the rails when the clock crosses them.
+
+| Bench | Corner | Netlist | Peak forward bias (mV) | Junction |
+|---|---|---|---|---|
+| stress | tt | schematic | 334 | xth.xhalfp.xbm.xmdly1n drain-body |
+
+## Open: misses at the corner crossings
+
+At the crossings of the specification's ranges, the order margin is missed at every corner, and it is negative at ss, 1.62 V, -40 C with low R and C and at tt, -40 C. The first move there is again the downward kick of the boot_aux bottom plate. At ff, 1.98 V, 125 C with low R and C the aux node ends a hold at 0.4 V a side at 93.5 mV, below its 100 mV row, and the hold error of -1.488 mV lies 12 uV inside the specification's 1.5 mV. The compensated residual at 0.5 V differential is 60 % at ss, -40 C with low R and C, where the row is stated at typical only. The whole set of figures is in the corner crossings table.
+
+| Bench | Corner | Netlist | Figure |
+|---|---|---|---|
+| hold | ss, 1.62 V, -40 C, R and C low | schematic | order margin -16.2 ps |
+| hold | tt, 1.8 V, -40 C | schematic | order margin -0.9 ps |
+| hold | ff, 1.98 V, 125 C, R and C low | schematic | order margin 4.5 ps, hold error -1.488 mV |
+| stress | ff, 1.98 V, 125 C, R and C low | schematic | aux node 93.5 mV, 2.43 V across MP of boot_aux, peak forward bias 377 mV |
+| comp | ss, 1.62 V, -40 C, R and C low | schematic | residual 60 % at 0.5 V, 51 % on the slope |
