@@ -34,6 +34,39 @@ With the transistor phase generator and drivers, the error with the dummies disa
 
 Part of the spread comes from the turn-off of boot_main. MP stays on until g_main has fallen below the plate by a threshold, so MDIS also discharges the boost capacitor, whose bottom plate still sits on the input through MBIN while MS conducts. A trial that lifted the gate of MP at the clock edge through a 19 fF capacitor from clkb, with MREL as a weak keeper, moved the error with the dummies disabled to -1.25 mV at tt and +0.44 mV at ff_cold. This confirms the mechanism but did not close the row, and it was not kept.
 
+## Corner spread closed by a narrower main switch
+
+The spread of the error with the dummies disabled scales with the single-ended pedestal, which was -34 mV a side at tt and -46 mV at ff_cold with MS at 40 um. Three attempts were made on the schematic with the estimated wire loads still in place. Each figure is the held differential error at the fourth hold, in mV, with the dummies enabled and disabled, from the comp deck as `signoff sim` writes it (same models and start-up file) run by ngspice at each corner, outside sign-off. The crossings are (a) ss, 1.62 V, -40 C, R and C low, (b) ff, 1.62 V, 125 C, R and C high, (c) ff, 1.98 V, 125 C, R and C low, and (d) tt at -40 C and 125 C.
+
+The first attempt halved MS to 20 um, with MD at 10 um and MSA at 4 um, all else kept. The pedestal fell to -18 mV a side at tt and the error with the dummies disabled to -0.20 (tt), -0.60 (ff_cold) and -0.42 mV (ss_cold) at 0.5 V, but the dummies then over-compensated at tt (+0.21 mV enabled).
+
+The second attempt swept the boot_main capacitor at a boot_aux capacitor of 10 um, at 0.5 V differential. The error with the dummies disabled moves in opposite directions at tt and ff_cold as a_m changes, and the side of 16 um puts both near their smallest.
+
+| boot_main CB side (um) | tt on / off | ss_hot on / off | ss_cold on / off | ff_cold on / off | (c) on / off |
+|---|---|---|---|---|---|
+| 13 | -0.436 / -0.695 | | -0.042 / -0.357 | +1.356 / +1.147 | |
+| 15 | -0.367 / -0.667 | -0.287 / -0.561 | +0.056 / -0.230 | +0.300 / +0.122 | +0.080 / -0.168 |
+| 16 | -0.125 / -0.442 | -0.338 / -0.613 | -0.036 / -0.316 | -0.092 / -0.284 | -0.049 / -0.280 |
+| 17 | +0.117 / -0.195 | -0.362 / -0.639 | -0.138 / -0.416 | -0.390 / -0.595 | -0.256 / -0.480 |
+| 18 | +0.265 / -0.028 | -0.365 / -0.641 | -0.231 / -0.509 | -0.630 / -0.842 | -0.459 / -0.682 |
+| 20 | +0.263 / +0.010 | -0.331 / -0.609 | -0.374 / -0.655 | -0.987 / -1.210 | -0.779 / -1.004 |
+
+The third attempt kept the boot_main capacitor at 16 um and set the boot_aux capacitor back to 12 um for the null at tt. The balance then holds over the range at tt (residual 13, 7 and 8 % at 0.25, 0.5 and 1.0 V) and the enabled error stays within 0.61 mV at 0.5 V at every corner and crossing.
+
+| Corner | 0.25 V on / off | 0.5 V on / off | 1.0 V on / off |
+|---|---|---|---|
+| tt | -0.032 / -0.240 | -0.032 / -0.442 | -0.067 / -0.851 |
+| ss_hot | -0.142 / -0.310 | -0.275 / -0.613 | -0.506 / -1.192 |
+| ss_cold | +0.017 / -0.156 | +0.035 / -0.316 | +0.022 / -0.703 |
+| ff_cold | +0.050 / -0.104 | +0.032 / -0.284 | -0.461 / -1.106 |
+| (a) | -0.038 / -0.151 | -0.089 / -0.322 | -0.301 / -0.799 |
+| (b) | -0.129 / -0.393 | -0.259 / -0.791 | -0.550 / -1.625 |
+| (c) | +0.064 / -0.107 | +0.066 / -0.280 | -0.409 / -1.124 |
+| (d) -40 C | +0.321 / +0.181 | +0.606 / +0.317 | +0.881 / +0.239 |
+| (d) 125 C | +0.097 / -0.071 | +0.154 / -0.184 | -0.021 / -0.709 |
+
+With MS at 40 um the same runs had read -0.765 / -1.218 mV at (d) -40 C and -1.488 mV enabled at (c). The narrower switch also raised the SFDR at tt from 75.4 to 86.0 dB and at ss_hot to 92.1 dB, kept the settling error under 0.001 mV at ss_hot, and lifted the aux node at 0.4 V a side to 183 mV at ff_cold, since the smaller dummy draws less from CA (`signoff sim ... --corner X --samples 0`, schematic). These figures were taken before the wire estimates left the schematic and the layout was extracted. The balance on the extracted layout is in the entries below.
+
 ## Open: MP of boot_aux sees 2.27 V at its turn-on
 
 With MBON in place, the stress bench at tt reports 2.27 V from drain to source on MP of boot_aux, at a turn-on during the full-scale sine (schematic, `signoff sim ... stress --corner tt`). MBON lifts the bottom plate, and with it the boosted plate, to the aux level plus vdd before MP has charged g_dummy, so MP briefly holds the whole boosted level across its channel. MBON trades this against the plate dip that it removed. A weaker or later MBON, or a kick referred to the boosted plate, are the candidates. The row is open.
