@@ -1,24 +1,35 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# a move on the auxiliary side larger than this draws charge from CA
+# a rise of the boot_aux bottom plate larger than this draws charge from CA
 set draw_step 0.01
 
-# first time after a given one that a node lies a step away from a level, or "" if never
-proc departure {time values level step after} {
-    set i [expr {max(0, [lsearch -sorted -real -bisect $time $after])}]
-    set last_time [lindex $time $i]
-    set last [expr {[lindex $values $i] - $level}]
-    foreach t [lrange $time $i+1 end] v [lrange $values $i+1 end] {
-        set offset [expr {$v - $level}]
-        if {$t > $after && abs($offset) >= $step} {
-            set target [expr {$offset > 0 ? $step : -$step}]
-            if {abs($last) >= $step} {
-                return $t
-            }
-            return [expr {$last_time + ($target - $last) * ($t - $last_time) / ($offset - $last)}]
+# First rise of a node by a step above its running minimum, as {time
+# minimum}, or "" if it does not rise that far by the end. The minimum runs
+# from the lowest sample between the start and the reference time.
+proc first_rise {time values step start reference end} {
+    set i [expr {max(0, [lsearch -sorted -real -bisect $time $start])}]
+    set j [expr {max($i, [lsearch -sorted -real -bisect $time $reference])}]
+    set lowest_index $i
+    for {set k $i} {$k <= $j} {incr k} {
+        if {[lindex $values $k] < [lindex $values $lowest_index]} {
+            set lowest_index $k
         }
+    }
+
+    set last_time [lindex $time $lowest_index]
+    set last [lindex $values $lowest_index]
+    set lowest $last
+    foreach t [lrange $time $lowest_index+1 end] v [lrange $values $lowest_index+1 end] {
+        if {$t > $end} {
+            break
+        }
+        if {$v - $lowest >= $step} {
+            set target [expr {$lowest + $step}]
+            return [list [expr {$last_time + ($target - $last) * ($t - $last_time) / ($v - $last)}] $lowest]
+        }
+        set lowest [expr {min($lowest, $v)}]
         set last_time $t
-        set last $offset
+        set last $v
     }
     return ""
 }
@@ -28,7 +39,6 @@ proc side_edges {table side start end track_start} {
     set gate [measure::column $table gmain$side]
     set input [measure::column $table in$side]
     set dummy [measure::column $table gdummy$side]
-    set aux [measure::column $table aux$side]
     set bottom [measure::column $table bot$side]
     set search [expr {$start - 2e-9}]
     set before [list [expr {$start - 1.5e-9}] [expr {$start - 0.5e-9}]]
@@ -37,19 +47,19 @@ proc side_edges {table side start end track_start} {
     # main switch cut-off
     set cut [measure::cross $time [measure::difference $gate $input] 0.5 fall $search]
 
-    # first draw on CA, through the boot_aux bottom plate or on the aux node itself
-    set plate [departure $time $bottom [measure::average $time $bottom {*}$before] $::draw_step $search]
-    set node [departure $time $aux [measure::value_at $time $aux $cut] $::draw_step $cut]
-    if {$plate eq "" && $node eq ""} {
-        measure::fail "neither bot$side nor aux$side moves by [expr {$::draw_step * 1e3}] mV in the hold"
+    # Charge drawn from CA can only flow through MBON and MBIN into the boot_aux
+    # bottom plate and lift it, so neither the kick of the plate below ground nor
+    # a move of the aux node counts. The running minimum starts at the cut-off, or
+    # at the plate's lowest point since the clock edge when that comes earlier, so
+    # that a rise ahead of the cut-off reads as a negative margin. It does not start
+    # at the clock edge itself, because coupling lifts the plate by about 12 mV just
+    # ahead of the cut-off while the aux node rises with it.
+    set rise [first_rise $time $bottom $::draw_step $start $cut $end]
+    if {$rise eq ""} {
+        measure::fail "bot$side never rises [expr {$::draw_step * 1e3}] mV above its lowest level within the hold"
     }
-    if {$node eq "" || ($plate ne "" && $plate <= $node)} {
-        set draw $plate
-        set drawn_by "boot_aux bottom plate"
-    } else {
-        set draw $node
-        set drawn_by "aux node"
-    }
+    lassign $rise draw lowest
+    set kick [expr {max(0.0, [measure::average $time $bottom {*}$before] - $lowest)}]
 
     # dummy swing
     set low [measure::average $time $dummy {*}$before]
@@ -73,7 +83,7 @@ proc side_edges {table side start end track_start} {
 
     dict create \
         order [expr {($draw - $cut) * 1e12}] \
-        drawn_by $drawn_by \
+        kick [expr {$kick * 1e3}] \
         done [expr {($dummy_done - $gate_half) * 1e12}] \
         track [expr {($cut - $on) * 1e9}]
 }
@@ -163,8 +173,8 @@ measure::run {
             foreach side {p n} {
                 set side_edges [dict get $record $side]
                 set order [expr {min($order, [dict get $side_edges order])}]
-                measure::note [format "order margin, %s half at %.3f V: %.4g ps to the first move of the %s" \
-                    $side [dict get $side_edges level] [dict get $side_edges order] [dict get $side_edges drawn_by]]
+                measure::note [format "order margin, %s half at %.3f V: %.2f ps to the rise of the boot_aux bottom plate, after a kick of %.1f mV below its level before the hold" \
+                    $side [dict get $side_edges level] [dict get $side_edges order] [dict get $side_edges kick]]
             }
         }
         set p [dict get $edges p]

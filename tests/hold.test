@@ -20,23 +20,27 @@ proc boosted {side level} {
 # One side of the switch pair, with times in ns after the clk edges. The main
 # gate falls over 0.2 ns from cut after the fall and rises over 0.4 ns from on
 # after the rise. The dummy gate rises over 0.2 ns from dummy. The boot_aux
-# plate moves by kick V over 0.2 ns from plate, and the aux node falls by drop V
-# over 0.2 ns from node.
+# plate is kicked down by kick V over 0.02 ns from plate and rises to top V
+# (the aux level unless given) over 0.2 ns from rise, or never if rise is
+# none. The aux node falls by drop V over 0.2 ns from node.
 proc side {name level timing} {
-    set timing [dict merge {kick 0.5 node 0.4 drop 0.1} $timing]
+    set rest [dict get $::aux_level $name]
+    set timing [dict merge [list kick 0.1 plate 0.12 top $rest node 0.4 drop 0.1] $timing]
     dict with timing {}
     set gate {}
     set dummy_gate {}
     set bottom {}
     set aux_node {}
-    set rest [dict get $::aux_level $name]
     for {set k 0} {$k < $::cycles} {incr k} {
         set next [support::rise [expr {$k + 1}]]
         lappend gate [expr {[support::rise $k] + $on}] 0.4 [boosted $name $level]
         lappend gate [expr {[support::fall $k] + $cut}] 0.2 0.0
         lappend dummy_gate [expr {[support::fall $k] + $dummy}] 0.2 [dict get $::dummy_high $name]
         lappend dummy_gate [expr {$next + 0.2}] 0.2 0.2
-        lappend bottom [expr {[support::fall $k] + $plate}] 0.2 $kick
+        lappend bottom [expr {[support::fall $k] + $plate}] 0.02 [expr {-$kick}]
+        if {$rise ne "none"} {
+            lappend bottom [expr {[support::fall $k] + $rise}] 0.2 $top
+        }
         lappend bottom [expr {$next + 0.2}] 0.2 0.0
         lappend aux_node [expr {[support::fall $k] + $node}] 0.2 [expr {$rest - $drop}]
         lappend aux_node [expr {$next + 0.3}] 0.2 $rest
@@ -79,12 +83,13 @@ proc cut_off {side level cut} {
     expr {$::last_fall + $cut + 0.2 * $share}
 }
 
+# the plate reaches 10 mV above the bottom of its kick on its rise
 proc order_ps {side level timing} {
-    set timing [dict merge {kick 0.5 node 0.4 drop 0.1} $timing]
+    set rest [dict get $::aux_level $side]
+    set timing [dict merge [list kick 0.1 top $rest] $timing]
     dict with timing {}
-    set plate_move [expr {$::last_fall + $plate + 0.2 * 0.01 / abs($kick)}]
-    set node_move [expr {$::last_fall + $node + 0.2 * 0.01 / $drop}]
-    expr {(min($plate_move, $node_move) - [cut_off $side $level $cut]) * 1e3}
+    set draw [expr {$::last_fall + $rise + 0.2 * 0.01 / ($top + $kick)}]
+    expr {($draw - [cut_off $side $level $cut]) * 1e3}
 }
 
 proc done_ps {timing} {
@@ -97,17 +102,20 @@ proc track_ns {side level timing} {
     expr {[cut_off $side $level $cut] - ($::last_rise + $on + 0.36)}
 }
 
+# margin and kick depth from the note of one half
 proc order_note {result side level} {
+    set pattern "^order margin, $side half at $level V: (\\S+) ps to the rise of the boot_aux bottom plate,"
+    append pattern { after a kick of (\S+) mV below its level before the hold$}
     foreach line [split [dict get $result stdout] \n] {
-        if {[regexp "^order margin, $side half at $level V: (\\S+) ps to the first move of the (.*)\$" $line -> value what]} {
-            return [list $value $what]
+        if {[regexp $pattern $line -> value kick]} {
+            return [list $value $kick]
         }
     }
     return "no note for $side at $level V"
 }
 
-set early {cut 0.1 dummy 0.4 on 0.3 plate 0.22}
-set late {cut 0.15 dummy 0.6 on 0.5 plate 0.5 node 0.3}
+set early {cut 0.1 dummy 0.4 on 0.3 plate 0.11 rise 0.25}
+set late {cut 0.15 dummy 0.6 on 0.5 plate 0.17 kick 0.14 rise 0.5 node 0.3}
 
 # pedestal
 
@@ -130,23 +138,23 @@ test hold-2.2 {dummy to auxiliary ratio} -body {
     support::figure $result k_a_aux
 } -match near -result {1.25 1e-6}
 
-# order margin: the plate leads on p, the aux node on n
+# order margin: p rises first, and on n the aux node moves well ahead of the plate
 
-test hold-3.1 {order margin to the plate move, p at 0.5 V} -body {
+test hold-3.1 {order margin to the plate rise, p at 0.5 V} -body {
     lindex [order_note $result p 1.150] 0
 } -match near -result [list [order_ps p 0.5 $early] 0.01]
 
-test hold-3.2 {order margin to the aux node move, n at 0.5 V} -body {
+test hold-3.2 {order margin to the plate rise, n at 0.5 V, past the earlier aux node move} -body {
     lindex [order_note $result n 0.650] 0
 } -match near -result [list [order_ps n 0.5 $late] 0.01]
 
-test hold-3.3 {the first move is named on each side} -body {
+test hold-3.3 {the kick depth is noted on each side} -body {
     list [lindex [order_note $result p 1.150] 1] [lindex [order_note $result n 0.650] 1]
-} -result {{boot_aux bottom plate} {aux node}}
+} -result {100.0 140.0}
 
-test hold-3.4 {the plate margin of p is 124 ps less its cut-off share} -body {
+test hold-3.4 {the margin of p is the plate rise at 251.9 ps less the cut-off at 184.9 ps} -body {
     lindex [order_note $result p 1.150] 0
-} -match near -result [list [expr {(0.224 - 0.1 - 0.2 * (1.0 - 1.649 / 2.864530)) * 1e3}] 0.01]
+} -match near -result [list [expr {(0.25 + 0.2 * 0.01 / 1.04 - 0.1 - 0.2 * (1.0 - 1.649 / 2.864530)) * 1e3}] 0.01]
 
 test hold-3.5 {order margin takes the smallest, here p} -body {
     support::figure $result order_ps
@@ -169,13 +177,17 @@ test hold-3.9 {order margin takes the smaller side, here n} -body {
     support::figure $result order_ps
 } -match near -result [list [expr {min([order_ps n 0.5 $early], [order_ps n 1.0 $early])}] 0.01]
 
-test hold-3.10 {done time takes the larger side, here p} -body {
+test hold-3.10 {n is the smaller side here} -body {
+    expr {min([order_ps n 0.5 $early], [order_ps n 1.0 $early]) < min([order_ps p 0.5 $late], [order_ps p 1.0 $late])}
+} -result 1
+
+test hold-3.11 {done time takes the larger side, here p} -body {
     support::figure $result done_ps
 } -match near -result [list [done_ps $late] 0.01]
 
 # levels: the smaller margin in the 1.0 V record, then in the 0.5 V one
 
-set tight {cut 0.1 dummy 0.4 on 0.3 plate 0.2}
+set tight {cut 0.1 dummy 0.4 on 0.3 plate 0.11 rise 0.23}
 
 test hold-4.1 {the 1.0 V record holds the smallest margin} -body {
     set result [support::run hold [hold_record [support::folder full_low] 0.0 $early $late {} $tight $late]]
@@ -190,37 +202,45 @@ test hold-4.2 {the 0.5 V record holds the smallest margin} -body {
 test hold-4.3 {the 1.0 V record is read at its own levels} -body {
     list [expr {abs([lindex [order_note $result p 1.400] 0] - [order_ps p 1.0 $early]) < 0.01}] \
         [lindex [order_note $result n 0.400] 1]
-} -result {1 {aux node}}
+} -result {1 140.0}
 
 test hold-4.4 {done and track times come from the 0.5 V record only} -body {
     set result [support::run hold [hold_record [support::folder half_only] 0.0 $early $late {} \
-        {cut 0.1 dummy 0.9 on 0.7 plate 0.22} $late]]
+        {cut 0.1 dummy 0.9 on 0.7 plate 0.11 rise 0.25} $late]]
     list [expr {abs([support::figure $result done_ps] - [done_ps $late]) < 0.01}] \
         [expr {abs([support::figure $result track_ns] - min([track_ns p 0.5 $early], [track_ns n 0.5 $late])) < 1e-5}]
 } -result {1 1}
 
-# sign and order of the edges
+# kick, rise and aux node
 
-set kicked {cut 0.1 dummy 0.4 on 0.3 plate 0.2 kick -0.1}
+set kicked {cut 0.1 dummy 0.4 on 0.3 plate 0.19 kick 0.3 rise 0.4}
 
-test hold-5.1 {a plate kicked below ground counts as a move} -body {
+test hold-5.1 {a plate kicked 300 mV below ground after the cut-off counts only from its rise} -body {
     set result [support::run hold [hold_record [support::folder kicked] 0.0 $kicked $late]]
-    support::figure $result order_ps
-} -match near -result [list [order_ps p 0.5 $kicked] 0.01]
+    list [expr {abs([support::figure $result order_ps] - [order_ps p 0.5 $kicked]) < 0.01}] \
+        [expr {[support::figure $result order_ps] > 200}] [lindex [order_note $result p 1.150] 1]
+} -result {1 1 300.0}
 
-test hold-5.2 {a plate move ahead of the cut-off gives a negative margin of its own size} -body {
-    set swapped {cut 0.3 dummy 0.4 on 0.3 plate 0.1}
+test hold-5.2 {a plate rise ahead of the cut-off gives a negative margin of its own size} -body {
+    set swapped {cut 0.3 dummy 0.4 on 0.3 plate 0.05 rise 0.1}
     set result [support::run hold [hold_record [support::folder swapped] 0.0 $swapped $late]]
-    list [expr {[support::figure $result order_ps] < 0}] \
+    list [expr {[support::figure $result order_ps] < -250}] \
         [expr {abs([support::figure $result order_ps] - [order_ps p 0.5 $swapped]) < 0.01}]
 } -result {1 1}
 
-test hold-5.3 {an aux node moving ahead of the plate sets the margin} -body {
-    set node_first {cut 0.1 dummy 0.4 on 0.3 plate 0.5 node 0.2}
+test hold-5.3 {an aux node moving ahead of the plate no longer sets the margin} -body {
+    set node_first {cut 0.1 dummy 0.4 on 0.3 plate 0.11 rise 0.5 node 0.2}
     set result [support::run hold [hold_record [support::folder node_first] 0.0 $node_first $late]]
-    list [expr {abs([support::figure $result order_ps] - [order_ps p 0.5 $node_first]) < 0.01}] \
+    set margin [lindex [order_note $result p 1.150] 0]
+    list [expr {abs($margin - [order_ps p 0.5 $node_first]) < 0.01}] [expr {$margin > 300}]
+} -result {1 1}
+
+test hold-5.4 {a plate that rises without a kick notes a kick of 0 mV} -body {
+    set unkicked {cut 0.1 dummy 0.4 on 0.3 kick 0.0 rise 0.25}
+    set result [support::run hold [hold_record [support::folder unkicked] 0.0 $unkicked $late]]
+    list [expr {abs([support::figure $result order_ps] - [order_ps p 0.5 $unkicked]) < 0.01}] \
         [lindex [order_note $result p 1.150] 1]
-} -result {1 {aux node}}
+} -result {1 0.0}
 
 # options and refusals
 
@@ -257,17 +277,23 @@ test hold-6.5 {a garbled line in the 1.0 V record is refused} -body {
     list [support::refused $result] [string match "*hold_full.dat: line 31*" [dict get $result stderr]]
 } -result {1 1}
 
-test hold-6.6 {neither the plate nor the aux node moving is refused} -body {
-    set still {cut 0.1 dummy 0.4 on 0.3 plate 0.22 kick 0.005 drop 0.005}
+test hold-6.6 {a plate that never rises after its kick is refused} -body {
+    set still {cut 0.1 dummy 0.4 on 0.3 plate 0.11 rise none}
     set result [support::run hold [hold_record [support::folder still] 0.0 $still $late]]
-    list [support::refused $result] [string match "*neither botp nor auxp*" [dict get $result stderr]]
+    list [support::refused $result] [string match "*botp never rises 10*" [dict get $result stderr]]
 } -result {1 1}
 
-test hold-6.7 {a missing file is refused} -body {
+test hold-6.7 {a plate that rises by only 5 mV is refused} -body {
+    set short {cut 0.1 dummy 0.4 on 0.3 plate 0.11 rise 0.25 top -0.095}
+    set result [support::run hold [hold_record [support::folder short] 0.0 $late $short]]
+    list [support::refused $result] [string match "*botn never rises 10*" [dict get $result stderr]]
+} -result {1 1}
+
+test hold-6.8 {a missing file is refused} -body {
     support::refused [support::run hold [support::folder empty]]
 } -result 1
 
-test hold-6.8 {the run folder comes from SIGNOFF_DIR} -setup {
+test hold-6.9 {the run folder comes from SIGNOFF_DIR} -setup {
     set saved [array get env SIGNOFF_DIR]
     set env(SIGNOFF_DIR) [hold_record [support::folder environment] -0.0007 $early $late]
 } -body {
@@ -277,7 +303,7 @@ test hold-6.8 {the run folder comes from SIGNOFF_DIR} -setup {
     array set env $saved
 } -match near -result {-0.7 0.01}
 
-test hold-6.9 {a record with no complete hold is refused} -body {
+test hold-6.10 {a record with no complete hold is refused} -body {
     set folder [support::folder flat]
     support::write_table [file join $folder hold.dat] 10.0 [dict create \
         clk [support::constant 1.8] vinp [support::constant 1.15] vinn [support::constant 0.65] \

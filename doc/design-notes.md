@@ -85,16 +85,21 @@ In the schematic without the estimates the dummy over-compensates (+1.13 mV of d
 
 The balance is to be set again on the extracted netlist, with the boot_aux capacitor or the load on g_dummy, at every corner. Until then the compensation row fails on the extraction, and the layout fault that lengthens g_dummy (130 % at tt) cannot show a change from pass to fail.
 
-## Open: order margin under the first draw on CA
+## Order margin under the first draw on CA
 
-The order margin is measured from the cut-off of MS (g_main falling through the input plus 0.5 V) to the first draw on CA, which is the earlier of the boot_aux bottom plate moving 10 mV from its level at the start of the hold and the aux node moving 10 mV from its level at the cut-off. Taken that way, the margin is 6.0 ps at tt against the row's 20 ps. The first move is the bottom plate of boot_aux, kicked below ground by the turn-off of MBOT (down to -0.10 V), 6 to 12 ps after the cut-off. MBON connects the plate to the aux node only 47 to 53 ps after the cut-off. On the p half the aux node also moves by 10 mV 13 to 14 ps after the cut-off, through the channel charge of MSA itself.
+The order margin runs from the cut-off of MS (g_main falling through the input plus 0.5 V) to the first draw of boot_aux on CA. The draw was first taken as the earlier of the boot_aux bottom plate moving 10 mV either way from its level before the hold and the aux node moving 10 mV from its level at the cut-off. Taken that way, the margin was 6.0 ps at tt in the schematic, against the row's 20 ps. Both criteria fired on moves that draw nothing from CA. The turn-off of MBOT kicks the plate about 0.1 V below ground while it still floats, 6 to 12 ps after the cut-off, and MBON connects it to the aux node only 47 to 53 ps after the cut-off. On the p half the aux node moved by 10 mV 13 to 14 ps after the cut-off, under the channel charge and gate feed-through of MSA, whose gate (g_main, shared with MS) keeps falling. In extracted th_half the plate is also lifted by 11 to 13 mV through coupling 23 to 96 ps ahead of the cut-off, while the aux node rises with it, and the old measure read -49 ps at tt, -29 ps at ff_cold and -99 ps at ss_cold.
 
-| Bench | Corner | Netlist | Order margin (ps) | First move |
-|---|---|---|---|---|
-| hold, p at 1.15 V | tt | schematic | 10.6 | boot_aux bottom plate, downward |
-| hold, n at 0.65 V | tt | schematic | 7.8 | boot_aux bottom plate, downward |
-| hold, p at 1.40 V | tt | schematic | 11.6 | boot_aux bottom plate, downward |
-| hold, n at 0.40 V | tt | schematic | 6.0 | boot_aux bottom plate, downward |
+Charge drawn from CA can only flow through MBON and MBIN into the bottom plate, which then rises toward the aux node. The draw is therefore now the first rise of the plate 10 mV above the lowest level it has reached since the cut-off, and the aux node no longer counts. If the plate's lowest point since the clock edge comes before the cut-off, the running minimum starts there, so that a draw ahead of the cut-off reads as a negative margin. It does not start at the clock edge itself because of the coupling lift. The log gives the margin of each half in each record and the depth of the kick below the plate's level before the hold. A plate that never rises 10 mV within the hold fails the measurement.
+
+After the change the row is met at all three corners, with the smallest margin on the n half at 0.4 V. The 10 mV rise is met early in the plate's recovery from its kick, 30 to 82 ps before the plate is back at ground, so the figure errs on the safe side.
+
+The hold bench saves the plate under its schematic name (xth.xhalfp.xba.bot), which extracted th_half names xth.xhalfp.xba_bot, so `signoff sim signoff/muntrackhold.toml hold --samples 0` stops in ngspice at every corner with no value. The figures below come from the decks that signoff sim wrote for each corner, with the plate saved under its extracted name, run in ngspice and read by the hold measurement.
+
+| Bench | Corner | Netlist | p at 1.15 V (ps) | n at 0.65 V (ps) | p at 1.40 V (ps) | n at 0.40 V (ps) | Order margin (ps) | Kick (mV) |
+|---|---|---|---|---|---|---|---|---|
+| hold | tt | extracted th_half | 49.67 | 47.81 | 50.42 | 46.26 | 46.3 | 141.1 to 141.2 |
+| hold | ff_cold | extracted th_half | 42.06 | 39.84 | 42.88 | 37.98 | 38.0 | 151.6 to 151.9 |
+| hold | ss_cold | extracted th_half | 26.16 | 24.66 | 26.95 | 23.67 | 23.7 | 140.1 to 146.7 |
 
 ## Open: held error depends on the previous sample
 
