@@ -50,21 +50,22 @@ array set size {
     ba.C2       {4 4}
 }
 
-# boost cells, from the switches outward: device, type, drain, gate, source
+# boost cells, from the switches outward: device, type, drain, gate, source; the devices
+# on g come first, then those on bot and top, so that the local tracks stay short
 set boot_main {
-    MCAS n g vdd dis      MDIS n dis clkb vss     MBIN n bot g s
-    MREL n pg g bot       MKICK n pg clk bot      MP p g pg top
-    MPU p pg g top        MPRE n vdd vdd top      MCHG n vdd d1 top
-    MBOT n bot clkbd vss  M1 n vdd d2 d1          M2 n vdd d1 d2
+    MCAS n g vdd dis      MP p g pg top           MPU p pg g top
+    MREL n pg g bot       MBIN n bot g s          MKICK n pg clk bot
+    MBOT n bot clkbd vss  MPRE n vdd vdd top/2    MCHG n vdd d1 top/2
+    MDIS n dis clkb vss   M1 n vdd d2 d1          M2 n vdd d1 d2
     MINVN n clkb clk vss  MINVP p clkb clk vdd
     MDLY1N n clkbm clkb vss  MDLY1P p clkbm clkb vdd
     MDLY2N n clkbd clkbm vss MDLY2P p clkbd clkbm vdd
 }
 set boot_aux {
-    MCAS n g vdd dis      MDIS n dis clkb vss     MBIN n bot g s
-    MBON n bot clkd s     MREL n pg g bot         MKICK n pg clkd bot
-    MP p g pg top         MPU p pg g top          MPRE n vdd vdd top
-    MCHG n vdd d1 top     MBOT n bot clkb vss     M1 n vdd d2 d1
+    MCAS n g vdd dis      MP p g pg top           MPU p pg g top
+    MREL n pg g bot       MBIN n bot g s          MBON n bot clkd s
+    MKICK n pg clkd bot   MBOT n bot clkb vss     MPRE n vdd vdd top/2
+    MCHG n vdd d1 top/2     MDIS n dis clkb vss     M1 n vdd d2 d1
     M2 n vdd d1 d2        MINVN n clkb clk vss    MINVP p clkb clk vdd
     MINVDN n clkd clkb vss   MINVDP p clkd clkb vdd
 }
@@ -75,17 +76,18 @@ array set port_of {
     ba.s aux ba.g g_dummy ba.clk ck_dummy ba.vdd vdd ba.vss vss
 }
 
-# channel tracks under the device row, top to bottom: nets, width; the capacitors
-# below reach the lower ones
+# channel tracks under the device row, top to bottom: nets, width. A bare name stands
+# for that local net of both boost cells. The gate nets take the level next to the
+# devices, with local tracks between them and the supply and clock tracks.
 set tracks {
-    vss 1.0   vdd 0.8   {g_main g_dummy} 0.4   in 0.6   dis 0.4   pg 0.4
-    {clkbm clkd} 0.4   clkbd 0.4   out 0.8   aux 0.4   {ck_main ck_dummy} 0.4
-    clkb 0.4   d2 0.4   d1 0.4   bot 0.4   top 0.4
+    {g_main g_dummy} 0.33   d1 0.33   pg 0.33   bot 0.33   top 0.33
+    {in ba.dis} 0.33   {aux bm.dis} 0.33   {out clkbm clkd} 0.33   clkbd 0.33
+    clkb 0.33   d2 0.33   {ck_main ck_dummy} 0.33   vdd 0.6   vss 0.8
 }
 
-set gap 1.7
-set strap_gap 2.4
-set track_space 0.4
+set gap 1.2
+set strap 1.9
+set track_space 0.35
 set mim_space 2.0
 set out_dir build/layout
 
@@ -166,8 +168,15 @@ proc free_x {xfrom xto y0 y1} {
     error "no free column between $xfrom and $xto"
 }
 
-# local nets of a boost cell share the track of the same name in the other cell
-proc track_y {net} { return $::track_y([lindex [split $net .] end]) }
+# a local net of a boost cell takes its own entry, or else the one of its bare name;
+# top/2 is the far half of top, joined to it through the plate of CB
+proc track_key {net} {
+    set net [lindex [split $net /] 0]
+    if {[info exists ::track_y($net)]} { return $net }
+    return [lindex [split $net .] end]
+}
+
+proc track_y {net} { return $::track_y([track_key $net]) }
 
 proc land {net x} { lappend ::landing($net) $x }
 
@@ -188,10 +197,11 @@ proc stub1 {net x y} {
     land $net $x
 }
 
-# MOS in its own guard ring, ring bottom on the row line y = 0, gate drop on the left,
-# ring tap on the right; where is {left X}, {right X} or {stripe K X} for the ring's
-# outer edges or the centre of one source or drain stripe
-proc mos {name type wtot nf l where stripe_nets gate ring} {
+# MOS in its own guard ring, ring bottom on the row line y = 0, gate drop on the left and
+# ring tap on the right (mirrored where flip is 1); where is {left X}, {right X} or
+# {stripe K X} for the ring's outer edges or the centre of one source or drain stripe
+proc mos {name type wtot nf l where stripe_nets gate ring {flip 0}} {
+    set side [expr {$flip ? -1 : 1}]
     set w [expr {double($wtot) / $nf}]
     set gen [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
     lassign [generate $name $gen w $w l $l nf $nf viagb 100] x0 y0 x1 y1
@@ -216,27 +226,31 @@ proc mos {name type wtot nf l where stripe_nets gate ring} {
     }
 
     # gate pads, alternating top and bottom on several fingers
-    set xg [expr {$cx - $rx - 0.45}]
+    set xg [expr {$cx - $side * ($rx + 0.45)}]
     set ytop [expr {$cy + $w / 2 + 0.275}]
     set ybot [expr {$cy - $w / 2 - 0.275}]
     set half [expr {($l + 0.14) / 2}]
     if {$nf == 1} {
-        hwire metal1 $ytop [expr {$xg - 0.115}] [expr {$cx + $half}] 0.23
+        hwire metal1 $ytop [expr {$xg - $side * 0.115}] [expr {$cx + $side * $half}] 0.23
         # the unused bottom pad alone is under the metal1 minimum area
         rect metal1 [expr {$cx - $half}] [expr {$ybot - 0.195}] [expr {$cx + $half}] [expr {$ybot + 0.115}]
     } else {
         for {set j 0} {$j < $nf} {incr j} {
-            set xj [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch + $half}]
-            if {$j % 2} { set xtop $xj } else { set xbot $xj }
+            set xj [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch + $side * $half}]
+            if {$j % 2} {
+                if {![info exists xtop] || $side * ($xj - $xtop) > 0} { set xtop $xj }
+            } elseif {![info exists xbot] || $side * ($xj - $xbot) > 0} {
+                set xbot $xj
+            }
         }
-        hwire metal1 $ytop [expr {$xg - 0.115}] $xtop 0.23
-        hwire metal1 $ybot [expr {$xg - 0.115}] $xbot 0.23
+        hwire metal1 $ytop [expr {$xg - $side * 0.115}] $xtop 0.23
+        hwire metal1 $ybot [expr {$xg - $side * 0.115}] $xbot 0.23
     }
     stub1 $gate $xg [expr {$ytop + 0.115}]
 
     # ring tap
-    set xt [expr {$cx + $rx + 0.45}]
-    hwire metal1 [expr {$cy - $ry}] [expr {$cx + $rx - 0.1}] $xt 0.23
+    set xt [expr {$cx + $side * ($rx + 0.45)}]
+    hwire metal1 [expr {$cy - $ry}] [expr {$cx + $side * ($rx - 0.1)}] $xt 0.23
     via1 $xt [expr {$cy - $ry}]
     stub2 $ring $xt [expr {$cy - $ry}]
 
@@ -244,8 +258,10 @@ proc mos {name type wtot nf l where stripe_nets gate ring} {
 }
 
 # MIM with its metal3 plate's top edge at ytop and one side at where ({left X} or
-# {right X}); tabs above the plate reach the channel
-proc mim {name w l where ytop topnet botnet} {
+# {right X}); tabs above the plate reach the channel, both at the end named by near (left,
+# right or an x to start from); a second top net takes a tab at the far end, so that the
+# plate joins the two halves of its net
+proc mim {name w l where ytop topnet botnet near {far ""}} {
     lassign [generate $name sky130_fd_pr__cap_mim_m3_1 w $w l $l] x0 y0 x1 y1
     set width [expr {$x1 - $x0}]
     lassign $where rule value
@@ -256,21 +272,37 @@ proc mim {name w l where ytop topnet botnet} {
     set y1 $ytop
     set ystack [expr {$y1 + 1.4}]
 
+    if {$near eq "right"} {
+        set xb [free_x [expr {$x1 - 0.4}] [expr {$x0 + 0.4}] $ystack [track_y $botnet]]
+        used $xb $ystack [track_y $botnet]
+        set xtop [free_x [expr {min($xb - 1.0, $x0 + $w - 0.3)}] [expr {$x0 + 0.6}] $ystack [track_y $topnet]]
+        set xfar [expr {$x0 + 0.6}]
+    } else {
+        set start [expr {$near eq "left" ? $x0 + 0.6 : max($near, $x0 + 0.6)}]
+        set xtop [free_x $start [expr {$x1 - 0.4}] $ystack [track_y $topnet]]
+        used $xtop $ystack [track_y $topnet]
+        set xb [free_x [expr {$xtop + 1.0}] [expr {$x1 - 0.4}] $ystack [track_y $botnet]]
+        set xfar [expr {$x0 + $w - 0.3}]
+    }
+
     # bottom plate on metal3
-    set xb [free_x [expr {$x1 - 0.4}] [expr {$x0 + 0.4}] $ystack [track_y $botnet]]
     vwire metal3 $xb [expr {$y1 - 0.1}] [expr {$ystack + 0.25}] 0.6
     via2 $xb $ystack
     stub2 $botnet $xb $ystack
 
     # top plate on metal4, dropped to metal2 beyond the plate
     used $xb $ystack [track_y $topnet]
-    set xtop [free_x [expr {$x0 + 0.6}] [expr {$x1 - 0.4}] $ystack [track_y $topnet]]
-    vwire metal4 $xtop [expr {$y1 - 0.6}] [expr {$ystack + 0.165}] 0.6
-    via3 $xtop $ystack
-    via2 $xtop $ystack
-    rect metal3 [expr {$xtop - 0.25}] [expr {$ystack - 0.25}] [expr {$xtop + 0.25}] [expr {$ystack + 0.25}]
-    stub2 $topnet $xtop $ystack
+    mim_top $topnet $xtop $y1 $ystack
+    if {$far ne ""} { mim_top $far [free_x $xfar $xtop $ystack [track_y $far]] $y1 $ystack }
     return [list $x0 $x1]
+}
+
+proc mim_top {net x y1 ystack} {
+    vwire metal4 $x [expr {$y1 - 0.6}] [expr {$ystack + 0.165}] 0.6
+    via3 $x $ystack
+    via2 $x $ystack
+    rect metal3 [expr {$x - 0.25}] [expr {$ystack - 0.25}] [expr {$x + 0.25}] [expr {$ystack + 0.25}]
+    stub2 $net $x $ystack
 }
 
 proc net_of {cell net} {
@@ -330,42 +362,37 @@ foreach {nets width} $tracks {
 }
 set channel_bottom [expr {$y + $track_space}]
 
-# switches: MSA, MS and MD side by side on the output track
-set msa [mos MSA n {*}$size(MSA) {left 0} {in aux} g_main vss]
-set ms [mos MS n {*}$size(MS) [list left [expr {[lindex $msa 6] + $gap}]] {in out} g_main vss]
-set md [mos MD n {*}$size(MD) [list left [expr {[lindex $ms 6] + $gap}]] {out out} g_dummy vss]
+# switches: MS, MSA and MD side by side; MD is mirrored so that both gate drops face
+# their boost cells
+set ms [mos MS n {*}$size(MS) {left 0} {in out} g_main vss]
+set msa [mos MSA n {*}$size(MSA) [list left [expr {[lindex $ms 6] + $gap}]] {in aux} g_main vss]
+set md [mos MD n {*}$size(MD) [list left [expr {[lindex $msa 6] + $gap}]] {out out} g_dummy vss 1]
 
-# the gate straps: from the nearest g stripe of each MCAS to its switch's gate drop, equal length
-set bm [boost bm $boot_main left [list right [expr {[lindex $msa 5] - $strap_gap}]]]
-lassign [dict get $bm MCAS] cx
+# the gate straps: from each switch's gate drop to the nearest g stripe of its MCAS, equal length
 set nf [lindex $size(bm.MCAS) 1]
-set g_main_stub [expr {$cx + (($nf - 1) - $nf / 2.0) * ([lindex $size(bm.MCAS) 2] + ($nf == 1 ? 0.29 : 0.33))}]
-set strap [expr {[lindex $ms 4] - $g_main_stub}]
+set bm [boost bm $boot_main left [list stripe [expr {$nf - 1}] [expr {[lindex $ms 4] - $strap}]]]
 set ba [boost ba $boot_aux right [list stripe 1 [expr {[lindex $md 4] + $strap}]]]
-if {[lindex [dict get $ba MCAS] 4] - 0.115 < [lindex $md 6] + 0.6} {
-    error "boot_aux overlaps MD; widen strap_gap"
-}
 puts "gate straps [format %.2f $strap] um on metal3"
 
-# capacitors under the channel
+# capacitors under the channel, each boost capacitor under its own cell's bot and top devices
 set ymim [expr {$channel_bottom - $mim_space}]
 lassign $size(CH) w l
-set xch [expr {([lindex $ms 0] + [lindex $md 0]) / 2 - $w / 2 - 1}]
-lassign [mim CH {*}$size(CH) [list left $xch] $ymim out vss] ch0 ch1
-lassign [mim CA {*}$size(CA) [list right [expr {$ch0 - $mim_space}]] $ymim aux vss] ca0 ca1
-lassign [mim bm.CB {*}$size(bm.CB) [list right [expr {$ca0 - $mim_space}]] $ymim bm.top bm.bot] x0 x1
-lassign [mim bm.C1 {*}$size(bm.C1) [list right [expr {$x0 - $mim_space}]] $ymim bm.d1 bm.clkb] x0 x1
-lassign [mim bm.C2 {*}$size(bm.C2) [list right [expr {$x0 - $mim_space}]] $ymim bm.d2 ck_main] x0 x1
-lassign [mim ba.CB {*}$size(ba.CB) [list left [expr {$ch1 + $mim_space}]] $ymim ba.top ba.bot] x0 x1
-lassign [mim ba.C1 {*}$size(ba.C1) [list left [expr {$x1 + $mim_space}]] $ymim ba.d1 ba.clkb] x0 x1
-lassign [mim ba.C2 {*}$size(ba.C2) [list left [expr {$x1 + $mim_space}]] $ymim ba.d2 ck_dummy] x0 x1
+set xch [expr {([lindex $ms 5] + [lindex $md 6]) / 2 - $w / 2}]
+lassign [mim CH {*}$size(CH) [list left $xch] $ymim out vss [lindex $ms 0]] ch0 ch1
+lassign [mim bm.CB {*}$size(bm.CB) [list right [expr {$ch0 - $mim_space}]] $ymim bm.top bm.bot right bm.top/2] x0 x1
+lassign [mim bm.C1 {*}$size(bm.C1) [list right [expr {$x0 - $mim_space}]] $ymim bm.d1 bm.clkb right] x0 x1
+lassign [mim bm.C2 {*}$size(bm.C2) [list right [expr {$x0 - $mim_space}]] $ymim bm.d2 ck_main right] x0 x1
+lassign [mim ba.CB {*}$size(ba.CB) [list left [expr {$ch1 + $mim_space}]] $ymim ba.top ba.bot left ba.top/2] x0 x1
+lassign [mim CA {*}$size(CA) [list left [expr {$x1 + $mim_space}]] $ymim aux vss left] x0 x1
+lassign [mim ba.C1 {*}$size(ba.C1) [list left [expr {$x1 + $mim_space}]] $ymim ba.d1 ba.clkb left] x0 x1
+lassign [mim ba.C2 {*}$size(ba.C2) [list left [expr {$x1 + $mim_space}]] $ymim ba.d2 ck_dummy left] x0 x1
 
 # channel tracks, each from its first stub to its last
 foreach net [array names landing] {
     set xs [lsort -real $landing($net)]
-    set base [lindex [split $net .] end]
-    hwire metal3 [track_y $net] [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}] $track_w($base)
-    set track_x0($net) [expr {[lindex $xs 0] - 0.4}]
+    set x0 [expr {[lindex $xs 0] - 0.25}]
+    hwire metal3 [track_y $net] $x0 [expr {[lindex $xs end] + 0.25}] $track_w([track_key $net])
+    set track_x0($net) $x0
 }
 
 # ports on their tracks, in the order of the schematic
