@@ -272,6 +272,8 @@ proc mim {name w l where ytop topnet botnet near {far ""}} {
     set y1 $ytop
     set ystack [expr {$y1 + 1.4}]
 
+    # a top tab that ends just short of the plate's metal4 edge leaves a sliver under
+    # the metal4 minimum width, so both top tabs stay wholly over the plate
     if {$near eq "right"} {
         set xb [free_x [expr {$x1 - 0.4}] [expr {$x0 + 0.4}] $ystack [track_y $botnet]]
         used $xb $ystack [track_y $botnet]

@@ -68,7 +68,7 @@ The first tabs dropped each MIM plate to metal2 through a via stack 1.0 um above
 
 ## No free column for the doubler capacitors' stubs
 
-With vss as the lowest track of the channel, the tap of every guard ring crossed the whole channel on metal2, and the 4 um doubler capacitors below found no column for their own stubs. The channel now has vss and vdd at the top, next to the devices, and the tracks that the capacitors reach at the bottom.
+With vss as the lowest track of the channel, the tap of every guard ring crossed the whole channel on metal2, and the 4 um doubler capacitors below found no column for their own stubs. The channel then had vss and vdd at the top. Since the rework of the wiring below, vss and vdd are again its two lowest tracks, so that no gate or plate track runs beside them. The capacitors find their columns because each tab now starts at the end of its plate that faces its devices and the channel holds 14 levels instead of 16.
 
 ## Compensation balance moved after extraction
 
@@ -84,6 +84,39 @@ Removing the estimated wire loads from the schematic, and then extracting the la
 In the schematic without the estimates the dummy over-compensates (+1.13 mV of dummy charge against -0.54 mV of main-switch error). In the extraction it returns almost nothing (-0.04 mV). At the end of the hold the dummy gate swings 0.699 of the input difference, against 0.837 in the schematic, because the held aux level falls further when boot_aux's bottom plate joins CA (0.779 of the input difference against 0.878) and because a_aux is lower. The extraction puts 16.6 fF of wiring on g_dummy (8 fF estimated) and about 20 fF on the bottom plate of boot_aux besides its coupling to the boosted plate (3 fF estimated). Magic also extracts a coupling between the two plates of every MIM on top of the device, 52.5 fF on a bare 24.35 um MIM (4.4 %), which adds in the same proportion to CH, CA and both boost capacitors. g_main carries 26.2 fF of wiring.
 
 The balance is to be set again on the extracted netlist, with the boot_aux capacitor or the load on g_dummy, at every corner. Until then the compensation row fails on the extraction, and the layout fault that lengthens g_dummy (130 % at tt) cannot show a change from pass to fail.
+
+## Wiring on the gate and boost nodes
+
+The first layout ran every net on one channel below the device row, each track from its first stub to its last, with the boost capacitors at the far ends of the row. The extracted wiring on g_dummy and on both plates of the boot_aux capacitor drew so much charge from CA that the dummy returned almost nothing. In the reworked layout the devices of each boost cell that sit on g come first from the switch, then those on bot and top (MCAS, MP, MPU, MREL, MBIN, MBON, MKICK, MBOT, MPRE, MCHG). MS, MSA and MD stand in that order, with MD mirrored so that both gate drops face their own boost cell, and both gate straps are 1.90 um of metal3. Each boost capacitor lies beside CH, under its own cell's bot and top devices. Its top plate carries a second tab at the far end for MPRE and MCHG, so that the plate joins the two halves of the top net. The gate tracks take the level next to the devices with d1 below them, and vss, vdd and the clocks lie at the bottom of the channel. Tracks are 0.33 um wide (the metal3 pad of via2) at 0.35 um spacing, and guard rings stand 1.2 um apart.
+
+Capacitance in fF on each net from Magic's extraction (`signoff extract signoff/th_half.toml th_half`, capacitance only), before and after the rework. "Less pair" leaves out every capacitor between the two plates of the net's MIM, and "less bare" leaves out only the plate-to-plate coupling that Magic extracts on a bare MIM of that size (13.41 fF at 12 um, 23.28 fF at 16 um, 10.11 fF at 10.34 um, 52.55 fF at 24.35 um).
+
+| Net | Before, all | Before, less pair | Before, less bare | After, all | After, less pair | After, less bare |
+|---|---|---|---|---|---|---|
+| g_dummy | 15.73 | 15.73 | 15.73 | 10.35 | 10.35 | 10.35 |
+| xba_bot | 36.99 | 20.12 | 23.58 | 29.79 | 15.72 | 16.38 |
+| xba_top | 34.83 | 17.95 | 21.42 | 30.96 | 16.88 | 17.55 |
+| aux | 25.40 | 9.54 | 15.29 | 24.37 | 9.45 | 14.26 |
+| g_main | 23.98 | 23.98 | 23.98 | 17.48 | 17.48 | 17.48 |
+| xbm_bot | 46.59 | 20.12 | 23.31 | 41.22 | 17.32 | 17.94 |
+| xbm_top | 46.32 | 19.84 | 23.04 | 43.09 | 19.19 | 19.81 |
+| out | 68.17 | 9.07 | 15.62 | 66.08 | 8.24 | 13.53 |
+| in | 16.49 | 16.49 | 16.49 | 15.75 | 15.75 | 15.75 |
+
+The drawn area went from 7438 to 5880 um2. Part of every figure is fixed by the devices and the capacitors themselves, not by the wires. Extracted alone with the same settings, the bare 12 um MIM puts 4.77 fF from its bottom plate and 1.22 fF from its top plate to the substrate. The source and drain stripes of the devices on a net couple to their neighbours by about 0.16 fF for each micron of finger (0.77 fF between two 5 um stripes), and a PMOS well adds 1.4 to 2.8 fF to top. Summed over the devices, that share is roughly 4 fF on g_dummy, 8 fF on g_main, 8 fF on xba_bot and 6 fF on xba_top. The wiring of g_dummy is therefore down from about 12 to about 6 fF. A second row facing the channel from below would halve the length of the gate, bot and top tracks again.
+
+Compensation at tt on the extracted th_half (`signoff sim signoff/muntrackhold.toml comp --corner tt --samples 0`, and the hold deck that signoff left, run with ngspice and measured by the hold measurement script):
+
+| Run | Layout | err_on_mv | err_off_mv | residual_pct | err_mv (hold) | a_m | k_a_aux | order_ps |
+|---|---|---|---|---|---|---|---|---|
+| comp, hold | before | -0.483 | -0.457 | 105.7 | -0.518 | 0.908 | 0.909 | -49.2 |
+| comp, hold | after | -0.539 | -0.824 | 65.4 | -0.557 | 0.916 | 0.926 | -14.2 |
+
+Less wiring on g_main raises the error of the main switch alone (err_off_mv) from -0.46 to -0.82 mV, and the dummy now returns 0.28 mV of it. The residual is still above the row's 25 %, so the balance has to be set again, with the boot_aux capacitor or the wiring of g_dummy.
+
+## Open: hold bench on the extracted core
+
+The hold bench probes the bottom plate of boot_aux as xth.xhalfp.xba.bot, a name that only the schematic netlist has. In the extracted netlist the node is xba_bot, so `signoff sim signoff/muntrackhold.toml hold` stops with "no such vector botp" on the extraction. The hold figures above come from a copy of the deck that signoff left, with the probe renamed to xba_bot.
 
 ## Open: order margin under the first draw on CA
 
