@@ -24,7 +24,7 @@ array set size {
     bm.MBIN     {4 1 0.15}
     bm.MCAS     {20 4 0.15}
     bm.MDIS     {20 4 0.15}
-    bm.CB       {16 16}
+    bm.CB       {14 14}
     bm.C1       {4 4}
     bm.C2       {4 4}
 
@@ -45,7 +45,7 @@ array set size {
     ba.MINVDP   {2 1 0.15}
     ba.MINVDN   {1 1 0.15}
     ba.MBON     {2 1 0.15}
-    ba.CB       {12 12}
+    ba.CB       {20 20}
     ba.C1       {4 4}
     ba.C2       {4 4}
 }
