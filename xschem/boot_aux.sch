@@ -62,8 +62,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=12 L
 T {295 fF sets the dummy gate gain so that the dummy charge matches the main switch at tt} 730 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -70 0 1 {name=l29 lab=top}
 C {lab_pin.sym} 700 -10 0 1 {name=l30 lab=bot}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds the bottom plate while charging, half of the main cell} 740 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds the bottom plate while charging; 1 um, so its channel charge at release dips the light plate less} 740 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 100 0 0 {name=l31 lab=clkb}
 C {lab_pin.sym} 720 70 0 1 {name=l32 lab=bot}
 C {lab_pin.sym} 720 130 0 1 {name=l33 lab=vss}
@@ -141,3 +141,9 @@ C {lab_pin.sym} 1280 60 0 0 {name=l97 lab=clkd}
 C {lab_pin.sym} 1320 30 0 1 {name=l98 lab=bot}
 C {lab_pin.sym} 1320 90 0 1 {name=l99 lab=s}
 C {lab_pin.sym} 1320 60 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MLIFT W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lifts g toward vdd - vt from the supply while MP turns on, so MP never holds the whole boosted level and CA gives less charge to g; 5 um keeps MP under 2.1 V at ff and 125 C, wider moves k a_aux} 1340 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 -60 0 0 {name=l101 lab=clkd}
+C {lab_pin.sym} 1320 -90 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1320 -30 0 1 {name=l103 lab=g}
+C {lab_pin.sym} 1320 -60 0 1 {name=l104 lab=vss}

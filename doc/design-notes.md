@@ -34,9 +34,21 @@ With the transistor phase generator and drivers, the error with the dummies disa
 
 Part of the spread comes from the turn-off of boot_main. MP stays on until g_main has fallen below the plate by a threshold, so MDIS also discharges the boost capacitor, whose bottom plate still sits on the input through MBIN while MS conducts. A trial that lifted the gate of MP at the clock edge through a 19 fF capacitor from clkb, with MREL as a weak keeper, moved the error with the dummies disabled to -1.25 mV at tt and +0.44 mV at ff_cold. This confirms the mechanism but did not close the row, and it was not kept.
 
-## Open: MP of boot_aux sees 2.27 V at its turn-on
+## MP of boot_aux held the boosted level at its turn-on
 
-With MBON in place, the stress bench at tt reports 2.27 V from drain to source on MP of boot_aux, at a turn-on during the full-scale sine (schematic, `signoff sim ... stress --corner tt`). MBON lifts the bottom plate, and with it the boosted plate, to the aux level plus vdd before MP has charged g_dummy, so MP briefly holds the whole boosted level across its channel. MBON trades this against the plate dip that it removed. A weaker or later MBON, or a kick referred to the boosted plate, are the candidates. The row is open.
+With MBON in place, the stress bench reported 2.27 V from drain to source on MP of boot_aux at tt and 2.43 V at ff_cold, at a turn-on during the full-scale sine. Bottom and top plate form a light floating pair once MBOT lets go, so MBON, the charge that MKICK takes from pg and the coupling of clkd lift both plates by several hundred millivolts within a few picoseconds, before MP has charged g_dummy. MP then holds the whole boosted level across its channel. A weaker MBON (0.42 um) and an MBON gated by a slower inverter brought MP to 2.16 and 2.13 V at tt but not below 2.30 V at ff_cold, and the weaker MBON let the plate dip to -0.16 V again. Holding the plate with MBOT until MP conducts drained CA through MBIN and MBOT (aux node 46 mV at ff_cold).
+
+MLIFT (5 um, gate clkd) now lifts g_dummy from vdd toward vdd less a threshold while MP turns on. The top plate and g_dummy then rise together, and MLIFT turns off once g_dummy passes vdd less a threshold. g_dummy takes its first charge from the supply, not from CA, so the aux node also ends higher. MBOT was narrowed to 1 um, so its channel charge at release dips the plate less (MKICK from 2.10 to 2.09 V at ff_cold). A wider MLIFT lowers MP further but moves k a_aux (6 um: 0.9235).
+
+| Bench, corner (schematic) | Before | After |
+|---|---|---|
+| stress, tt: MP of boot_aux, V | 2.27 | 1.94 |
+| stress, ff_cold: MP of boot_aux, V | 2.43 | 2.09 |
+| stress, ff, 1.98 V, 125 C, R and C low: MP of boot_aux, V | 2.43 | 2.09 |
+| stress, tt: aux node at 0.4 V per side, mV | 144 | 212 |
+| stress, ff_cold: aux node at 0.4 V per side, mV | 96 | 187 |
+| hold, tt: a_m, k a_aux | 0.9238, 0.9260 | 0.9237, 0.9247 |
+| comp, tt: error with dummies on, off, mV | -0.004, -0.483 | -0.028, -0.483 |
 
 ## Open: stack node in the enable latch
 
