@@ -36,27 +36,42 @@ Part of the spread comes from the turn-off of boot_main. MP stays on until g_mai
 
 ## MP of boot_aux held the boosted level at its turn-on
 
-With MBON in place, the stress bench reported 2.27 V from drain to source on MP of boot_aux at tt and 2.43 V at ff_cold, at a turn-on during the full-scale sine. Bottom and top plate form a light floating pair once MBOT lets go, so MBON, the charge that MKICK takes from pg and the coupling of clkd lift both plates by several hundred millivolts within a few picoseconds, before MP has charged g_dummy. MP then holds the whole boosted level across its channel. A weaker MBON (0.42 um) and an MBON gated by a slower inverter brought MP to 2.16 and 2.13 V at tt but not below 2.30 V at ff_cold, and the weaker MBON let the plate dip to -0.16 V again. Holding the plate with MBOT until MP conducts drained CA through MBIN and MBOT (aux node 46 mV at ff_cold).
+With MBON in place, the stress bench reported 2.27 V from drain to source on MP of boot_aux at tt and 2.43 V at ff_cold, at a turn-on during the full-scale sine. Bottom and top plate form a light floating pair once MBOT lets go, so MBON, the charge that MKICK takes from pg and the coupling of clkd lift both plates by several hundred millivolts within a few picoseconds, before MP has charged g_dummy. MP then holds the whole boosted level across its channel. A weaker MBON (0.42 um) and an MBON gated by a slower inverter brought MP to 2.16 and 2.13 V at tt but not below 2.30 V at ff_cold, and the weaker MBON let the plate dip to -0.16 V again. Holding the plate with MBOT until MP conducts drained CA through MBON and MBIN into MBOT (aux node 46 to 79 mV at ff_cold).
 
 MLIFT (5 um, gate clkd) now lifts g_dummy from vdd toward vdd less a threshold while MP turns on. The top plate and g_dummy then rise together, and MLIFT turns off once g_dummy passes vdd less a threshold. g_dummy takes its first charge from the supply, not from CA, so the aux node also ends higher. MBOT was narrowed to 1 um, so its channel charge at release dips the plate less (MKICK from 2.10 to 2.09 V at ff_cold). A wider MLIFT lowers MP further but moves k a_aux (6 um: 0.9235).
 
 | Bench, corner (schematic) | Before | After |
 |---|---|---|
-| stress, tt: MP of boot_aux, V | 2.27 | 1.94 |
-| stress, ff_cold: MP of boot_aux, V | 2.43 | 2.09 |
+| stress, tt: MP of boot_aux, V | 2.27 | 1.90 |
+| stress, ss_hot: MP of boot_aux, V | | 1.72 |
+| stress, ss_cold: MP of boot_aux, V | | 1.72 |
+| stress, ff_cold: MP of boot_aux, V | 2.43 | 2.06 |
 | stress, ff, 1.98 V, 125 C, R and C low: MP of boot_aux, V | 2.43 | 2.09 |
 | stress, tt: aux node at 0.4 V per side, mV | 144 | 212 |
+| stress, ss_hot: aux node at 0.4 V per side, mV | | 234 |
+| stress, ss_cold: aux node at 0.4 V per side, mV | | 241 |
 | stress, ff_cold: aux node at 0.4 V per side, mV | 96 | 187 |
+| stress, ff, 1.98 V, 125 C, R and C low: aux node at 0.4 V per side, mV | 94 | 184 |
 | hold, tt: a_m, k a_aux | 0.9238, 0.9260 | 0.9237, 0.9247 |
 | comp, tt: error with dummies on, off, mV | -0.004, -0.483 | -0.028, -0.483 |
 
 ## Open: stack node in the enable latch
 
-The same run reports a forward bias of 0.010 mV at a phase end, on the source of the stack device under the keeper of the enable latch in drivers. The node between XM35 and XM36 settles toward ground through XM36 and is still 10 uV below it 0.2 ns before the clock edge. The row limit is 0 mV, so the row is open until the node is tied or given time to settle.
+The stress bench reports a forward bias at a phase end on the node between XM35 and XM36 in drivers: 0.010 mV at tt, 0.0036 mV at ss_hot, 0.0084 mV at ss_cold and 0.025 mV at ff_cold. The node is held at ground by XM36 and carries only a fraction of a femtofarad, so its time constant is a few picoseconds against a time step of about 30 ps. The trapezoidal rule then leaves an undamped numerical oscillation on it, of alternating sign from one time step to the next (about 14 uV at tt, 0.2 ns before the edge), and the value read at the phase end depends on where it falls between two points. The same deck with the gear method reads 0.00015 mV, on track_n of drivers. Swapping XM35 and XM36, so that the stack node sits under the enable device, moved the oscillation without removing it (0.0072 mV at tt).
+
+Every node held at a rail through a conducting device shows the same oscillation at the microvolt level. After the stack node, the largest at a phase end are the stack of the dummy NAND (XM15, XM16) and the output of XM19 in drivers (3 uV at tt), XM21 and XM23 of phase_gen (9 and 4 uV at ff_cold), clkb of boot_aux and the drain of MPU of boot_main (9 and 7 uV at ff_cold). No node sits beyond a rail at a phase end because of a physical current. The row stays open until the integration method or its tolerances are settled for the whole project.
 
 ## Open: doubler at the first clock edges after power-up
 
-The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors. MPRE holds the boosted plate near vdd less a threshold from power-up, and MCHG of boot_main then peaks at 2.07 V from gate to source at ff_cold. The doubler itself is not yet protected. Its two nodes idle below their steady levels, so the first lift spreads them by more than vdd. At ff_cold the cross-coupled devices reach 2.35 V (boot_aux) and 2.22 V (boot_main) from gate to source at the first edges, and MCHG of boot_aux 2.20 V (read from the stress record of the CI run). A start-up level for the doubler nodes, or a smaller lift with a stronger MCHG, are the candidates.
+The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors. MPRE holds the boosted plate near vdd less a threshold from power-up. The doubler itself is not yet protected. At power-up the node on the high clock plate (d1 of boot_aux, d2 of boot_main) follows the supply ramp to about 0.95 vdd instead of 2 vdd, and the other node sits at vdd less a threshold. At the first edge the low node falls by the whole lift, to about 0.15 V, in 20 ps, faster than the cross-coupled device can refill it, while the other node is lifted to about 3.0 V. The cross-coupled devices then reach 2.17 V (boot_aux, tt), 2.35 V (boot_aux, ff_cold), 2.41 V (boot_aux, ff, 1.98 V, 125 C) and 2.22 V (boot_main, ff_cold) from gate to source. MCHG of boot_aux reaches 2.13 V at ff_cold on the next edge, because the boosted plate still sits near vdd less a threshold when d1 is lifted.
+
+A diode-connected NMOS from vdd on each doubler node (1 and 2 um) changed little (2.31 and 2.25 V at ff_cold), because the plate charge of C1 leaves within 20 ps. Driving each doubler capacitor from its own inverter, with a slow edge where the node lifts and a fast edge where MCHG must turn off, brought the cross-coupled devices and MCHG to 2.02 to 2.05 V at ff_cold. The bottom plates of C1 and C2 then float during the fast edge of the other node, and their driver devices reached 2.11 to 2.27 V. That drive also takes C1 off clkb, which moved the hold error at tt from -0.03 to +0.14 mV (see the delay inverters below), so it was not kept. The row stays open.
+
+## Open: Miller kick of the delay inverters of boot_main
+
+The first delay inverter of boot_main (MDLY1P and MDLY1N, L 0.6 um) couples each clkb edge into clkbm through its gate-drain capacitance, so clkbm overshoots the rails by 0.36 to 0.38 V and forward-biases the drains transiently. At ff_cold it also sets 2.34 V on MDLY1P and MDLY2P, and MBOT of boot_main reaches 2.21 V from gate to source because the bottom plate kicks clkbd through MBOT while the weak second stage holds it. A first stage of the same gate area with four times the drive and a MIM load on clkbm, or a short-channel first stage with a MIM load, removes the kick (2.04 V at ff_cold with a strong second stage) at the same delay to MBOT (360 and 458 ps against 350 and 425 ps at tt).
+
+Every such trial moved the hold error at tt from -0.03 mV to between -0.39 and -1.00 mV, while a_m and k a_aux stayed within 0.0002. The first stage loads clkb, which also drives MDIS of boot_main, and the kick couples back into clkb, so both set the fall of g_main and with it the charge split of MS. The delay chain can only be mended together with the balance of the two switches, and it was not changed.
 
 ## Non-overlap spread too wide with inverter delay stages
 
