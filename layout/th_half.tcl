@@ -24,7 +24,7 @@ array set size {
     bm.MBIN     {4 1 0.15}
     bm.MCAS     {20 4 0.15}
     bm.MDIS     {20 4 0.15}
-    bm.CB       {14 14}
+    bm.CB       {13 13}
     bm.C1       {4 4}
     bm.C2       {4 4}
 
@@ -34,13 +34,14 @@ array set size {
     ba.M2       {1 1 0.15}
     ba.MPRE     {0.42 1 0.15}
     ba.MCHG     {2 1 0.15}
-    ba.MBOT     {2 1 0.15}
+    ba.MBOT     {1 1 0.15}
     ba.MP       {3 1 0.15}
     ba.MPU      {0.42 1 1}
     ba.MKICK    {4 1 0.15}
     ba.MREL     {1 1 0.15}
     ba.MBIN     {2 1 0.15}
     ba.MCAS     {3 1 0.15}
+    ba.MLIFT    {5 1 0.15}
     ba.MDIS     {3 1 0.15}
     ba.MINVDP   {2 1 0.15}
     ba.MINVDN   {1 1 0.15}
@@ -62,8 +63,8 @@ set boot_main {
     MDLY2N n clkbd clkbm vss MDLY2P p clkbd clkbm vdd
 }
 set boot_aux {
-    MCAS n g vdd dis      MP p g pg top           MPU p pg g top
-    MREL n pg g bot       MBIN n bot g s          MBON n bot clkd s
+    MCAS n g vdd dis      MLIFT n vdd clkd g      MP p g pg top
+    MPU p pg g top        MREL n pg g bot       MBIN n bot g s          MBON n bot clkd s
     MKICK n pg clkd bot   MBOT n bot clkb vss     MPRE n vdd vdd top/2
     MCHG n vdd d1 top/2     MDIS n dis clkb vss     M1 n vdd d2 d1
     M2 n vdd d1 d2        MINVN n clkb clk vss    MINVP p clkb clk vdd
