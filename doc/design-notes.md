@@ -67,6 +67,25 @@ The third attempt kept the boot_main capacitor at 16 um and set the boot_aux cap
 
 With MS at 40 um the same runs had read -0.765 / -1.218 mV at (d) -40 C and -1.488 mV enabled at (c). The narrower switch also raised the SFDR at tt from 75.4 to 86.0 dB and at ss_hot to 92.1 dB, kept the settling error under 0.001 mV at ss_hot, and lifted the aux node at 0.4 V a side to 183 mV at ff_cold, since the smaller dummy draws less from CA (`signoff sim ... --corner X --samples 0`, schematic). These figures were taken before the wire estimates left the schematic and the layout was extracted. The balance on the extracted layout is in the entries below.
 
+## SFDR at the slow corners against the balance at tt
+
+With the layout extracted and the balance first set at a boot_main capacitor of 13 um, the SFDR fell to 62.4 dB at ss_cold and 63.1 dB at ss_hot (limit 60 dB), against 75.3 dB at tt. The spur is the aliased third harmonic (bin 29). The fitted error of that record is not a function of the input alone: near the peaks it jumps between +0.2 and -0.7 mV at the same level, so the sample depends on the one before it. At ss_cold the boosted gate ends the track at only 1.08 V above a 1.4 V input, because the boost capacitor loses about a third of its charge to the gate load, and MS is barely on at the top of the range. The figure is very steep in the boot_main capacitor, while the error with the dummies disabled at tt grows with it faster than the dummy can follow.
+
+The attempts below are on the extracted th_half, with the comp and sfdr decks that `signoff sim` writes run by ngspice, outside sign-off (the first and last rows also through `signoff sim ... --samples 0`).
+
+| boot_main CB side (um) | boot_aux CB side (um) | SFDR ss_cold (dB) | SFDR ss_hot (dB) | tt on / off at 0.5 V (mV) | tt residual (%) |
+|---|---|---|---|---|---|
+| 13 | 20 | 62.4 | 63.1 | +0.004 / -0.338 | 1.3 |
+| 13.5 | 20 | 66.8 | 67.5 | -0.070 / -0.407 | 17.3 |
+| 14 | 20 | 70.7 | 71.4 | -0.115 / -0.484 | 23.8 |
+| 14 | 28 | | | -0.168 / -0.484 | 34.7 |
+| 15 | 20 | 78.5 | 79.9 | -0.330 / -0.666 | 49.5 |
+| 16 | 20 | 86.2 | 89.9 | -0.454 / -0.798 | 56.9 |
+
+A larger boot_aux capacitor does not buy the balance back. At 28 um the extracted plate of the larger MIM adds about as much parasitic capacitance to the boosted node as the capacitor adds boost, and turning the MIM round only moves that parasitic from one plate to the other. Three other levers were tried and not kept. An NMOS from vdd to g_main on the clock, as MLIFT does for g_dummy, lifted the SFDR to 78 to 83 dB at the slow corners but moved the error at ff_cold to +1.3 mV. Narrowing MBIN of boot_main to 1 and 2 um changed the errors by under 0.1 mV. A capacitor from clkb to pg, which turns MP off at the clock edge so that g_main discharges without the boost capacitor and the input is not drawn on while MS still conducts, made the error with the dummies disabled more alike across corners (-0.67 to -1.0 mV) but larger than the dummy can return.
+
+The boot_main capacitor is 13.5 um, which keeps the SFDR about 7 dB above its limit at the slow corners and the residual at tt at 17 %, inside the 25 % of the specification and outside its 10 % stretch.
+
 ## MP of boot_aux held the boosted level at its turn-on
 
 With MBON in place, the stress bench reported 2.27 V from drain to source on MP of boot_aux at tt and 2.43 V at ff_cold, at a turn-on during the full-scale sine. Bottom and top plate form a light floating pair once MBOT lets go, so MBON, the charge that MKICK takes from pg and the coupling of clkd lift both plates by several hundred millivolts within a few picoseconds, before MP has charged g_dummy. MP then holds the whole boosted level across its channel. A weaker MBON (0.42 um) and an MBON gated by a slower inverter brought MP to 2.16 and 2.13 V at tt but not below 2.30 V at ff_cold, and the weaker MBON let the plate dip to -0.16 V again. Holding the plate with MBOT until MP conducts drained CA through MBON and MBIN into MBOT (aux node 46 to 79 mV at ff_cold).
