@@ -15,8 +15,10 @@ array set size {
     bm.MBOT     {8 1 0.15}
     bm.MDLY1P   {2 1 0.6}
     bm.MDLY1N   {1 1 0.6}
-    bm.MDLY2P   {2 1 0.6}
-    bm.MDLY2N   {1 1 0.6}
+    bm.MDLY2P   {2 1 0.15}
+    bm.MDLY2N   {1 1 0.15}
+    bm.MLOADP   {2 1 2}
+    bm.MLOADN   {2 1 2}
     bm.MP       {6 1 0.15}
     bm.MPU      {1 1 0.15}
     bm.MKICK    {1 1 0.15}
@@ -60,6 +62,7 @@ set boot_main {
     MDIS n dis clkb vss   M1 n vdd d2 d1          M2 n vdd d1 d2
     MINVN n clkb clk vss  MINVP p clkb clk vdd
     MDLY1N n clkbm clkb vss  MDLY1P p clkbm clkb vdd
+    MLOADN n vss clkbm vss   MLOADP p vdd clkbm vdd
     MDLY2N n clkbd clkbm vss MDLY2P p clkbd clkbm vdd
 }
 set boot_aux {

@@ -82,14 +82,14 @@ C {lab_pin.sym} 80 340 0 0 {name=l73 lab=clkb}
 C {lab_pin.sym} 120 310 0 1 {name=l74 lab=clkbm}
 C {lab_pin.sym} 120 370 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 120 340 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 340 220 0 0 {name=MDLY2P W=2 L=0.6 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {same as the first stage} 380 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 220 0 0 {name=MDLY2P W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {short channel, so the loaded clkbm sets the delay} 380 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 220 0 0 {name=l77 lab=clkbm}
 C {lab_pin.sym} 360 190 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 360 250 0 1 {name=l79 lab=clkbd}
 C {lab_pin.sym} 360 220 0 1 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 340 340 0 0 {name=MDLY2N W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {same as the first stage} 380 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 340 0 0 {name=MDLY2N W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {short channel, so the loaded clkbm sets the delay} 380 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 340 0 0 {name=l81 lab=clkbm}
 C {lab_pin.sym} 360 310 0 1 {name=l82 lab=clkbd}
 C {lab_pin.sym} 360 370 0 1 {name=l83 lab=vss}
@@ -136,3 +136,15 @@ C {lab_pin.sym} 1480 -180 0 0 {name=l59 lab=clkb}
 C {lab_pin.sym} 1520 -210 0 1 {name=l60 lab=dis}
 C {lab_pin.sym} 1520 -150 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1520 -180 0 1 {name=l62 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 220 0 0 {name=MLOADP W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate capacitor on clkbm, in inversion while clkbm is low; absorbs the channel charge that the first stage throws below ground at the falling edge of clkb} 660 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 220 0 0 {name=l85 lab=clkbm}
+C {lab_pin.sym} 640 190 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 640 250 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 640 220 0 1 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 340 0 0 {name=MLOADN W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {its mirror for the rising edge, in inversion while clkbm is high} 660 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 340 0 0 {name=l89 lab=clkbm}
+C {lab_pin.sym} 640 310 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 640 370 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 640 340 0 1 {name=l92 lab=vss}
