@@ -13,7 +13,7 @@ array set size {
     bm.MPRE     {0.42 1 0.15}
     bm.MCHG     {4 1 0.15}
     bm.MBOT     {8 1 0.15}
-    bm.MDLY1P   {2 1 0.6}
+    bm.MDLY1P   {3 1 0.4}
     bm.MDLY1N   {1 1 0.6}
     bm.MDLY2P   {2 1 0.15}
     bm.MDLY2N   {1 1 0.15}

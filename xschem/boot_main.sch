@@ -70,8 +70,8 @@ C {lab_pin.sym} 720 130 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l34 lab=vss}
 T {bottom-plate delay} 40 80 0 0 0.3 0.3 {}
 T {MBOT lets go of the plate only after MBIN conducts, so the plate never dips below ground at turn-on, and takes it only after g has fallen} 40 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=MDLY1P W=2 L=0.6 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {long channel for about 0.3 ns} 140 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=MDLY1P W=3 L=0.4 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate area of a 2/0.6 device, so clkb keeps its load, with the drive to lift the loaded clkbm in the former delay} 140 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 220 0 0 {name=l69 lab=clkb}
 C {lab_pin.sym} 120 190 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 120 250 0 1 {name=l71 lab=clkbm}
