@@ -26,7 +26,7 @@ array set size {
     bm.MBIN     {4 1 0.15}
     bm.MCAS     {20 4 0.15}
     bm.MDIS     {20 4 0.15}
-    bm.CB       {13 13}
+    bm.CB       {12.5 12.5}
     bm.C1       {4 4}
     bm.C2       {4 4}
 

@@ -58,8 +58,8 @@ C {lab_pin.sym} 680 -180 0 0 {name=l25 lab=d1}
 C {lab_pin.sym} 720 -210 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 720 -150 0 1 {name=l27 lab=top}
 C {lab_pin.sym} 720 -180 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
-T {13 um side, set with boot_aux's capacitor on the extracted layout for the smallest error across corners} 730 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+T {12.5 um side, set with boot_aux's capacitor on the extracted layout for the smallest error across corners} 730 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -70 0 1 {name=l29 lab=top}
 C {lab_pin.sym} 700 -10 0 1 {name=l30 lab=bot}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
