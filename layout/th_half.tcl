@@ -15,7 +15,7 @@ array set size {
     bm.MBOT     {8 1 0.15}
     bm.MDLY1P   {3 1 0.4}
     bm.MDLY1N   {1 1 0.6}
-    bm.MDLY2P   {2 1 0.15}
+    bm.MDLY2P   {2 1 0.6}
     bm.MDLY2N   {1 1 0.15}
     bm.MLOADP   {2 1 2}
     bm.MLOADN   {2 1 2}

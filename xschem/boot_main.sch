@@ -82,14 +82,14 @@ C {lab_pin.sym} 80 340 0 0 {name=l73 lab=clkb}
 C {lab_pin.sym} 120 310 0 1 {name=l74 lab=clkbm}
 C {lab_pin.sym} 120 370 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 120 340 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 340 220 0 0 {name=MDLY2P W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {short channel, so the loaded clkbm sets the delay} 380 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 220 0 0 {name=MDLY2P W=2 L=0.6 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long channel, so MBOT pulls the plate down no faster than MPU keeps pg on top} 380 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 220 0 0 {name=l77 lab=clkbm}
 C {lab_pin.sym} 360 190 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 360 250 0 1 {name=l79 lab=clkbd}
 C {lab_pin.sym} 360 220 0 1 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 340 0 0 {name=MDLY2N W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {short channel, so the loaded clkbm sets the delay} 380 380 0 0 0.2 0.2 {}
+T {short channel, so MBOT lets go of the plate within the former delay} 380 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 340 0 0 {name=l81 lab=clkbm}
 C {lab_pin.sym} 360 310 0 1 {name=l82 lab=clkbd}
 C {lab_pin.sym} 360 370 0 1 {name=l83 lab=vss}
