@@ -137,7 +137,7 @@ C {lab_pin.sym} 1520 -210 0 1 {name=l60 lab=dis}
 C {lab_pin.sym} 1520 -150 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1520 -180 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 620 220 0 0 {name=MLOADP W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {gate capacitor on clkbm, in inversion while clkbm is low; absorbs the channel charge that the first stage throws below ground at the falling edge of clkb} 660 180 0 0 0.2 0.2 {}
+T {gate capacitor on clkbm, in inversion while clkbm is low, takes the channel charge that the first stage throws below ground at the falling edge of clkb} 660 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 220 0 0 {name=l85 lab=clkbm}
 C {lab_pin.sym} 640 190 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 640 250 0 1 {name=l87 lab=vdd}

@@ -94,17 +94,56 @@ The stress bench reports a forward bias at a phase end on the node between XM35 
 
 Every node held at a rail through a conducting device shows the same oscillation at the microvolt level. After the stack node, the largest at a phase end are the stack of the dummy NAND (XM15, XM16) and the output of XM19 in drivers (3 uV at tt), XM21 and XM23 of phase_gen (9 and 4 uV at ff_cold), clkb of boot_aux and the drain of MPU of boot_main (9 and 7 uV at ff_cold). No node sits beyond a rail at a phase end because of a physical current. The row stays open until the integration method or its tolerances are settled for the whole project.
 
+On the extracted th_half with the delay chain of boot_main mended, the stress bench reads the largest forward bias at a phase end as follows (`signoff sim signoff/muntrackhold.toml stress --corner X --samples 0`).
+
+| Corner | Forward bias at a phase end (mV) | Junction |
+|---|---|---|
+| tt | 0.0104 | source of XM35 in drivers |
+| ss_hot | 0.0160 | drain of MINVP of boot_aux (clkb) |
+| ss_cold | 0.0084 | source of XM35 in drivers |
+| ff_cold | 0.0249 | source of XM35 in drivers |
+| ff, 1.98 V, 125 C, R and C low | 0.0083 | drain of XM6 in phase_gen |
+
 ## Open: doubler at the first clock edges after power-up
 
 The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors. MPRE holds the boosted plate near vdd less a threshold from power-up. The doubler itself is not yet protected. At power-up the node on the high clock plate (d1 of boot_aux, d2 of boot_main) follows the supply ramp to about 0.95 vdd instead of 2 vdd, and the other node sits at vdd less a threshold. At the first edge the low node falls by the whole lift, to about 0.15 V, in 20 ps, faster than the cross-coupled device can refill it, while the other node is lifted to about 3.0 V. The cross-coupled devices then reach 2.17 V (boot_aux, tt), 2.35 V (boot_aux, ff_cold), 2.41 V (boot_aux, ff, 1.98 V, 125 C) and 2.22 V (boot_main, ff_cold) from gate to source. MCHG of boot_aux reaches 2.13 V at ff_cold on the next edge, because the boosted plate still sits near vdd less a threshold when d1 is lifted.
 
-A diode-connected NMOS from vdd on each doubler node (1 and 2 um) changed little (2.31 and 2.25 V at ff_cold), because the plate charge of C1 leaves within 20 ps. Driving each doubler capacitor from its own inverter, with a slow edge where the node lifts and a fast edge where MCHG must turn off, brought the cross-coupled devices and MCHG to 2.02 to 2.05 V at ff_cold. The bottom plates of C1 and C2 then float during the fast edge of the other node, and their driver devices reached 2.11 to 2.27 V. That drive also takes C1 off clkb, which moved the hold error at tt from -0.03 to +0.14 mV (see the delay inverters below), so it was not kept. The row stays open.
+A diode-connected NMOS from vdd on each doubler node (1 and 2 um) changed little (2.31 and 2.25 V at ff_cold), because the plate charge of C1 leaves within 20 ps. Driving each doubler capacitor from its own inverter, with a slow edge where the node lifts and a fast edge where MCHG must turn off, brought the cross-coupled devices and MCHG to 2.02 to 2.05 V at ff_cold. The bottom plates of C1 and C2 then float during the fast edge of the other node, and their driver devices reached 2.11 to 2.27 V. That drive also takes C1 off clkb, which moved the hold error at tt from -0.03 to +0.14 mV, so it was not kept.
 
-## Open: Miller kick of the delay inverters of boot_main
+The figures above come from the schematic. On the extracted th_half the wiring on d1 and d2 divides both the coupling of the supply ramp and the first lift. At ff_cold, d1 of boot_aux sits at 1.59 V before the first edge (1.875 V in the schematic) and d2 at 0.94 V (1.21 V), and d2 then peaks at 2.42 V (3.10 V). The cross-coupled devices then stay at or below 1.94 V and MCHG at or below 1.80 V at every corner, so the doubler meets the 2.1 V row on the extraction. The schematic still reads 2.35 V at ff_cold, and no device has been added, so the entry stays open for the schematic.
 
-The first delay inverter of boot_main (MDLY1P and MDLY1N, L 0.6 um) couples each clkb edge into clkbm through its gate-drain capacitance, so clkbm overshoots the rails by 0.36 to 0.38 V and forward-biases the drains transiently. At ff_cold it also sets 2.34 V on MDLY1P and MDLY2P, and MBOT of boot_main reaches 2.21 V from gate to source because the bottom plate kicks clkbd through MBOT while the weak second stage holds it. A first stage of the same gate area with four times the drive and a MIM load on clkbm, or a short-channel first stage with a MIM load, removes the kick (2.04 V at ff_cold with a strong second stage) at the same delay to MBOT (360 and 458 ps against 350 and 425 ps at tt).
+| Corner (extracted, stress) | Cross-coupled pair of boot_main (V) | Cross-coupled pair of boot_aux (V) | MCHG of boot_main (V) | MCHG of boot_aux (V) | MCAS of boot_aux (V) |
+|---|---|---|---|---|---|
+| tt | 1.71 | 1.70 | 1.61 | 1.59 | 2.06 |
+| ss_hot | 1.58 | 1.60 | 1.53 | 1.50 | 2.02 |
+| ss_cold | 1.54 | 1.55 | 1.46 | 1.49 | 2.08 |
+| ff_cold | 1.85 | 1.80 | 1.68 | 1.68 | 2.04 |
+| ff, 1.98 V, 125 C, R and C low | 1.94 | 1.84 | 1.64 | 1.80 | 2.04 |
 
-Every such trial moved the hold error at tt from -0.03 mV to between -0.39 and -1.00 mV, while a_m and k a_aux stayed within 0.0002. The first stage loads clkb, which also drives MDIS of boot_main, and the kick couples back into clkb, so both set the fall of g_main and with it the charge split of MS. The delay chain can only be mended together with the balance of the two switches, and it was not changed.
+## Delay inverters of boot_main kicked their outputs past the rails
+
+The first delay stage of boot_main (MDLY1P 2/0.6 um, MDLY1N 1/0.6 um) takes each clkb edge in about 20 ps, and the channel charge of the device that turns off goes into clkbm, which carried only the gate of the second stage. On the extracted layout at ff_cold, clkbm fell 0.27 V below ground at the falling edge of clkb and rose 0.23 V above vdd at the rising edge, and the second stage passed a smaller kick on to clkbd. The stress bench read 248 mV of forward bias on the drain of MDLY1N at tt and 274 mV at ff_cold, and 2.25 V on MDLY1P and MDLY2P at ff_cold. Earlier trials that gave the first stage more drive, or a MIM load on clkbm, moved the hold error at tt by 0.4 to 1.0 mV.
+
+Two gate capacitors now load clkbm. MLOADP (2/2 um, source and drain on vdd) is in inversion while clkbm is low and MLOADN (2/2 um, on vss) while it is high, so each takes the charge of the edge that would push clkbm past its rail. The first stage keeps its devices on clkb, with MDLY1P drawn at 3/0.4 um, the gate area of 2/0.6 um, so that it lifts the loaded clkbm within the former delay. MDLY2N is now short channel (1/0.15 um), so that MBOT lets go of the plate at the former time. With the capacitors alone the release came 0.5 to 1.0 ns later, and the track window fell to 7.42 ns at ss_cold and 7.82 ns at ss_hot. With MDLY2P also short channel, MBOT pulled the plate down so fast at the first hold edge after power-up that pg of boot_main stood 185 mV above top at tt, so MDLY2P stays at 2/0.6 um. MBOT therefore takes the plate about 0.5 ns later in the hold than before. The boot_main capacitor was set again for the null at tt, from 13 to 12.5 um.
+
+Figures from `signoff sim signoff/muntrackhold.toml stress --corner X --samples 0` on the extracted th_half, read per device from the stress log and waveforms. The delays run from clkb to clkbd through the middle of the supply, and the plate dip is the lowest level of the boot_main bottom plate within 3 ns of a turn-on after the first.
+
+| Corner | Forward bias on the delay chain, before / after (mV) | Largest voltage on the delay chain, before / after (V) | Turn-on delay, before / after (ps) | Turn-off delay, before / after (ps) | Plate dip at turn-on, after (V) |
+|---|---|---|---|---|---|
+| tt | 248 / 93 | 2.05 / 1.89 | 700 / 710 | 660 / 1150 | -0.055 |
+| ss_hot | 222 / 88 | not read / 1.71 | not read / 960 | not read / 1690 | -0.056 |
+| ss_cold | 219 / 111 | 1.84 / 1.73 | 1040 / 1130 | 940 / 1490 | -0.033 |
+| ff_cold | 274 / 90 | 2.25 / 2.07 | 490 / 500 | 465 / 790 | -0.045 |
+| ff, 1.98 V, 125 C, R and C low | not run / 87 | not run / 2.07 | not run / 540 | not run / 1050 | -0.088 |
+
+The balance and the hold timing on the extracted th_half after the change, with the boot_main capacitor at 12.5 um (`signoff sim signoff/muntrackhold.toml comp` and `hold`, `--samples 0`). Before the change, at 13 um, comp at tt read +0.004 mV enabled, -0.338 mV disabled and a residual of 1.3 %, and the enabled error was +0.045 mV at ss_hot, -0.171 mV at ss_cold and -0.423 mV at ff_cold.
+
+| Corner | Error on / off at 0.5 V (mV) | Residual (%) | Track window (ns) | Order margin (ps) |
+|---|---|---|---|---|
+| tt | +0.004 / -0.339 | 1.1 | 8.97 | 54.1 |
+| ss_hot | +0.048 / -0.604 | 7.9 | 8.51 | 87.0 |
+| ss_cold | -0.161 / -0.601 | 26.8 | 8.22 | 37.6 |
+| ff_cold | -0.355 / -0.710 | 50.0 | | |
 
 ## Non-overlap spread too wide with inverter delay stages
 
@@ -201,13 +240,17 @@ The held error of a sample depends on the level of the sample before it. In the 
 | comp, dummies disabled | tt | schematic | 0.5 to 0.25 | +0.203 | -0.202 |
 | comp, dummies disabled | tt | schematic | 0.25 to 1.0 | -2.691 | -1.513 |
 
-## Open: transient forward bias of the boot_main delay inverters
+## Open: pg of boot_aux below ground at the hold edge
 
-The stress bench reads a peak forward bias of 334 mV at tt on the drain junction of MDLY1N in boot_main, against the 180 mV that keeps the charge of a forward-biased junction under 0.1 LSB. The delay inverters kick their outputs past the rails when the clock crosses them.
+With the delay chain of boot_main mended, the largest forward bias of the stress run on the extracted th_half is on pg of boot_aux, at the drains of MKICK and MREL: 244 mV at tt, 220 mV at ss_hot, 213 mV at ss_cold, 241 mV at ff_cold and 242 mV at ff, 1.98 V, 125 C with R and C low. At the hold edge g_dummy falls by about 1.9 V after MKICK and MREL have let go of pg, and the floating pg follows it down through the gate of MP and the drain of MPU, to -0.24 V at ff_cold. MPU, a weak keeper (0.42/1 um), then takes nanoseconds to bring pg back to top. The bottom plate, which MBOT (1 um) pulls to ground at the same edge, dips to -0.13 V at ff_cold and -0.16 V at the crossing, where MBOT of boot_aux then holds 2.14 V from gate to drain. No fix has been tried.
 
-| Bench | Corner | Netlist | Peak forward bias (mV) | Junction |
-|---|---|---|---|---|
-| stress | tt | schematic | 334 | xth.xhalfp.xbm.xmdly1n drain-body |
+## Open: first turn-on of boot_main at ss_cold
+
+At ss_cold the bottom plate of boot_main falls to -0.28 V in the first track phase after power-up (extracted, -0.30 V before the delay chain was mended), the largest forward bias of that run. The boost capacitor then holds only what MPRE gave it (top at 1.12 V), and g_main rises to only about 0.35 V within 3 ns while the input sits at 0.4 V. MBIN therefore never conducts, and once MBOT lets go the load of g_main draws the floating plate below ground. Every later turn-on dips the plate by 0.03 V at that corner.
+
+## Open: enable latch node below ground at ff_cold
+
+On the extracted th_half at ff_cold the largest voltage of the stress run is 2.12 V from gate to source on XM31 of drivers, at 230.4 ns during the sine, with latch_n about 0.14 V below ground. It was hidden behind the delay inverters of boot_main before. The cause has not been looked into.
 
 ## Open: misses at the corner crossings
 
