@@ -15,7 +15,9 @@ vinn vinn 0 pwl(0 0.65
 + {5*tper+1n} 0.65 {5*tper+1.1n} 0.775
 + {8*tper+1n} 0.775 {8*tper+1.1n} 0.4)
 
-.tran 10p {11*tper+0.5n}
+* 2 ps steps, because the held error is a small difference of two pedestals and a
+* 10 ps step left up to 0.7 mV of integration error at ff_cold
+.tran 10p {11*tper+0.5n} 0 2p
 
 .control
 set wr_singlescale

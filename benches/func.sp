@@ -26,7 +26,7 @@ vinn vinn 0 pwl(0 1.4
 + {10*tper+1n} 0.65 {10*tper+1.1n} 0.525
 + {11*tper+1n} 0.525 {11*tper+1.1n} 0.4)
 
-.tran 10p {12*tper+0.5n}
+.tran 10p {12*tper+0.5n} 0 2p
 
 .control
 set wr_singlescale

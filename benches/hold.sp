@@ -11,7 +11,9 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 {vcm+vdiff/2}
 vinn vinn 0 {vcm-vdiff/2}
 
-.tran 10p {5*tper+0.5n}
+* 2 ps steps, because the held error is a small difference of two pedestals and a
+* 10 ps step left up to 0.7 mV of integration error at ff_cold
+.tran 10p {5*tper+0.5n} 0 2p
 
 * the boot_aux bottom plate is probed by its name in the extracted th_half (xba_bot)
 .control

@@ -11,7 +11,7 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 sin({vcm} 0.5 {fin})
 vinn vinn 0 sin({vcm} -0.5 {fin})
 
-.tran 10p {68*tper+0.5n}
+.tran 10p {68*tper+0.5n} 0 2p
 
 .control
 set wr_singlescale
@@ -19,6 +19,8 @@ set wr_vecnames
 option numdgt=9
 save v(clk) v(vinp) v(vinn) v(outp) v(outn)
 run
+* back onto the 10 ps grid, so the record stays small
+linearize
 wrdata sfdr.dat clk vinp vinn outp outn
 quit
 .endc
