@@ -26,8 +26,8 @@ array set size {
     bm.MBIN     {4 1 0.15}
     bm.MCAS     {20 4 0.15}
     bm.MDIS     {20 4 0.15}
-    bm.MLIFT    {1.5 1 0.15}
-    bm.CB       {14 14}
+    bm.MLIFT    {2 1 0.15}
+    bm.CB       {14.5 14.5}
     bm.C1       {4 4}
     bm.C2       {4 4}
 
@@ -57,12 +57,12 @@ array set size {
 # boost cells, from the switches outward: device, type, drain, gate, source; the devices
 # on g come first, then those on bot and top, so that the local tracks stay short
 set boot_main {
-    MCAS n g vdd dis      MLIFT n vdd clk g       MP p g pg top
+    MCAS n g vdd dis      MP p g pg top
     MPU p pg g top
     MREL n pg g bot       MBIN n bot g s          MKICK n pg clk bot
     MBOT n bot clkbd vss  MPRE n vdd vdd top/2    MCHG n vdd d1 top/2
-    MDIS n dis clkb vss   M1 n vdd d2 d1          M2 n vdd d1 d2
-    MINVN n clkb clk vss  MINVP p clkb clk vdd
+    MDIS n dis clkb vss   MLIFT p dis clkb vdd    M1 n vdd d2 d1
+    M2 n vdd d1 d2        MINVN n clkb clk vss    MINVP p clkb clk vdd
     MDLY1N n clkbm clkb vss  MDLY1P p clkbm clkb vdd
     MLOADN n vss clkbm vss   MLOADP p vdd clkbm vdd
     MDLY2N n clkbd clkbm vss MDLY2P p clkbd clkbm vdd

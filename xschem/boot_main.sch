@@ -58,8 +58,8 @@ C {lab_pin.sym} 680 -180 0 0 {name=l25 lab=d1}
 C {lab_pin.sym} 720 -210 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 720 -150 0 1 {name=l27 lab=top}
 C {lab_pin.sym} 720 -180 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-T {14 um side sets the balance at tt with MLIFT (design notes)} 730 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+T {14.5 um side sets the balance at tt with MLIFT (design notes)} 730 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -70 0 1 {name=l29 lab=top}
 C {lab_pin.sym} 700 -10 0 1 {name=l30 lab=bot}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -148,9 +148,9 @@ C {lab_pin.sym} 600 340 0 0 {name=l89 lab=clkbm}
 C {lab_pin.sym} 640 310 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 640 370 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 640 340 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MLIFT W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {gives g its first charge from the supply, so the boost holds up at 1.4 V input at the slow corners. A wider one moves the error at ff_cold} 1340 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1280 -60 0 0 {name=l101 lab=clk}
-C {lab_pin.sym} 1320 -90 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 1320 -30 0 1 {name=l103 lab=g}
-C {lab_pin.sym} 1320 -60 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -60 0 0 {name=MLIFT W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds dis at vdd in the track phase, so g takes its first charge from the supply through MCAS and the boost holds up at 1.4 V input at the slow corners. With MDIS it is an inverter on clkb, and MCAS shields both from the boosted gate} 1340 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 -60 0 0 {name=l101 lab=clkb}
+C {lab_pin.sym} 1320 -90 0 1 {name=l102 lab=dis}
+C {lab_pin.sym} 1320 -30 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1320 -60 0 1 {name=l104 lab=vdd}

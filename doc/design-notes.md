@@ -84,7 +84,39 @@ The attempts below are on the extracted th_half, with the comp and sfdr decks th
 
 A larger boot_aux capacitor does not buy the balance back. At 28 um the extracted plate of the larger MIM adds about as much parasitic capacitance to the boosted node as the capacitor adds boost, and turning the MIM round only moves that parasitic from one plate to the other. Three other levers were tried and not kept. An NMOS from vdd to g_main on the clock, as MLIFT does for g_dummy, lifted the SFDR to 78 to 83 dB at the slow corners but moved the error at ff_cold to +1.3 mV. Narrowing MBIN of boot_main to 1 and 2 um changed the errors by under 0.1 mV. A capacitor from clkb to pg, which turns MP off at the clock edge so that g_main discharges without the boost capacitor and the input is not drawn on while MS still conducts, made the error with the dummies disabled more alike across corners (-0.67 to -1.0 mV) but larger than the dummy can return.
 
-The boot_main capacitor is 13.5 um, which keeps the SFDR about 7 dB above its limit at the slow corners and the residual at tt at 17 %, inside the 25 % of the specification and outside its 10 % stretch.
+Every figure in this entry was taken with the benches' former 10 ps maximum step, which the next entry shows to be too coarse for the held error, so the tt residuals above are off by up to 0.1 mV of error and the ff_cold errors by up to 0.7 mV. The SFDR figures are less affected.
+
+## Integration error of the 10 ps step
+
+While the balance was being set on the extraction, the error at ff_cold jumped by 0.6 mV between two layouts whose nets differed by about 1 fF. The same comp deck run with smaller steps showed that the 10 ps maximum step of the benches, not the circuit, was moving. The held error is the difference of two pedestals of about 20 mV a side, and the sampling edges last 20 to 50 ps.
+
+| Netlist (extracted th_half) | Corner | Step | Enabled / disabled at 0.5 V (mV) |
+|---|---|---|---|
+| MLIFT on g_main, 12 um boot_main capacitor | ff_cold | 10 ps | +1.194 / +0.824 |
+| same | ff_cold | 5 ps | +0.455 / +0.106 |
+| same | ff_cold | 2 ps | +0.487 / +0.124 |
+| same | ff_cold | 1 ps | +0.486 / +0.123 |
+| same | ff_cold | 10 ps, reltol 1e-4 | +0.468 / +0.148 |
+| same | tt | 10 ps | +0.025 / -0.336 |
+| same | tt | 2 ps | +0.142 / -0.206 |
+| same | tt | 1 ps | +0.142 / -0.208 |
+
+A tighter reltol alone left 0.07 mV of error in the full comp deck at tt. The benches that measure a held value (func, startup, hold, comp, sfdr, settle and power) now limit the step to 2 ps, which was also faster than 10 ps in these decks. The sfdr deck interpolates its record back onto a 10 ps grid before writing it. The stress bench keeps 10 ps, since it writes every node and judges volts, not microvolts.
+
+## MLIFT on g_main
+
+With 2 ps steps the balance was set again, the runs being the comp and sfdr decks of `signoff sim` run by ngspice on the extraction. Without a lift on g_main, a 13.5 um boot_main capacitor read -0.155 / -0.504 mV at tt (31 %), and the SFDR at the slow corners stayed at 66.9 and 67.5 dB, because the boost capacitor also has to charge the gate load from ground and is left with only 1.1 V of boost at 1.4 V input at ss_cold. MLIFT, a 1.5 um NMOS from vdd to g_main on the clock, gives the gate its first charge from the supply, as the MLIFT of boot_aux does for g_dummy. The boost then holds up at the top of the range, and the main switch's error with the dummies disabled falls, so the dummy's charge covers it again.
+
+| boot_main | tt on / off (mV) | ss_hot on (mV) | ss_cold on (mV) | ff_cold on (mV) | SFDR ss_cold / ss_hot (dB) |
+|---|---|---|---|---|---|
+| 13 um, no MLIFT | -0.137 / -0.487 | +0.135 | -0.143 | +0.099 | |
+| 13.5 um, no MLIFT | -0.155 / -0.504 | +0.128 | -0.146 | +0.076 | 66.9 / 67.5 |
+| 15 um, no MLIFT | -0.218 / -0.567 | +0.093 | -0.176 | -0.009 | |
+| 12 um, MLIFT 1.5 um | +0.142 / -0.206 | +0.346 | +0.101 | +0.487 | |
+| 13 um, MLIFT 1.5 um | +0.069 / -0.280 | +0.301 | +0.057 | +0.389 | |
+| 14 um, MLIFT 1.5 um | -0.003 / -0.353 | +0.254 | +0.010 | +0.292 | 79.1 / 81.8 |
+
+The design keeps MLIFT at 1.5 um and the boot_main capacitor at 14 um. Redrawn and run through `signoff sim ... --samples 0` with the 2 ps benches, the comp bench reads -0.033 / -0.383 mV at tt (8.7 %), +0.122 mV at ss_hot, +0.002 mV at ss_cold and +0.256 mV at ff_cold, and the sfdr bench 92.0 dB at tt, 82.8 dB at ss_hot and 79.9 dB at ss_cold.
 
 ## MP of boot_aux held the boosted level at its turn-on
 
