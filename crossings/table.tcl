@@ -123,6 +123,7 @@ set broken 0
 set misses {}
 set lines {}
 set netlist ""
+set schematic_cells {}
 
 foreach corner $corners {
     set name [dict get $corner name]
@@ -143,7 +144,9 @@ foreach corner $corners {
             set broken 1
             lappend misses "$bench at $label printed no figure"
         }
-        regexp -line {^Not a sign-off\. (\w+) of } $summary -> netlist
+        if {[regexp -line {^Not a sign-off\. (\w+) of ([^;]+);} $summary -> netlist listed]} {
+            set schematic_cells [regexp -all -inline {\w+} $listed]
+        }
         foreach line [split $summary \n] {
             if {[regexp {^row (\w+), (\w+) on the} $line -> row status] && $status ni {met measured}
                     && (![dict exists $row_corners $row] || $name in [dict get $row_corners $row])} {
@@ -189,7 +192,12 @@ puts $channel ""
 puts $channel "The shortest bench of each block (clocking for phase_gen and drivers, hold for th_half) and the comp and stress benches were run once by `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0` at the corners where the specification's ranges of process, supply, temperature and passives cross. A figure in bold missed the row named beside it. Rows that name their corners, those stated at typical only, are not judged here. Rows and figures come from the same benches as in the sign-off configuration, and the order margin is the smaller of both halves at 0.5 V and 1.0 V differential."
 puts $channel ""
 set changes [expr {[dict get $run changes] eq "none" ? "no uncommitted changes" : "uncommitted changes"}]
-puts $channel "Run on [dict get $run date] from commit [dict get $run commit] with $changes, on the [string tolower $netlist] netlists of phase_gen, drivers and th_half, [llength $corners] corners in about $minutes min with two runs at a time."
+set extracted [lmap cell {phase_gen drivers th_half} {expr {$cell in $schematic_cells ? [continue] : $cell}}]
+set source "the [string tolower $netlist] netlists of [join $schematic_cells { and }]"
+if {[llength $extracted] > 0} {
+    append source " and the extracted layout of [join $extracted {, }]"
+}
+puts $channel "Run on [dict get $run date] from commit [dict get $run commit] with $changes, on $source, [llength $corners] corners in about $minutes min with two runs at a time."
 puts $channel ""
 puts $channel "| [join $headings { | }] |"
 puts $channel "|[string repeat ---| [llength $headings]]"

@@ -719,3 +719,9 @@ C {devices/lab_pin.sym} 980 1200 0 0 {name=l145 lab=en_latched}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l146 lab=keep_down}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 3200 0 0 {name=M37 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitor on dummy_1 only. It holds ck_dummy back so that MS and MSA are off before boot_aux draws on CA at ss_cold} 3240 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3180 3200 0 0 {name=l149 lab=dummy_1}
+C {devices/lab_pin.sym} 3220 3170 0 1 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 3220 3230 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 3220 3200 0 1 {name=l152 lab=vss}

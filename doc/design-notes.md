@@ -280,9 +280,14 @@ The hold bench first saved the plate under its schematic name (xth.xhalfp.xba.bo
 | hold | ff_cold | extracted th_half | 42.06 | 39.84 | 42.88 | 37.98 | 38.0 | 151.6 to 151.9 |
 | hold | ss_cold | extracted th_half | 26.16 | 24.66 | 26.95 | 23.67 | 23.7 | 140.1 to 146.7 |
 
+## Order margin after the lift on g_main
+
+With MLIFT holding dis at vdd through the track, MDIS has further to pull dis at the hold edge, g_main falls later, and the order margin at ss_cold fell to 14.9 ps against the row's 20 ps (extracted th_half, CI run of the sign-off configuration), and to 17.6 ps at ss, 1.62 V, -40 C with R and C low. A gate capacitor (M37, 2/1 um) on dummy_1 of drivers holds the dummy chain back. The hold bench (`signoff sim ... hold --samples 0`, extracted th_half) then reads 90.3 ps at tt, 94.6 ps at ss_cold and 74.9 ps at ff_cold, and the comp bench at tt is unchanged at 9.2 %. A later dummy costs only hold time, and the dummy is done within 666 ps of the main gate's midpoint at ss_cold.
+
 ## Open: held error depends on the previous sample
 
-The held error of a sample depends on the level of the sample before it. In the comp bench at tt, the first hold after a step from 0.5 to 0.25 V differential reads +0.43 mV and the third +0.03 mV, and the first hold after a step from 0.25 to 1.0 V reads -1.68 mV and the third -0.52 mV. The dummies disabled show the same shift (+0.40 and -1.18 mV), so it comes from the main switch, at about -1.6 mV for each volt of step. The track phase itself settles to 0.0005 mV (settle bench), so the shift arises at the sampling edge. The function staircase, which steps by 0.25 V every period, therefore reads about 0.4 mV below the static hold error at the same level. The cause has not been isolated.
+The held error of a sample depends on the level of the sample before it. In the comp bench at tt, the first hold after a step from 0.5 to 0.25 V differential reads +0.43 mV and the third +0.03 mV, and the first hold after a step from 0.25 to 1.0 V reads -1.68 mV and the third -0.52 mV. The dummies disabled show the same shift (+0.40 and -1.18 mV), so it comes from the main switch, at about -1.6 mV for each volt of step. The track phase itself settles to 0.0005 mV (settle bench), so the shift arises at the sampling edge. The function staircase, which steps by 0.25 V every period, therefore reads about 0.4 mV below the static hold error at the same level.
+On the extracted th_half at tt, g_main ends the track 26 mV higher after a step from 0.4 to 1.4 V than with 1.4 V throughout, and 24 mV higher when the step comes 3 ns into the track, after the boost has settled, so the memory sits in boot_main. Removing MPRE, narrowing MCHG to 0.5 um, narrowing MPU to 0.42/1 um or taking MCAS off g_main did not remove it (ngspice on copies of the extracted netlist with a 10 ps step, so these figures carry that step's error). With a 13 um boot_main capacitor the same memory, larger at 1.4 V input at the slow corners, limited the SFDR there to 62 dB. The cause has not been isolated.
 
 | Bench | Corner | Netlist | Step (V differential) | First hold (mV) | Third hold (mV) |
 |---|---|---|---|---|---|
