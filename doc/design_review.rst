@@ -82,3 +82,28 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - serious
      - MPRE holds the boosted plate near vdd less a threshold from power-up. The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors, and judges from the first edge.
      - stress at ff_cold: MCHG of boot_main 2.07 V. The doubler devices reach 2.35 V and MCHG of boot_aux 2.20 V at the first edges. Open, listed under stress_voltage.
+   * - R13
+     - The func bench stopped at plus and minus 0.875 V differential, short of the full scale that the function row claims. At ff_cold the full span read 4.32 mV against 4 mV.
+     - serious
+     - The bench spans minus to plus 1.0 V in nine levels, both ends included.
+     - CI run of commit 3b9bb89, extracted th_half: function 0.23, 0.35, 0.14 and 0.59 mV at tt, ss_hot, ss_cold and ff_cold.
+   * - R14
+     - The compensation figure was a null at one level (0.8 % at 0.5 V, 16 and 34 % at 0.25 and 1.0 V).
+     - serious
+     - The comp bench prints the residual at 0.25, 0.5 and 1.0 V and on the fitted slope, at every corner through the project row compensation_levels, which has no bound.
+     - Same run: 9.2, 9.2 and 9.4 % at tt at the three levels and 9.5 % on the slope. 10.1 and 6.1 % on the slope at ss_hot and ss_cold. At ff_cold the disabled error is only -0.12 mV, so the ratio reads 117 % while the enabled error is +0.25 mV.
+   * - R15
+     - The error of the main switch moved with the corner while the dummy's share did not, so the compensated error reached -1.93 mV at ff_cold.
+     - serious
+     - MS halved to 20 um (pedestal halved), boost capacitors set on the extracted layout, MLIFT on the discharge node of boot_main and benches held to 2 ps steps, which had hidden up to 0.7 mV of integration error (design notes).
+     - Same run: hold error -0.036, +0.134, +0.007 and +0.246 mV at the four corners, also in th_half.toml (SIGNOFF PASS). Crossings table (make crossings on the same commit): within 0.19 mV at the five crossings.
+   * - R16
+     - The order margin was timed on g_dummy at 10 %, after boot_aux had begun to draw on CA.
+     - minor
+     - The margin now runs from MS cut-off to the first rise of the boot_aux bottom plate 10 mV above its lowest level, at 0.4 and 1.4 V a side. The downward kick of MBOT and MSA's own feed-through no longer count, since neither draws on CA. A gate capacitor on dummy_1 of drivers holds the dummy chain back after the lift on g_main delayed the cut-off.
+     - Same run: 90, 133, 95 and 75 ps at tt, ss_hot, ss_cold and ff_cold.
+   * - R17
+     - The delay inverters of boot_main forward-biased their drains on every clock edge, by 0.37 V at crossing (c).
+     - minor
+     - Gate capacitors on clkbm (MLOADP, MLOADN) with MDLY1P reshaped at the same gate area. The project row junction_peak bounds the transient forward bias at 170 mV, from the kit's junction model.
+     - The delay inverters now peak at 90 to 111 mV. The row stays open at 240 to 492 mV, from the drain of MP of boot_main at the first edges after power-up and from pg of boot_aux at every hold edge (signoff/pending).

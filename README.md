@@ -37,60 +37,77 @@ Each half tracks its input through a bootstrapped NMOS switch (MS). When MS open
 | Cell | Source | Contents |
 |---|---|---|
 | phase_gen | xschem/phase_gen.sch | cross-coupled NAND pair with MOS-loaded delay, buffered phases |
-| drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters) and the enable latch |
-| boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release |
-| boot_aux | xschem/boot_aux.sch | the same booster at a smaller size, for MD |
-| th_half | xschem/th_half.sch | MS, MD, MSA, CH, CA and both boosters |
+| drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters) and the enable latch; the dummy chain carries a gate capacitor for the order of the edges |
+| boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release and a PMOS (MLIFT) that holds the discharge node at vdd in the track phase |
+| boot_aux | xschem/boot_aux.sch | the same booster, for MD, with MLIFT lifting g_dummy from the supply |
+| th_half | xschem/th_half.sch, layout/th_half.tcl | MS (20 um), MD (10 um), MSA (4 um), CH, CA and both boosters, drawn in Magic |
 | th_top | spice/th_top.spice | phase_gen, two drivers and two th_half (hand-written) |
 
-The reason for each size is written beside the device in its schematic. Until the layout exists, each schematic carries estimated wire loads as capacitors named Cw_*. Design failures met on the way are in doc/design-notes.md, and the review of the architecture is in doc/design_review.rst.
+The reason for each size is written beside the device in its schematic. th_half is drawn by layout/th_half.tcl with the kit's device generators and explicit wires, and the same script places a mirrored copy for the pair. phase_gen and drivers stay schematic and carry estimated wire loads as capacitors named Cw_*. Design failures met on the way are in doc/design-notes.md, and the review of the architecture and of the first circuit is in doc/design_review.rst.
+
+![Layout of the pair](doc/plots/th_half_layout.png)
+
+The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 6830.6 um2.
 
 ## Results
 
-Every figure below comes from the schematic (netlists written by xschem from the sources above, with junction areas and estimated wire loads), from one `signoff run signoff/muntrackhold.toml` in the work tree on 2026-12-24. No layout has been drawn, so no figure comes from an extracted netlist, and the model is not built. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
+Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-12-25 (commit 3b9bb89, wall time 1437 s, while the crossings ran beside it). In the configuration signoff/muntrackhold.toml th_half is its extracted layout (capacitance only), while phase_gen and drivers are their schematics with wire estimates, and sign-off prints those rows as met "on the schematic". signoff/th_half.toml judges the hold error on the extraction alone and ends SIGNOFF PASS. The model is not built. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typ (mV) | at most 4 | 0.70 | | | | met |
-| function (mV) | at most 4 | 0.70 | 0.67 | 0.80 | 3.88 | met |
-| startup (mV) | at most 0.5 | 0.0010 | 0.00006 | 0.00001 | 0.00007 | met |
-| hold_error (mV) | -1.5 to 1.5 | -0.004 | -0.16 | -0.44 | -1.93 | unmet at ff_cold, pending |
-| compensation (%) | at most 25 | 0.78 | | | | met |
-| compensation_stretch (%) | at most 10 | 0.78 | | | | met (stretch) |
-| mismatch, 30 samples (mV) | -3 to 3 | -1.67 | | | | met |
-| sfdr (dB) | at least 60 | 75.4 | 82.0 | 83.4 | 78.8 | met |
-| sfdr_stretch (dB) | at least 66 | 75.4 | | | | met (stretch) |
-| settling (mV) | at most 1 | 0.0005 | 0.0007 | 0.0004 | 0.0003 | met |
-| stress_voltage (V) | at most 2.1 | 2.27 | 2.03 | 2.07 | 2.43 | unmet at tt and ff_cold, pending |
-| stress_junction (mV) | at most 0 | 0.010 | 0.0036 | 0.0084 | 0.025 | unmet, pending |
-| power (mW) | at most 2.5 | 0.27 | | | | met |
+| function_typ (mV) | at most 4 | 0.23 | | | | met |
+| function (mV) | at most 4 | 0.23 | 0.35 | 0.14 | 0.59 | met |
+| startup (mV) | at most 0.5 | 0.0007 | 0.091 | 0.055 | 0.00004 | met |
+| hold_error (mV) | -1.5 to 1.5 | -0.036 | +0.134 | +0.007 | +0.246 | met |
+| hold_error of th_half.toml (mV) | -1.5 to 1.5 | -0.036 | +0.134 | +0.007 | +0.246 | met |
+| compensation (%) | at most 25 | 9.2 | | | | met |
+| compensation_stretch (%) | at most 10 | 9.2 | | | | met (stretch) |
+| mismatch, 30 samples (mV) | -3 to 3 | 0.23 | | | | met |
+| sfdr (dB) | at least 60 | 93.3 | 90.7 | 81.8 | 88.0 | met |
+| sfdr_stretch (dB) | at least 66 | 93.3 | | | | met (stretch) |
+| settling (mV) | at most 1 | 0.0001 | 0.013 | 0.0003 | 0.000002 | met |
+| stress_voltage (V) | at most 2.1 | 2.05 | 2.02 | 2.07 | 2.12 | unmet at ff_cold, pending |
+| stress_junction (mV) | at most 0 | 0.010 | 0.017 | 0.0084 | 0.025 | unmet, pending |
+| power (mW) | at most 2.5 | 0.46 | | | | met |
 | model_sndr (dB) | at least 56 | | | | | not built, pending |
 | model_agreement (dB) | -3 to 3 | | | | | not built, pending |
-| area (um2) | reported | | | | | no layout yet |
-| startup_tracks (mV) | at most 4 | 0.003 | 0.16 | 0.44 | 1.93 | met (project row) |
-| order_margin (ps) | at least 20 | 95 | 141 | 122 | 75 | met (project row) |
-| dummy_done (ps) | at most 1000 | 293 | 418 | 476 | 225 | met (project row) |
-| track_window (ns) | at least 8 | 9.33 | 9.02 | 9.04 | 9.53 | met (project row) |
+| area (um2) | reported | 6830.6 | | | | reported |
+| startup_tracks (mV) | at most 4 | 0.036 | 0.15 | 0.006 | 0.25 | met (project row) |
+| order_margin (ps) | at least 20 | 90 | 133 | 95 | 75 | met (project row) |
+| dummy_done (ps) | at most 1000 | 428 | 614 | 666 | 327 | met (project row) |
+| track_window (ns) | at least 8 | 9.09 | 8.72 | 8.62 | 9.36 | met (project row) |
+| aux_headroom (mV) | at least 100 | 291 | 302 | 305 | 281 | met (project row) |
+| junction_peak (mV) | at most 170 | 366 | 301 | 240 | 492 | unmet, pending (project row) |
 
-At tt the hold bench reads a_m = 0.924 and k a_aux = 0.926. With the dummies disabled the error at 0.5 V differential is -0.48 mV at tt. The stress bench reads the aux node at 144 mV at tt and 96 mV at ff_cold at the end of a hold with 0.4 V on that side (printed, not judged). One clock period of the whole circuit takes about 1.6 s of one CPU at ss_cold.
+The comp bench of the same run gives the balance at each corner, as signed held errors at each differential level with the dummies enabled and disabled. The compensation row judges tt at 0.5 V only. The figure at ff_cold is large only because the error with the dummies disabled is small there.
+
+| Corner | 0.25 V on / off (mV) | 0.5 V on / off (mV) | 1.0 V on / off (mV) | residual on the slope (%) |
+|---|---|---|---|---|
+| tt | -0.017 / -0.190 | -0.036 / -0.385 | -0.075 / -0.793 | 9.5 |
+| ss_hot | +0.096 / -0.260 | +0.134 / -0.519 | +0.176 / -1.029 | 10.1 |
+| ss_cold | -0.002 / -0.217 | +0.007 / -0.430 | +0.035 / -0.837 | 6.1 |
+| ff_cold | +0.123 / -0.054 | +0.246 / -0.120 | +0.440 / -0.316 | 117.5 |
+
+The crossings of the specification's ranges are in doc/crossings.md, generated by `make crossings` (not part of CI), with th_half extracted. Everything not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 ![Sampling edge at tt](doc/plots/hold_edge.png)
 
-The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, from the schematic at tt (hold bench of `make benches` on 2026-12-24). It is written by doc/plots/hold_edge.gp through `make plots`, which needs gnuplot.
-
-Everything not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
+The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, written by doc/plots/hold_edge.gp through `make plots` from a hold run at tt. It was drawn from the schematic of the first circuit and has not been redrawn since.
 
 ## Building and testing
 
-The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN, PARTIAL or FAIL are not.
+The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on the machine. `make plots` also needs gnuplot, which .ci/run installs from Debian, and the klayout module of $PYTHON_EXE. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN, PARTIAL or FAIL are not.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every schematic into build/netlist and runs every bench at tt with `signoff sim` |
-| `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`) |
+| `make layout` | draws th_half and the mirrored pair into build/layout with Magic |
+| `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`), muntrackhold.toml and th_half.toml |
+| `make crossings` | hold, comp, stress and the clocking bench at the five crossings of the specification's ranges, outside CI, and doc/crossings.md from their logs |
+| `make plots` | the sampling-edge plot and the layout picture |
 
-`.ci/run` installs the Debian packages that it needs, builds the netlists from source and runs the two parts of `make test`. It closes with a line `N passed, N failed` and the CI wall time.
+`.ci/run` installs the Debian packages that it needs, builds the netlists and the layout from source and runs the two parts of `make test`. It closes with a line `N passed, N failed` and the CI wall time.
 
-The configuration plants one fault, tests/faults/dummy_chain_on_track.patch, which feeds the dummy chain of drivers from the track phase. `signoff run` applies it to a copy of the project and requires the compensation row to fail there.
+The configuration plants two faults. tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more). `signoff run` applies each to a copy of the project and requires the compensation row to fail there.
 
-One bench at one corner runs with `signoff sim signoff/muntrackhold.toml hold --corner tt`. The benches are plain ngspice decks in benches/. Each writes a small table into its run folder, and a Tcl script in meas/ computes the figures from it. The test inputs written for those scripts are in tests/cases/.
+One bench at one corner runs with `signoff sim signoff/muntrackhold.toml hold --corner tt`. The benches are plain ngspice decks in benches/, held to 2 ps steps where they measure a held value. Each writes a small table into its run folder, and a Tcl script in meas/ computes the figures from it. The test inputs written for those scripts are in tests/cases/.

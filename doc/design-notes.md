@@ -310,12 +310,4 @@ On the extracted th_half at ff_cold the largest voltage of the stress run is 2.1
 
 ## Open: misses at the corner crossings
 
-At the crossings of the specification's ranges, the order margin is missed at every corner, and it is negative at ss, 1.62 V, -40 C with low R and C and at tt, -40 C. The first move there is again the downward kick of the boot_aux bottom plate. At ff, 1.98 V, 125 C with low R and C the aux node ends a hold at 0.4 V a side at 93.5 mV, below its 100 mV row, and the hold error of -1.488 mV lies 12 uV inside the specification's 1.5 mV. The compensated residual at 0.5 V differential is 60 % at ss, -40 C with low R and C, where the row is stated at typical only. The whole set of figures is in the corner crossings table.
-
-| Bench | Corner | Netlist | Figure |
-|---|---|---|---|
-| hold | ss, 1.62 V, -40 C, R and C low | schematic | order margin -16.2 ps |
-| hold | tt, 1.8 V, -40 C | schematic | order margin -0.9 ps |
-| hold | ff, 1.98 V, 125 C, R and C low | schematic | order margin 4.5 ps, hold error -1.488 mV |
-| stress | ff, 1.98 V, 125 C, R and C low | schematic | aux node 93.5 mV, 2.43 V across MP of boot_aux, peak forward bias 377 mV |
-| comp | ss, 1.62 V, -40 C, R and C low | schematic | residual 60 % at 0.5 V, 51 % on the slope |
+`make crossings` on commit 3b9bb89 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.19 mV, the order margin at 79 ps or more and the aux node at 272 mV or more at all five crossings, and the residual on the slope stays between 18 and 44 %. The rows that miss are those that also miss at the sign-off corners. stress_voltage reads 2.141 V at ff, 1.98 V, 125 C with R and C low (MBOT of boot_aux, gate to drain, when the plate dips at the hold edge). stress_junction reads 5 to 15 uV at every crossing (numerical, as in the enable-latch entry). junction_peak reads 240 to 438 mV at every crossing. The figures are in the corner crossings table.
