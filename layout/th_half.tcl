@@ -10,7 +10,7 @@ array set size {
     bm.MINVN    {4 1 0.15}
     bm.M1       {1 1 0.15}
     bm.M2       {1 1 0.15}
-    bm.MPRE     {0.42 1 0.15}
+    bm.MPRE     {12 4 0.15}
     bm.MCHG     {4 1 0.15}
     bm.MBOT     {8 1 0.15}
     bm.MDLY1P   {3 1 0.4}
@@ -27,7 +27,7 @@ array set size {
     bm.MCAS     {20 4 0.15}
     bm.MDIS     {20 4 0.15}
     bm.MLIFT    {2 1 0.15}
-    bm.CB       {14.5 14.5}
+    bm.CB       {15.75 15.75}
     bm.C1       {4 4}
     bm.C2       {4 4}
 
@@ -39,7 +39,7 @@ array set size {
     ba.MCHG     {2 1 0.15}
     ba.MBOT     {1 1 0.15}
     ba.MP       {3 1 0.15}
-    ba.MPU      {0.42 1 1}
+    ba.MPU      {1 1 0.15}
     ba.MKICK    {4 1 0.15}
     ba.MREL     {1 1 0.15}
     ba.MBIN     {2 1 0.15}
@@ -54,13 +54,13 @@ array set size {
     ba.C2       {4 4}
 }
 
-# boost cells, from the switches outward: device, type, drain, gate, source; the devices
+# boost cells, from the switches outward: device, type (n, nlvt or p), drain, gate, source; the devices
 # on g come first, then those on bot and top, so that the local tracks stay short
 set boot_main {
     MCAS n g vdd dis      MP p g pg top
     MPU p pg g top
     MREL n pg g bot       MBIN n bot g s          MKICK n pg clk bot
-    MBOT n bot clkbd vss  MPRE n vdd vdd top/2    MCHG n vdd d1 top/2
+    MBOT n bot clkbd vss  MPRE nlvt vdd vdd top/2    MCHG n vdd d1 top/2
     MDIS n dis clkb vss   MLIFT p dis clkb vdd    M1 n vdd d2 d1
     M2 n vdd d1 d2        MINVN n clkb clk vss    MINVP p clkb clk vdd
     MDLY1N n clkbm clkb vss  MDLY1P p clkbm clkb vdd
@@ -209,7 +209,7 @@ proc stub1 {net x y} {
 proc mos {name type wtot nf l where stripe_nets gate ring {flip 0}} {
     set side [expr {$flip ? -1 : 1}]
     set w [expr {double($wtot) / $nf}]
-    set gen [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set gen [dict get {n sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8} $type]
     lassign [generate $name $gen w $w l $l nf $nf viagb 100] x0 y0 x1 y1
     set rx [expr {($x1 - $x0) / 2 - 0.265}]
     set ry [expr {($y1 - $y0) / 2 - 0.265}]
@@ -323,7 +323,7 @@ proc boost {cell devices dir where} {
     set geometry {}
     foreach {dev type d g s} $devices {
         lassign $::size($cell.$dev) wt nf l
-        if {$type eq "n"} {
+        if {$type in {n nlvt}} {
             set ring vss
         } elseif {$dev in {MP MPU}} {
             set ring $cell.top

@@ -74,8 +74,8 @@ C {lab_pin.sym} 1080 -300 0 0 {name=l35 lab=pg}
 C {lab_pin.sym} 1120 -330 0 1 {name=l36 lab=top}
 C {lab_pin.sym} 1120 -270 0 1 {name=l37 lab=g}
 C {lab_pin.sym} 1120 -300 0 1 {name=l38 lab=top}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -180 0 0 {name=MPU W=0.42 L=1 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak keeper, holds pg on the plate while g is low and loses to MKICK} 1140 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -180 0 0 {name=MPU W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper, holds pg on the plate while g is low and loses to MKICK. Short channel, so that pg rises to the plate as soon as g falls at turn-off: a 0.42/1 keeper let g drag the floating pg 0.24 V below ground, on the drains of MKICK and MREL} 1140 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -180 0 0 {name=l39 lab=g}
 C {lab_pin.sym} 1120 -210 0 1 {name=l40 lab=top}
 C {lab_pin.sym} 1120 -150 0 1 {name=l41 lab=pg}

@@ -46,8 +46,8 @@ C {lab_pin.sym} 320 60 0 0 {name=l17 lab=d1}
 C {lab_pin.sym} 360 30 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 360 90 0 1 {name=l19 lab=d2}
 C {lab_pin.sym} 360 60 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MPRE W=0.42 L=0.15 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {holds top near vdd - vt at power-up, so the first doubled gate stays under 2.1 V; minimum size} 740 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MPRE W=12 L=0.15 nf=4 mult=1 ad=2.61 as=1.74 pd=19.74 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {holds top near vdd - vt at power-up, so the first doubled gate stays under 2.1 V. Wide and low-threshold, so that top passes g while the supply ramps with the clock idle high: MLIFT lifts g to vdd - vt through MCAS at once and MBIN pulls the plates toward the input, and a 0.42 um device left g 0.49 V above top on the drain junction of MP at ff_cold. Off in operation, where top stays at or above vdd} 740 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -300 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 720 -330 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 720 -270 0 1 {name=l23 lab=top}
@@ -58,8 +58,8 @@ C {lab_pin.sym} 680 -180 0 0 {name=l25 lab=d1}
 C {lab_pin.sym} 720 -210 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 720 -150 0 1 {name=l27 lab=top}
 C {lab_pin.sym} 720 -180 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
-T {14.5 um side sets the balance at tt with MLIFT (design notes)} 730 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+T {15.75 um side sets the balance at tt with MLIFT and the wide MPRE (design notes)} 730 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -70 0 1 {name=l29 lab=top}
 C {lab_pin.sym} 700 -10 0 1 {name=l30 lab=bot}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

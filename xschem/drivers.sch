@@ -725,3 +725,9 @@ C {devices/lab_pin.sym} 3180 3200 0 0 {name=l149 lab=dummy_1}
 C {devices/lab_pin.sym} 3220 3170 0 1 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 3220 3230 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 3220 3200 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 3500 0 0 {name=M38 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitor on latch_n only. Without it the falling phi_track edge couples latch_n 0.14 V below ground through M29 and M34 before track_n turns M35 on, and M31 sees 2.12 V at ff_cold; with it 0.07 V} 3240 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3180 3500 0 0 {name=l153 lab=latch_n}
+C {devices/lab_pin.sym} 3220 3470 0 1 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 3220 3530 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 3220 3500 0 1 {name=l156 lab=vss}

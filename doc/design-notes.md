@@ -143,6 +143,8 @@ MLIFT (5 um, gate clkd) now lifts g_dummy from vdd toward vdd less a threshold w
 
 The stress bench reports a forward bias at a phase end on the node between XM35 and XM36 in drivers: 0.010 mV at tt, 0.0036 mV at ss_hot, 0.0084 mV at ss_cold and 0.025 mV at ff_cold. The node is held at ground by XM36 and carries only a fraction of a femtofarad, so its time constant is a few picoseconds against a time step of about 30 ps. The trapezoidal rule then leaves an undamped numerical oscillation on it, of alternating sign from one time step to the next (about 14 uV at tt, 0.2 ns before the edge), and the value read at the phase end depends on where it falls between two points. The same deck with the gear method reads 0.00015 mV, on track_n of drivers. Swapping XM35 and XM36, so that the stack node sits under the enable device, moved the oscillation without removing it (0.0072 mV at tt).
 
+A third attempt ran the whole stress deck that signoff wrote at ff_cold (th_half extracted with a 12 um MPRE and a 15 um boot_main capacitor, M38 in drivers) with the gear method of second order, once at the default tolerances and once with reltol 1e-4 and vntol 1e-7. Both read 0.000115 mV at a phase end, on the drain of XM26 of drivers (track_n), and 2.089 and 2.094 V as the largest voltage. The oscillation shrinks about two hundredfold but does not vanish, and the row bounds it at zero. The benches keep the trapezoidal rule, so that every bench integrates alike.
+
 Every node held at a rail through a conducting device shows the same oscillation at the microvolt level. After the stack node, the largest at a phase end are the stack of the dummy NAND (XM15, XM16) and the output of XM19 in drivers (3 uV at tt), XM21 and XM23 of phase_gen (9 and 4 uV at ff_cold), clkb of boot_aux and the drain of MPU of boot_main (9 and 7 uV at ff_cold). No node sits beyond a rail at a phase end because of a physical current. The row stays open until the integration method or its tolerances are settled for the whole project.
 
 On the extracted th_half with the delay chain of boot_main mended, the stress bench reads the largest forward bias at a phase end as follows (`signoff sim signoff/muntrackhold.toml stress --corner X --samples 0`).
@@ -296,17 +298,57 @@ On the extracted th_half at tt, g_main ends the track 26 mV higher after a step 
 | comp, dummies disabled | tt | schematic | 0.5 to 0.25 | +0.203 | -0.202 |
 | comp, dummies disabled | tt | schematic | 0.25 to 1.0 | -2.691 | -1.513 |
 
-## Open: pg of boot_aux below ground at the hold edge
+## pg of boot_aux below ground at the hold edge
 
-With the delay chain of boot_main mended, the largest forward bias of the stress run on the extracted th_half is on pg of boot_aux, at the drains of MKICK and MREL: 244 mV at tt, 220 mV at ss_hot, 213 mV at ss_cold, 241 mV at ff_cold and 242 mV at ff, 1.98 V, 125 C with R and C low. At the hold edge g_dummy falls by about 1.9 V after MKICK and MREL have let go of pg, and the floating pg follows it down through the gate of MP and the drain of MPU, to -0.24 V at ff_cold. MPU, a weak keeper (0.42/1 um), then takes nanoseconds to bring pg back to top. The bottom plate, which MBOT (1 um) pulls to ground at the same edge, dips to -0.13 V at ff_cold and -0.16 V at the crossing, where MBOT of boot_aux then holds 2.14 V from gate to drain. No fix has been tried.
+With the delay chain of boot_main mended, the largest forward bias of the stress run on the extracted th_half was on pg of boot_aux, at the drains of MKICK and MREL: 244 mV at tt, 220 mV at ss_hot, 213 mV at ss_cold, 241 mV at ff_cold and 242 mV at ff, 1.98 V, 125 C with R and C low. At the hold edge MDIS pulls g_dummy down through MCAS while pg, released by MKICK and MREL, still sits on the bottom plate, so MP stays on and the discharge path draws on the boost capacitor: the top plate falls from 2.17 to 1.73 V at ff_cold, the bottom plate follows it to -0.13 V, and g_dummy stops near 0.26 V until pg is back on top. The falling g_dummy drags the floating pg down through the gate of MP, to -0.24 V at ff_cold. MPU, a 0.42/1 um keeper, took nanoseconds to bring pg back to top.
 
-## Open: first turn-on of boot_main at ss_cold
+MPU is now 1/0.15 um, as in boot_main. pg is then back on the plate while g_dummy falls, and MP lets go sooner. On copies of the stress deck that signoff wrote at ff_cold (extracted th_half, with M38 in drivers), pg reaches -0.117 V instead of -0.241 V and the bottom plate -0.126 V instead of -0.133 V. A 2/0.15 um keeper reached -0.081 V on pg and -0.122 V on the plate, but changes the turn-on more, and was not kept.
 
-At ss_cold the bottom plate of boot_main falls to -0.28 V in the first track phase after power-up (extracted, -0.30 V before the delay chain was mended), the largest forward bias of that run. The boost capacitor then holds only what MPRE gave it (top at 1.12 V), and g_main rises to only about 0.35 V within 3 ns while the input sits at 0.4 V. MBIN therefore never conducts, and once MBOT lets go the load of g_main draws the floating plate below ground. Every later turn-on dips the plate by 0.03 V at that corner.
+## MP of boot_main forward-biased at power-up
 
-## Open: enable latch node below ground at ff_cold
+The stress bench ramps the supply in 5 ns with the clock idle high, so boot_main starts in its track state. MLIFT lifts g_main to vdd less a threshold of MCAS (1.28 V at ff_cold) at once, and MBIN holds the bottom plate at the input (0.4 V per side), so the top plate sits at the input plus the little charge that MPRE (0.42 um) has given the boost capacitor: 0.79 V at ff_cold. g_main, the drain of MP, then stood 0.49 V above top, which is MP's well, for 25 ns until the first clock edge: the largest forward bias of the run at every corner (366 mV at tt, 301 mV at ss_hot, 240 mV at ss_cold, 492 mV at ff_cold). The same state made the bottom plate of boot_main fall to -0.28 V at the first turn-on at ss_cold, where the boost capacitor held only what MPRE had given it and g_main rose too little for MBIN to conduct.
 
-On the extracted th_half at ff_cold the largest voltage of the stress run is 2.12 V from gate to source on XM31 of drivers, at 230.4 ns during the sine, with latch_n about 0.14 V below ground. It was hidden behind the delay inverters of boot_main before. The cause has not been looked into.
+A wider MPRE charges the capacitor while the supply ramps. The first five rows come from copies of the stress deck that signoff wrote (extracted th_half, with M38 in drivers and MPU of boot_aux at 1/0.15 um, MPRE changed in the extracted netlist), run in ngspice and measured by the stress script. The last two come from `signoff sim signoff/muntrackhold.toml stress --samples 0` on the layout redrawn with those sizes.
+
+| MPRE of boot_main | Boost capacitor side (um) | Largest forward bias at ff_cold (mV) | at tt (mV) | Junction |
+|---|---|---|---|---|
+| 0.42 um | 14.5 | 492 | 366 | drain of MP of boot_main, power-up |
+| 2 um | 14.5 | 298 | | the same |
+| 4 um | 14.5 | 215 | | the same |
+| 8 um | 14.5 | 167 | 155 | the same |
+| 12 um | 14.5 | 148 | 141 | pg and bottom plate of boot_aux at the tt hold edges |
+| 12 um, drawn with four fingers | 15 | 179 | 164 | drain of MP of boot_main, power-up |
+| 12 um low-threshold (nfet_01v8_lvt), drawn with four fingers | 16 | 125 | 141 | bottom plate of boot_aux at the hold edges |
+
+A standard-threshold MPRE can bring the top plate only to vdd less its own threshold under body effect, about 1.23 V at ff_cold, barely above the lifted g_main, so each doubling of its width gains less. The low-threshold device settles higher, and the junction of MP is no longer the largest of the run. MPRE is off in operation, with its gate and drain at vdd and its source on the top plate at or above vdd. Its leakage at ff, 1.98 V, 125 C moves the held error by 6 uV (0.5 V differential, extracted th_half, a hold deck like the comp bench at 2 ps steps). The first turn-on at ss_cold no longer dips the bottom plate of boot_main below -0.06 V.
+
+## Balance set again after the boost cells changed
+
+The wide MPRE loads the top plate of boot_main and MPU of boot_aux changes the dummy's turn-on, so the dummies over-compensated at tt. The boost capacitor of boot_main sets the balance, as before. Each row below is the comp bench at tt on the layout redrawn with that capacitor and extracted (`signoff sim signoff/muntrackhold.toml comp --corner tt --samples 0`), held errors at 0.5 V differential:
+
+| MPRE of boot_main | Side of the boot_main capacitor (um) | On (mV) | Off (mV) | Residual (%) |
+|---|---|---|---|---|
+| 0.42 um, before | 14.5 | -0.036 | -0.385 | 9.2 |
+| 12 um | 15 | +0.062 | -0.293 | 21.2 |
+| 12 um low-threshold | 16 | -0.042 | -0.397 | 10.5 |
+| 12 um low-threshold | 15.75 | -0.019 | -0.374 | 5.0 |
+
+The side is now 15.75 um. Copies of the 15 um extraction with only the capacitor changed in the netlist had put 16 um at -0.018 mV; the redrawn layout moved it by another 24 uV, so the last step was taken on the layout.
+
+## Enable latch node below ground at ff_cold
+
+On the extracted th_half at ff_cold the largest voltage of the stress run was 2.116 V from gate to source on M31 of drivers, at 230.44 ns during the sine, with latch_n 0.136 V below ground. It was hidden behind the delay inverters of boot_main before. The latch_n node is held low by M29 and M30 while phi_track is high, and by M35 and M36 once track_n has risen. At ff_cold phi_track falls from a 2.06 V overshoot to 0.18 V in 40 ps, and track_n, one small inverter later, first dips to -0.07 V and then rises. In between, the gate-drain capacitance of M29 and M34 on the falling phi_track, and that of M28 on the dipping track_n, pull the lightly loaded latch_n below ground before M35 conducts.
+
+Three changes were simulated on copies of the stress deck that signoff wrote at ff_cold, extracted th_half, run in ngspice and measured by the stress script:
+
+| Change | latch_n lowest (V) | Largest voltage of the run (V) | Where |
+|---|---|---|---|
+| none | -0.136 | 2.116 | M31 of drivers, gate to source |
+| clocked devices moved to the rail side of each stack (M27 with M28, M29 with M30, M33 with M34, M35 with M36) | | 2.298 | M34 of drivers; keep_up, now floating between two off devices, is lifted 0.27 V above vdd |
+| PMOS gate capacitor 1/1 um from latch_n to vdd | | 2.148 | M34 of drivers, at power-up, where the capacitor holds latch_n to the rising supply |
+| NMOS gate capacitor 2/1 um from latch_n to vss (M38) | -0.066 | 2.086 | MBOT of boot_aux |
+
+M38 is kept. latch_n drives only the gates of M31 and M32, and the enable pin is static, so the slower latch costs nothing.
 
 ## Open: misses at the corner crossings
 
