@@ -37,7 +37,7 @@ array set size {
     ba.M2       {1 1 0.15}
     ba.MPRE     {0.42 1 0.15}
     ba.MCHG     {2 1 0.15}
-    ba.MBOT     {1 1 0.15}
+    ba.MBOT     {2 1 0.15}
     ba.MP       {3 1 0.15}
     ba.MPU      {1 1 0.15}
     ba.MKICK    {4 1 0.15}

@@ -62,8 +62,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CB model=cap_mim_m3_1 W=20 L
 T {20 um side, about 0.8 pF, so the dummy gate swings far enough above out that its charge holds against the wiring on g_dummy and the bottom plate} 730 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -70 0 1 {name=l29 lab=top}
 C {lab_pin.sym} 700 -10 0 1 {name=l30 lab=bot}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds the bottom plate while charging; 1 um, so its channel charge at release dips the light plate less} 740 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBOT W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounds the bottom plate while charging. 2 um, so that it holds the plate when MP drains the boost capacitor into the discharge path at turn-off: at 1 um the plate fell to -0.16 V and MBOT saw 2.12 V from gate to drain at ff, 1.98 V, 125 C} 740 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 100 0 0 {name=l31 lab=clkb}
 C {lab_pin.sym} 720 70 0 1 {name=l32 lab=bot}
 C {lab_pin.sym} 720 130 0 1 {name=l33 lab=vss}

@@ -332,6 +332,7 @@ The wide MPRE loads the top plate of boot_main and MPU of boot_aux changes the d
 | 12 um | 15 | +0.062 | -0.293 | 21.2 |
 | 12 um low-threshold | 16 | -0.042 | -0.397 | 10.5 |
 | 12 um low-threshold | 15.75 | -0.019 | -0.374 | 5.0 |
+| 12 um low-threshold, with MBOT of boot_aux at 2 um | 15.75 | -0.034 | -0.374 | 9.1 |
 
 The side is now 15.75 um. Copies of the 15 um extraction with only the capacitor changed in the netlist had put 16 um at -0.018 mV; the redrawn layout moved it by another 24 uV, so the last step was taken on the layout.
 
@@ -349,6 +350,19 @@ Three changes were simulated on copies of the stress deck that signoff wrote at 
 | NMOS gate capacitor 2/1 um from latch_n to vss (M38) | -0.066 | 2.086 | MBOT of boot_aux |
 
 M38 is kept. latch_n drives only the gates of M31 and M32, and the enable pin is static, so the slower latch costs nothing.
+
+## MBOT of boot_aux at ff, 1.98 V, 125 C
+
+`make crossings` on commit bd41aa1 (extracted th_half) met junction_peak at every crossing (137 to 163 mV) but read 2.124 V from gate to drain on MBOT of boot_aux at ff, 1.98 V, 125 C with R and C low. At the hold edge MP still conducts while MDIS discharges g_dummy, so the boost capacitor is drained and its bottom plate follows the top plate down to -0.16 V, which a 1 um MBOT does not hold. MBOT is now 2 um. On copies of the stress decks that signoff wrote (extracted th_half, MBOT changed in the extracted netlist):
+
+| Corner | MBOT 1 um: largest voltage (V) | 2 um (V) | 1 um: plate lowest (V) | 2 um (V) | 2 um: largest forward bias (mV) |
+|---|---|---|---|---|---|
+| ff, 1.98 V, 125 C, R and C low | 2.124 | 2.080 | -0.159 | | 119 |
+| ff_cold | 2.084 | 2.084 | -0.126 | -0.090 | 104 |
+| tt | | 2.018 | | -0.102 | 120 |
+| ss_cold | | 2.043 | | -0.075 | 141 |
+
+The held error at 0.5 V differential with the dummies enabled moves from -0.019 to -0.030 mV at tt (a hold deck like the comp bench, 2 ps steps, extracted th_half), and the comp bench on the redrawn layout reads -0.034 mV against -0.374 mV, a residual of 9.1 % (`signoff sim signoff/muntrackhold.toml comp --corner tt --samples 0`). On the same layout the stress bench at ff_cold reads 2.084 V and a largest forward bias of 104 mV.
 
 ## Open: misses at the corner crossings
 
