@@ -1,3 +1,5 @@
+package require math::fourier
+
 namespace eval measure {
     variable notes {}
 }
@@ -295,51 +297,19 @@ proc measure::spectrum {samples} {
     if {$n < 2 || ($n & ($n - 1)) != 0} {
         fail "an FFT record of $n samples is not a power of two"
     }
-
-    # bit-reversed order
-    set bits 0
-    while {(1 << $bits) < $n} {
-        incr bits
-    }
-    set real [lrepeat $n 0.0]
-    set imaginary [lrepeat $n 0.0]
-    for {set i 0} {$i < $n} {incr i} {
-        set reversed 0
-        for {set b 0} {$b < $bits} {incr b} {
-            set reversed [expr {($reversed << 1) | (($i >> $b) & 1)}]
-        }
-        lset real $reversed [expr {double([lindex $samples $i])}]
-    }
-
-    # butterflies
-    set pi [expr {acos(-1.0)}]
-    for {set size 2} {$size <= $n} {incr size $size} {
-        set half [expr {$size / 2}]
-        for {set k 0} {$k < $half} {incr k} {
-            set angle [expr {-2.0 * $pi * $k / $size}]
-            set wr [expr {cos($angle)}]
-            set wi [expr {sin($angle)}]
-            for {set i $k} {$i < $n} {incr i $size} {
-                set j [expr {$i + $half}]
-                set xr [lindex $real $j]
-                set xi [lindex $imaginary $j]
-                set tr [expr {$wr * $xr - $wi * $xi}]
-                set ti [expr {$wr * $xi + $wi * $xr}]
-                set ur [lindex $real $i]
-                set ui [lindex $imaginary $i]
-                lset real $i [expr {$ur + $tr}]
-                lset imaginary $i [expr {$ui + $ti}]
-                lset real $j [expr {$ur - $tr}]
-                lset imaginary $j [expr {$ui - $ti}]
-            }
+    foreach sample $samples {
+        if {![string is double -strict $sample]} {
+            fail "the record holds a sample that is not a number: $sample"
         }
     }
+    set bins [math::fourier::dft $samples]
 
     # one-sided power, so a tone of amplitude a reads a*a/2 at any bin
     set power {}
     set scale [expr {1.0 / (double($n) * $n)}]
     for {set k 0} {$k <= $n / 2} {incr k} {
-        set magnitude [expr {([lindex $real $k] ** 2 + [lindex $imaginary $k] ** 2) * $scale}]
+        lassign [lindex $bins $k] real imaginary
+        set magnitude [expr {($real ** 2 + $imaginary ** 2) * $scale}]
         lappend power [expr {$k == 0 || $k == $n / 2 ? $magnitude : 2.0 * $magnitude}]
     }
     return $power

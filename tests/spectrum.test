@@ -65,6 +65,22 @@ test spectrum-2.6 {a long model record} -body {
     measure::sndr [tones 4096 1911 0.5 0.3 1000 [down 70] 0.0] 1911
 } -match near -result {70.0 0.01}
 
+test spectrum-1.3 {a sample that is not a number is refused} -body {
+    measure::spectrum [lreplace [tones 64 31 0.5 0.3] 7 7 0.1x]
+} -returnCodes error -match glob -result {*not a number*}
+
+test spectrum-2.7 {noise spread over every other bin} -body {
+    # 30 tones of equal power standing in for noise 60 dB under the fundamental
+    set spec {31 0.5 0.3}
+    set each [expr {0.5 * pow(10.0, -60.0 / 20.0) / sqrt(30.0)}]
+    set phase 0.0
+    for {set bin 1} {$bin < 32} {incr bin} {
+        if {$bin == 31} continue
+        lappend spec $bin $each [set phase [expr {$phase + 0.7}]]
+    }
+    measure::sndr [tones 64 {*}$spec] 31
+} -match near -result {60.0 0.1}
+
 # script
 
 test sfdr-1.1 {a sample file gives SFDR and SNDR} -body {
