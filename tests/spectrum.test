@@ -109,6 +109,18 @@ test sfdr-1.4 {a garbled sample is refused} -body {
     support::refused [support::run sfdr --samples $path]
 } -result 1
 
+test sfdr-1.5 {a missing sample file is refused} -body {
+    set folder [support::folder missing]
+    support::refused [support::run sfdr --samples [file join $folder none.txt]]
+} -result 1
+
+test sfdr-1.6 {a 4096-point record with its tone at bin 1911} -body {
+    set folder [support::folder long]
+    set path [write_samples $folder [tones 4096 1911 0.5 0.3 1500 [down 70] 0.4]]
+    set result [support::run sfdr --points 4096 --bin 1911 --samples $path]
+    list [support::figure $result sfdr_db] [support::figure $result sndr_db]
+} -result {70 70}
+
 # The held values of the last 64 holds carry the tone and a spur at bin 7,
 # while the three holds ahead of them are far off to show they are left out.
 set record [tones 64 31 0.5 0.3 7 [down 60] 1.1]
