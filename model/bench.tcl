@@ -1,0 +1,111 @@
+source [file join [file dirname [file normalize [info script]]] .. meas measure.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        measure::fail "$name is not set; the model bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# A program that fails, or whose output names an error, stops the bench.
+proc run_logged {log args} {
+    if {[catch {exec {*}$args >& $log} message]} {
+        measure::fail "[file tail [lindex $args 0]] failed, see $log: [lindex [split $message \n] 0]"
+    }
+}
+
+# the sfdr bench's deck, on the circuit of this run
+proc transistor_record {folder header netlist} {
+    set channel [open [file join $::root benches sfdr.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set deck [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\""]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> target]} {
+            set line ".include \"[file normalize [file join $::root benches $target]]\""
+        }
+        lappend deck $line
+    }
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b run.sp >& $log} message]
+    cd $here
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$failed || [regexp -line {^\s*(Error|ERROR|Fatal)\M|simulation\(s\) aborted|Timestep too small} $text]} {
+        measure::fail "the transistor record failed, see $log"
+    }
+}
+
+proc samples_of {path} {
+    set channel [open $path r]
+    set samples [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    return $samples
+}
+
+measure::run {
+    set folder [setting SIGNOFF_DIR]
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+
+    # block runs at this corner
+    run_logged [file join $folder characterise.log] tclsh [file join $root model characterise.tcl]
+    set params [file join $folder model.params]
+    if {![file exists $params]} {
+        measure::fail "the characterisation wrote no $params"
+    }
+    set sigma ""
+    foreach line [split [read [set channel [open $params r]]] \n] {
+        if {[lindex $line 0] eq "sigma_n"} {
+            set sigma [lindex $line 1]
+        }
+    }
+    close $channel
+    if {![string is double -strict $sigma] || $sigma <= 0.0} {
+        measure::fail "$params gives no kT/C noise (sigma_n)"
+    }
+    measure::note "kT/C noise of one half: an estimate from .noise of the track-phase network, not a periodic noise analysis"
+
+    # the model, built for this run alone
+    set build [file join $folder model]
+    run_logged [file join $folder verilator.log] verilator --binary -j 1 --top-module th_model \
+        -Mdir $build -o th_model {*}[lsort [glob [file join $root model *.sv]]]
+    set model [file join $build th_model]
+
+    # 64-point record, 31 cycles, 1 Vpp a side, noise off
+    set short [file join $folder model_64.txt]
+    run_logged [file join $folder model_64.log] $model +verilator+quiet +params=$params +out=$short \
+        +points=64 +cycles=31 +amplitude=0.5 +noise=0 +seed=1 +warmup=8
+    lassign [measure::spur [samples_of $short] 31] model_sfdr model_spur
+
+    # 4096-point record at bin 1911 (23.3142 MHz), kT/C noise on
+    set long [file join $folder model_4096.txt]
+    run_logged [file join $folder model_4096.log] $model +verilator+quiet +params=$params +out=$long \
+        +points=4096 +cycles=1911 +amplitude=0.5 +noise=1 +seed=1 +warmup=8
+    set sndr [measure::sndr [samples_of $long] 1911]
+
+    # the same 64-point record on the transistors
+    set transistors [file join $folder transistors]
+    transistor_record $transistors $header $netlist
+    set table [measure::read_table [file join $transistors sfdr.dat] [measure::common_columns]]
+    set held [lmap sample [measure::hold_samples $table] {lindex $sample 2}]
+    if {[llength $held] < 64} {
+        measure::fail "[llength $held] complete holds on the transistors, 64 are needed"
+    }
+    lassign [measure::spur [lrange $held end-63 end] 31] transistor_sfdr transistor_spur
+
+    list sndr_db $sndr ktc_rms_uv [expr {$sigma * 1e6}] sfdr_delta_db [expr {$model_sfdr - $transistor_sfdr}] \
+        model_sfdr_db $model_sfdr model_spur_bin $model_spur \
+        transistor_sfdr_db $transistor_sfdr transistor_spur_bin $transistor_spur
+}
