@@ -8,7 +8,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout benches plots crossings crossings-table test tests signoff clean
+.PHONY: all netlist layout model benches plots crossings crossings-table test tests signoff clean
 
 all: netlist benches
 
@@ -29,6 +29,16 @@ build/layout/th_half.gds: layout/th_half.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/th_half.tcl < /dev/null
 	@test -s $@ && test -s build/layout/th_pair.gds
+
+MODEL_SOURCES := $(wildcard model/*.sv)
+
+model: build/model/th_model
+
+build/model/th_model: $(MODEL_SOURCES)
+	@rm -rf build/model
+	@mkdir -p build/model
+	verilator --binary -j 1 --top-module th_model -Mdir build/model/obj -o th_model $(MODEL_SOURCES)
+	cp build/model/obj/th_model $@
 
 benches: netlist
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status

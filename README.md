@@ -42,12 +42,51 @@ Each half tracks its input through a bootstrapped NMOS switch (MS). When MS open
 | boot_aux | xschem/boot_aux.sch | the same booster, for MD, with MLIFT lifting g_dummy from the supply |
 | th_half | xschem/th_half.sch, layout/th_half.tcl | MS (20 um), MD (10 um), MSA (4 um), CH, CA and both boosters, drawn in Magic |
 | th_top | spice/th_top.spice | phase_gen, two drivers and two th_half (hand-written) |
+| th_model | model/th_model.sv | real-number model of the pair, built by Verilator |
 
 The reason for each size is written beside the device in its schematic. th_half is drawn by layout/th_half.tcl with the kit's device generators and explicit wires, and the same script places a mirrored copy for the pair. phase_gen and drivers stay schematic and carry estimated wire loads as capacitors named Cw_*. Design failures met on the way are in doc/design-notes.md, and the review of the architecture and of the first circuit is in doc/design_review.rst.
 
 ![Layout of the pair](doc/plots/th_half_layout.png)
 
 The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 6830.6 um2.
+
+## Model
+
+model/th_model.sv models the pair in real-number SystemVerilog, and `make model` builds it into build/model/th_model with Verilator. Each half tracks its input through the 50 ohm source and the on-resistance of the switch, d(out)/dt = (vin - out) / ((rs + ron(out)) c_out). The track window starts t_track before the cut-off from the value held in the previous period, and is integrated in fourth-order Runge-Kutta steps of 5 ps, or an eighth of the smallest time constant where that is shorter. MS opens t_cut(v) after the sampling edge, v being the input at the cut-off, and the edge of the n half comes skew_pn after that of the p half. The held value of a half is the tracked value plus the charge of the main switch, A (a_m vdd - vth) + B (v + vth), and the dummy's share of its own charge, C (k_a_aux vdd - vth) + D (v + k_a_aux vdd), both over c_h, plus a Gaussian of rms sigma_n when noise is on. The record is the held p less the held n.
+
+A parameter that is given at five levels is taken as the quartic through them, held at its end value outside the range. The dummy keeps all of its charge on CH when the order margin is zero or positive and none of it when the margin is -340 ps or less, with a linear share between. The parameter file has no rise time for g_dummy, so 340 ps, the rise in the CI run at tt (dummy_done less the order margin), stands in for it. The noise comes from a splitmix64 generator of each half through the Box-Muller transform, so a seed always gives the same record.
+
+The parameter file has one line `name value ...` for each parameter, in SI units. Blank lines and lines starting with # are skipped. A missing, unknown, repeated or unreadable parameter stops the model with a message and a non-zero exit, and so does a missing or garbled argument.
+
+| Parameter | Values | Meaning |
+|---|---|---|
+| vdd, vcm, tper | 1 each | supply, input common mode, sampling period |
+| rs, c_out | 1 each | source resistance, capacitance on out in track |
+| levels | 5 | single-ended input levels of the other five-value parameters |
+| ron | 5 | on-resistance of the track path |
+| t_cut | 5 | cut-off of MS (g_main through the level plus vth_cut) after the sampling edge |
+| vth_cut | 1 | threshold behind t_cut, not used by the model |
+| t_track | 1 | track window, g_main above 90 % to the cut-off |
+| a_m, k_a_aux | 5 each | boost of g_main and of g_dummy over their inputs, over vdd |
+| vth | 5 | threshold of MS with body effect |
+| order_margin | 1 | cut-off of MS to the first draw of boot_aux on CA |
+| c_h | 1 | capacitance on the held node |
+| q_main, q_dummy | 2 each | fitted charge coefficients A, B and C, D, in coulombs per volt, signed as charge left on the held node |
+| sigma_n | 1 | rms kT/C noise of one half, an estimate from .noise |
+| skew_pn | 1 | sampling edge of the n half less that of the p half |
+
+| Argument | Meaning |
+|---|---|
+| +params=FILE | parameter file |
+| +out=FILE | record, one held differential value (V) a line in %.9e |
+| +points=N | length of the record |
+| +cycles=K | input periods in the record |
+| +amplitude=V | peak input of each side |
+| +noise=0 or 1 | kT/C noise off or on |
+| +seed=S | seed of the noise |
+| +warmup=W | periods run ahead of the record |
+
+The input of each side is vcm +/- amplitude sin(2 pi K t / (N tper)), with t = 0 at the first sampling edge of the record. On the typical parameter file of the tests, a 4096-point record with noise takes about 1.4 s on one core and a 64-point record 0.03 s. tests/model.test builds the model and checks it on the parameter files in tests/cases/model: an ideal switch returns its input samples, a constant on-resistance gives a first-order low pass, a short track window carries the previous held value, the cut-off moves with the level, linear and cubic charge give their gain error and third harmonic, a swapped edge drops the dummy's charge, a seed repeats its record, and a broken parameter file or argument is refused.
 
 ## Results
 
@@ -96,12 +135,13 @@ The plot shows the falling main gate, the rising dummy gate and the held differe
 
 ## Building and testing
 
-The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on the machine. `make plots` also needs gnuplot, which .ci/run installs from Debian, and the klayout module of $PYTHON_EXE. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN, PARTIAL or FAIL are not.
+The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verilator 5, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on the machine. `make plots` also needs gnuplot, which .ci/run installs from Debian, and the klayout module of $PYTHON_EXE. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN, PARTIAL or FAIL are not.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every schematic into build/netlist and runs every bench at tt with `signoff sim` |
 | `make layout` | draws th_half and the mirrored pair into build/layout with Magic |
+| `make model` | builds the real-number model into build/model/th_model with Verilator |
 | `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`), muntrackhold.toml and th_half.toml |
 | `make crossings` | hold, comp, stress and the clocking bench at the five crossings of the specification's ranges, outside CI, and doc/crossings.md from their logs |
 | `make plots` | the sampling-edge plot and the layout picture |
