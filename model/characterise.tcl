@@ -1,0 +1,719 @@
+package require math::linearalgebra
+
+namespace eval characterise {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable differentials {-1.0 -0.5 0.0 0.5 1.0}
+    variable warmup 4
+    variable repeats 3
+    variable vth_cut 0.5
+
+    # Each level steps in 4 ns into a track phase, once g_main has reached its
+    # boost, so that the settling is that of the on-resistance alone. At 1 ns
+    # the step met the turn-on of g_main, and out undershot the new level.
+    variable step_delay 4e-9
+    variable ramp 0.1e-9
+
+    # the settling fit starts this far from the source and ends at the floor,
+    # well above the microvolts of integration noise on a held node
+    variable fit_high 10e-3
+    variable fit_low 0.1e-3
+
+    variable log_errors {(?i)^\s*(error|fatal)\y|\yerror:|aborted|timestep too small|no such (command|vector)|undefined (parameter|vector)|unable to open|cannot open|too (few|many) parameters|is not a valid}
+}
+
+source [file join $characterise::root meas measure.tcl]
+
+# The hold measurement ends in its own measure::run, so only the procedures
+# above that call are evaluated.
+proc characterise::load_procedures {path} {
+    set text [read_text $path]
+    set main [string first "\nmeasure::run " $text]
+    if {$main < 0} {
+        measure::fail "$path has no measure::run to stop at"
+    }
+    set script [info script]
+    info script $path
+    try {
+        uplevel #0 [string range $text 0 $main]
+    } finally {
+        info script $script
+    }
+}
+
+proc characterise::read_text {path} {
+    if {[catch {open $path r} channel]} {
+        measure::fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc characterise::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc characterise::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        measure::fail "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc characterise::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$} $text -> value suffix]} {
+        measure::fail "$text is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($value)}]
+    }
+    expr {$value * [dict get $scales [string tolower $suffix]]}
+}
+
+characterise::load_procedures [file join $characterise::root meas hold.tcl]
+
+# decks
+
+proc characterise::deck {folder name title body} {
+    variable root
+    set lines [list "* $title" \
+        ".include \"[setting HEADER]\"" \
+        ".include \"[setting NETLIST]\"" \
+        ".include \"[file join $root spice th_top.spice]\"" \
+        ".include \"[file join $root benches fixture.spice]\"" \
+        ".options num_threads=1" \
+        "" $body ".end"]
+    write_text [file join $folder $name.sp] [join $lines \n]\n
+}
+
+# levels held by the run with the dummies disabled
+proc characterise::disabled_count {} {
+    variable differentials
+    expr {([llength $differentials] + 1) / 2}
+}
+
+# Warm-up at the common mode, then the differential levels from the lowest.
+# The two halves are the same circuit, so the run with the dummies disabled
+# stops after the middle level, once each single-ended level has been held
+# by one half or the other, which saves 6 of 38 simulated periods.
+proc characterise::staircase_body {} {
+    variable differentials
+    variable warmup
+    variable repeats
+    variable step_delay
+    variable ramp
+    set from [format %g $step_delay]
+    set to [format %g [expr {$step_delay + $ramp}]]
+    set sources {}
+    foreach {side sign} {p 1 n -1} {
+        set source "vin$side vin$side 0 pwl(0 {vcm}"
+        set last "{vcm}"
+        set period $warmup
+        foreach level $differentials {
+            set next [format {{vcm%+g}} [expr {$sign * $level / 2.0}]]
+            append source "\n+ {$period*tper+$from} $last {$period*tper+$to} $next"
+            set last $next
+            incr period $repeats
+        }
+        lappend sources "$source)"
+    }
+    set periods [expr {$warmup + $repeats * [llength $differentials]}]
+    set disabled_periods [expr {$warmup + $repeats * [disabled_count]}]
+
+    set nodes {}
+    set names {}
+    foreach side {p n} {
+        foreach {name node} {gmain g_main gdummy g_dummy aux aux bot xba_bot} {
+            lappend nodes "v(xth.xhalf$side.$node)"
+            lappend names $name$side
+        }
+    }
+    set lets [lmap name $names node $nodes {string cat "let $name = $node"}]
+
+    string cat [join {
+        ".param enable=1"
+        "vdd vdd 0 {vdd}"
+        "ven en 0 {vdd*enable}"
+        "vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})"
+    } \n] \n [join $sources \n] \n\n \
+        "* 2 ps steps, as in the other benches that read a held value\n" \
+        ".param periods=$periods\n" \
+        ".tran 10p {periods*tper+0.5n} 0 2p\n\n" \
+        [join [list \
+            ".control" \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "option numdgt=9" \
+            "save v(clk) v(vinp) v(vinn) v(inp) v(inn) v(outp) v(outn) [join $nodes]" \
+            "run" \
+            {*}$lets \
+            "wrdata staircase_on.dat clk vinp vinn inp inn outp outn [join $names]" \
+            "" \
+            "* en is static, so the second run starts from an operating point with en low" \
+            "alterparam enable=0" \
+            "alterparam periods=$disabled_periods" \
+            "reset" \
+            "run" \
+            "wrdata staircase_off.dat clk vinp vinn outp outn" \
+            "quit" \
+            ".endc"] \n] \n
+}
+
+# A DC clock leaves the boost capacitor of boot_main without charge, so in
+# the operating point g_main sits below vdd and MS is nearly off at vcm (at
+# ss_cold the noise then fell below the band and read 3 uV). A second device
+# of MS's size is therefore placed from inp to outp outside th_top, its gate
+# at the level that g_main reaches in the staircase at vcm, to give the track
+# phase its conductance. It adds its own gate and junctions to outp.
+proc characterise::network_body {mims gate} {
+    variable differentials
+    variable vth_cut
+    set lines [list \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 {vdd}" \
+        "vclk vclk 0 {vdd}" \
+        "vinp vinp 0 {vcm} ac 1" \
+        "vinn vinn 0 {vcm}" \
+        "" \
+        "* track-phase conductance" \
+        "xtrack inp track_gate outp 0 sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74" \
+        "vtrack track_gate 0 [format %.6g $gate]" \
+        "" \
+        "* MS alone at each level, drain on source, gate at the cut-off threshold"]
+    set probes {}
+    set index 0
+    foreach level $differentials {
+        incr index
+        set source [format %+g [expr {$level / 2.0}]]
+        lappend lines \
+            "xms$index ms$index msg$index ms$index 0 sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74" \
+            "vms$index ms$index 0 {vcm$source}" \
+            "vmsg$index msg$index 0 {vcm$source+$vth_cut}"
+        lappend probes vth$index "@m.xms$index.msky130_fd_pr__nfet_01v8\[vth\]"
+    }
+    foreach side {p n} {
+        lappend probes cgg$side "@m.xcmp$side.msky130_fd_pr__nfet_01v8\[cgg\]"
+        set index 0
+        foreach mim $mims {
+            lappend probes ch$side[incr index] "@c.xth.xhalf$side.$mim.c1\[capacitance\]"
+        }
+    }
+    lappend probes gate v(xth.xhalfp.g_main)
+
+    # KLU breaks .noise
+    lappend lines "" ".options sparse" "" ".control" "op"
+    foreach {name probe} $probes {
+        lappend lines "let $name = $probe"
+    }
+    lappend lines \
+        "print [join [dict keys $probes]]" \
+        "noise v(outp) vinp dec 20 1k 100G" \
+        "setplot noise2" \
+        "print onoise_total" \
+        "quit" \
+        ".endc"
+    join $lines \n
+}
+
+# ngspice
+
+proc characterise::simulate {folder name} {
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec stdbuf -oL ngspice -b $name.sp >& $log} message]
+    cd $here
+    set text [read_text $log]
+    check_log $text $log
+    if {$status} {
+        measure::fail "ngspice failed on $name.sp: $message"
+    }
+    return $text
+}
+
+proc characterise::check_log {text path} {
+    variable log_errors
+    foreach line [split $text \n] {
+        if {[regexp $log_errors $line]} {
+            measure::fail "$path: [string trim $line]"
+        }
+    }
+    if {![regexp -line {^\s*ngspice.* done\s*$} $text]} {
+        measure::fail "$path: ngspice did not finish"
+    }
+}
+
+# last value printed under a name
+proc characterise::printed {text name path} {
+    set found [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $text]
+    if {[llength $found] == 0} {
+        measure::fail "$path prints no $name"
+    }
+    set value [lindex $found end]
+    if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+        measure::fail "$path prints $name as $value"
+    }
+    return $value
+}
+
+# netlist
+
+# Capacitance on out in th_half: the MIM instances whose value ngspice reads
+# at the corner, and the sum of the plain capacitors of the extracted wiring.
+proc characterise::out_capacitors {path} {
+    set text [string map [list "\n+" " "] [string tolower [read_text $path]]]
+    set inside 0
+    set out ""
+    set mims {}
+    set wiring 0.0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            if {[lindex $words 1] eq "th_half"} {
+                set inside 1
+                set out [lindex $words 3]
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            break
+        }
+        set name [lindex $words 0]
+        if {[string index $name 0] eq "c" && [llength $words] >= 4} {
+            lassign $words name a b value
+            if {($a eq $out) != ($b eq $out)} {
+                set wiring [expr {$wiring + [number [regsub {^c=} $value {}]]}]
+            }
+        } elseif {[string index $name 0] eq "x"} {
+            set model [lsearch -exact $words sky130_fd_pr__cap_mim_m3_1]
+            if {$model > 1 && $out in [lrange $words 1 $model-1]} {
+                lappend mims $name
+            }
+        }
+    }
+    if {!$inside} {
+        measure::fail "$path has no th_half"
+    }
+    if {[llength $mims] == 0} {
+        measure::fail "$path has no MIM capacitor on $out in th_half"
+    }
+    dict create mims $mims wiring $wiring
+}
+
+proc characterise::source_resistance {} {
+    variable root
+    set path [file join $root benches fixture.spice]
+    if {![regexp -line -nocase {^rinp\s+\S+\s+\S+\s+(\S+)} [read_text $path] -> value]} {
+        measure::fail "$path has no source resistor rinp"
+    }
+    number $value
+}
+
+# fits
+
+# Time constant of a decaying error, from a least-squares line through its
+# logarithm. The window opens where the magnitude first falls below high after
+# the given time, and closes where it falls below low or at the end time.
+proc characterise::settling {time error after end high low} {
+    set ts {}
+    set logs {}
+    set sign 0
+    foreach t $time e $error {
+        if {$t < $after} {
+            continue
+        }
+        if {$t > $end} {
+            break
+        }
+        set magnitude [expr {abs($e)}]
+        if {[llength $ts] == 0 && $magnitude > $high} {
+            continue
+        }
+        if {$magnitude < $low} {
+            break
+        }
+        set s [expr {$e > 0 ? 1 : -1}]
+        if {$sign != 0 && $s != $sign} {
+            measure::fail "the settling error changes sign at [format %.6g $t] s"
+        }
+        set sign $s
+        lappend ts $t
+        lappend logs [expr {log($magnitude)}]
+    }
+    if {[llength $ts] < 10} {
+        measure::fail "only [llength $ts] points of settling between [format %.3g $high] and [format %.3g $low] V after [format %.6g $after] s"
+    }
+    lassign [line $ts $logs] slope intercept
+    if {$slope >= 0.0} {
+        measure::fail "the error does not decay after [format %.6g $after] s"
+    }
+    set sum 0.0
+    foreach t $ts y $logs {
+        set sum [expr {$sum + ($y - $intercept - $slope * $t) ** 2}]
+    }
+    set residual [expr {sqrt($sum / [llength $ts])}]
+    if {$residual > 0.05} {
+        measure::fail "the settling after [format %.6g $after] s is not exponential (rms [format %.3f $residual] in the logarithm)"
+    }
+    expr {-1.0 / $slope}
+}
+
+proc characterise::line {xs ys} {
+    set n [llength $xs]
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach x $xs y $ys {
+        set mean_x [expr {$mean_x + $x / $n}]
+        set mean_y [expr {$mean_y + $y / $n}]
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    if {$sxx == 0.0} {
+        measure::fail "a line through points at one abscissa"
+    }
+    set slope [expr {$sxy / $sxx}]
+    list $slope [expr {$mean_y - $slope * $mean_x}]
+}
+
+# coefficients of the least-squares solution of rows * coefficients = values,
+# and the rms of the residual
+proc characterise::least_squares {rows values} {
+    if {[llength $rows] != [llength $values] || [llength $rows] < [llength [lindex $rows 0]]} {
+        measure::fail "[llength $values] values for [llength $rows] rows of [llength [lindex $rows 0]] unknowns"
+    }
+    foreach row $rows value $values {
+        require_numbers "the fit" [concat $row $value]
+    }
+    set coefficients [math::linearalgebra::leastSquaresSVD $rows $values]
+    set sum 0.0
+    foreach row $rows value $values {
+        set fitted 0.0
+        foreach x $row c $coefficients {
+            set fitted [expr {$fitted + $x * $c}]
+        }
+        set sum [expr {$sum + ($fitted - $value) ** 2}]
+    }
+    list $coefficients [expr {sqrt($sum / [llength $values])}]
+}
+
+proc characterise::require_numbers {what values} {
+    foreach value $values {
+        if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            measure::fail "$what is given $value"
+        }
+    }
+}
+
+# main charge = A (a_m vdd - vth) + B (v + vth)
+proc characterise::main_charge {levels a_m vth vdd charges} {
+    require_numbers "the main charge fit" [concat $levels $a_m $vth $vdd $charges]
+    set rows [lmap v $levels a $a_m t $vth {list [expr {$a * $vdd - $t}] [expr {$v + $t}]}]
+    least_squares $rows $charges
+}
+
+# dummy charge = C (k_a_aux vdd - vth) + D (v + k_a_aux vdd)
+proc characterise::dummy_charge {levels k_a_aux vth vdd charges} {
+    require_numbers "the dummy charge fit" [concat $levels $k_a_aux $vth $vdd $charges]
+    set rows [lmap v $levels k $k_a_aux t $vth {list [expr {$k * $vdd - $t}] [expr {$v + $k * $vdd}]}]
+    least_squares $rows $charges
+}
+
+# staircase records
+
+# The third hold at each of the first count levels as {level start end
+# track}, track being the start of the track phase before it, and the track
+# phase of the level step as {step step_end}.
+proc characterise::level_holds {table count} {
+    variable differentials
+    variable warmup
+    variable repeats
+    set time [measure::column $table time]
+    set clk [measure::column $table clk]
+    set samples [measure::hold_samples $table]
+    set tracks [measure::tracks $time $clk]
+    set windows {}
+    set index 0
+    foreach level [lrange $differentials 0 $count-1] {
+        set first [expr {$warmup + $repeats * $index}]
+        set last [expr {$first + $repeats - 1}]
+        if {$last >= [llength $samples]} {
+            measure::fail "the record ends before hold [expr {$last + 1}]"
+        }
+        for {set k $first} {$k <= $last} {incr k} {
+            lassign [lindex $samples $k] start end held input
+            if {abs($input - $level) > 1e-3} {
+                measure::fail "hold [expr {$k + 1}] holds [format %.4f $input] V differential, not $level V"
+            }
+        }
+        lassign [track_before $tracks [lindex $samples $first 0]] step step_end
+        lassign [lindex $samples $last] start end
+        lassign [track_before $tracks $start] track
+        lappend windows [dict create level $level start $start end $end track $track step $step step_end $step_end]
+        incr index
+    }
+    return $windows
+}
+
+proc characterise::track_before {tracks time} {
+    set found ""
+    foreach window $tracks {
+        if {[lindex $window 1] <= $time + 1e-12} {
+            set found $window
+        }
+    }
+    if {$found eq ""} {
+        measure::fail "no track phase before [format %.6g $time] s"
+    }
+    return $found
+}
+
+proc characterise::side_figures {table window side vdd} {
+    variable vth_cut
+    variable step_delay
+    variable ramp
+    variable fit_high
+    variable fit_low
+    set time [measure::column $table time]
+    dict with window {}
+    set last [list [expr {$end - 1e-9}] $end]
+    set before [list [expr {$start - 1.5e-9}] [expr {$start - 0.5e-9}]]
+    set source [measure::average $time [measure::column $table vin$side] {*}$last]
+    set held [measure::average $time [measure::column $table out$side] {*}$last]
+    set input [measure::column $table in$side]
+    set gate [measure::column $table gmain$side]
+    set a_m [expr {([measure::average $time $gate {*}$before] - [measure::average $time $input {*}$before]) / $vdd}]
+    set k_a_aux [expr {([measure::average $time [measure::column $table gdummy$side] {*}$last]
+                        - [measure::average $time [measure::column $table aux$side] {*}$last]) / $vdd}]
+    set cut [measure::cross $time [measure::difference $gate $input] $vth_cut fall [expr {$start - 2e-9}]]
+
+    # settling of out toward the source after the level step
+    set error [measure::difference [measure::column $table out$side] [measure::column $table vin$side]]
+    set tau [settling $time $error [expr {$step + $step_delay + $ramp}] $step_end $fit_high $fit_low]
+
+    set edges [side_edges $table $side $start $end $track]
+    dict create side $side level $source error [expr {$held - $source}] a_m $a_m k_a_aux $k_a_aux \
+        t_cut [expr {$cut - $start}] tau $tau track [expr {[dict get $edges track] * 1e-9}] \
+        order [expr {[dict get $edges order] * 1e-12}]
+}
+
+proc characterise::held_error {table window side} {
+    set time [measure::column $table time]
+    set end [dict get $window end]
+    set source [measure::average $time [measure::column $table vin$side] [expr {$end - 1e-9}] $end]
+    set held [measure::average $time [measure::column $table out$side] [expr {$end - 1e-9}] $end]
+    list $source [expr {$held - $source}]
+}
+
+proc characterise::clock_period {table} {
+    set time [measure::column $table time]
+    set clk [measure::column $table clk]
+    set rises [measure::crossings $time $clk [measure::mid_level $clk] rise]
+    if {[llength $rises] < 2} {
+        measure::fail "the clock rises fewer than two times"
+    }
+    expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}
+}
+
+proc characterise::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    expr {$sum / [llength $values]}
+}
+
+proc characterise::minimum {values} {
+    lindex [measure::extremes $values] 1
+}
+
+# parameter file
+
+proc characterise::parameter_text {parameters} {
+    set lines {}
+    foreach {name values} $parameters {
+        lappend lines [join [concat $name [lmap value $values {format %.9g $value}]]]
+    }
+    return [join $lines \n]\n
+}
+
+proc characterise::figures {parameters} {
+    set figures {}
+    foreach {name values} $parameters {
+        if {[llength $values] == 1} {
+            lappend figures model_$name $values
+        } else {
+            set index 0
+            foreach value $values {
+                lappend figures model_${name}_[incr index] $value
+            }
+        }
+    }
+    return $figures
+}
+
+# the record of one half at a single-ended level
+proc characterise::pick {halves side level} {
+    set found {}
+    foreach half $halves {
+        if {[dict get $half side] eq $side && abs([dict get $half level] - $level) <= 1e-3} {
+            lappend found $half
+        }
+    }
+    if {[llength $found] != 1} {
+        measure::fail "[llength $found] holds of the $side half at [format %.3f $level] V where one is expected"
+    }
+    lindex $found 0
+}
+
+proc characterise::main {} {
+    variable differentials
+    set folder [setting DIR]
+    set vdd [setting VDD]
+    set temp [setting TEMP]
+    set netlist [setting NETLIST]
+
+    # staircase
+    set capacitors [out_capacitors $netlist]
+    set mims [dict get $capacitors mims]
+    deck $folder staircase "muntrackhold characterisation, staircase with the dummies enabled and disabled" [staircase_body]
+    simulate $folder staircase
+
+    # each half at each differential level
+    set on [measure::read_table [file join $folder staircase_on.dat] {
+        clk vinp vinn inp inn outp outn gmainp gmainn gdummyp gdummyn auxp auxn botp botn}]
+    set halves {}
+    foreach window [level_holds $on [llength $differentials]] {
+        foreach side {p n} {
+            lappend halves [side_figures $on $window $side $vdd]
+        }
+    }
+    set tper [clock_period $on]
+    unset on
+
+    # errors with the dummies disabled, as {level error}
+    set off [measure::read_table [file join $folder staircase_off.dat] [measure::common_columns]]
+    set disabled {}
+    foreach window [level_holds $off [disabled_count]] {
+        foreach side {p n} {
+            lappend disabled [held_error $off $window $side]
+        }
+    }
+    unset off
+
+    # each single-ended level is held once by either half
+    set vcm [mean [lmap half $halves {dict get $half level}]]
+    set per_level [dict create]
+    set skews {}
+    foreach x $differentials {
+        set level [expr {$vcm + $x / 2.0}]
+        set p [pick $halves p $level]
+        set n [pick $halves n $level]
+        foreach name {level error a_m k_a_aux t_cut tau} {
+            dict lappend per_level $name [expr {([dict get $p $name] + [dict get $n $name]) / 2.0}]
+        }
+        set errors {}
+        foreach pair $disabled {
+            lassign $pair source error
+            if {abs($source - $level) <= 1e-3} {
+                lappend errors $error
+            }
+        }
+        if {[llength $errors] == 0} {
+            measure::fail "no hold at [format %.3f $level] V with the dummies disabled"
+        }
+        dict lappend per_level error_off [mean $errors]
+        lappend skews [expr {[dict get $p t_cut] - [dict get $n t_cut]}]
+        measure::note [format "%.3f V: held error %+.4f mV (p) and %+.4f mV (n) with the dummies enabled, %+.4f mV disabled, MS cut-off %.2f ps (p) and %.2f ps (n) after the clock edge, settling %.2f ps (p) and %.2f ps (n)" \
+            $level [expr {[dict get $p error] * 1e3}] [expr {[dict get $n error] * 1e3}] [expr {[mean $errors] * 1e3}] \
+            [expr {[dict get $p t_cut] * 1e12}] [expr {[dict get $n t_cut] * 1e12}] \
+            [expr {[dict get $p tau] * 1e12}] [expr {[dict get $n tau] * 1e12}]]
+    }
+    set levels [dict get $per_level level]
+
+    # track-phase network at vcm, with g_main as boosted there
+    set middle [lsearch -real -exact $differentials 0.0]
+    if {$middle < 0} {
+        measure::fail "the staircase has no level at vcm"
+    }
+    set gate [expr {$vcm + [lindex [dict get $per_level a_m] $middle] * $vdd}]
+    deck $folder network "muntrackhold characterisation, track-phase network and main-switch threshold" [network_body $mims $gate]
+    set network [file join $folder network.log]
+    set text [simulate $folder network]
+    set vth {}
+    for {set i 1} {$i <= [llength $differentials]} {incr i} {
+        lappend vth [printed $text vth$i $network]
+    }
+
+    # c_out is read, not fitted: the MIM on out as ngspice evaluates it at the
+    # corner, the extracted wiring on out and the comparator's gate capacitance
+    # at vcm. The junctions and overlaps of MS and MD stay in the fitted ron.
+    set ch 0.0
+    foreach side {p n} {
+        set index 0
+        foreach mim $mims {
+            set ch [expr {$ch + [printed $text ch$side[incr index] $network] / 2.0}]
+        }
+    }
+    set comparator [expr {([printed $text cggp $network] + [printed $text cggn $network]) / 2.0}]
+    set c_out [expr {$ch + [dict get $capacitors wiring] + $comparator}]
+    set rs [source_resistance]
+    set ron [lmap tau [dict get $per_level tau] {expr {$tau / $c_out - $rs}}]
+    measure::note [format "c_out %.2f fF: MIM %.2f fF, wiring %.2f fF, comparator %.2f fF" \
+        [expr {$c_out * 1e15}] [expr {$ch * 1e15}] [expr {[dict get $capacitors wiring] * 1e15}] [expr {$comparator * 1e15}]]
+
+    # charges, on the same capacitance in the hold
+    set c_h $c_out
+    set main_charges [lmap error [dict get $per_level error_off] {expr {$c_h * $error}}]
+    set dummy_charges [lmap on [dict get $per_level error] off [dict get $per_level error_off] {expr {$c_h * ($on - $off)}}]
+    lassign [main_charge $levels [dict get $per_level a_m] $vth $vdd $main_charges] q_main main_residual
+    lassign [dummy_charge $levels [dict get $per_level k_a_aux] $vth $vdd $dummy_charges] q_dummy dummy_residual
+    measure::note [format "charge fits: rms residual %.3f fC of main charges up to %.3f fC, %.3f fC of dummy charges up to %.3f fC" \
+        [expr {$main_residual * 1e15}] [expr {[lindex [measure::extremes [lmap q $main_charges {expr {abs($q)}}]] 0] * 1e15}] \
+        [expr {$dummy_residual * 1e15}] [expr {[lindex [measure::extremes [lmap q $dummy_charges {expr {abs($q)}}]] 0] * 1e15}]]
+
+    # noise estimate
+    set sigma_n [printed $text onoise_total $network]
+    set kelvin [expr {$temp + 273.15}]
+    measure::note [format "sigma_n is an estimate from .noise of the track-phase network, %.2f uV against %.2f uV of kT/C on c_out, with the second switch's gate at %.3f V and g_main at %.3f V in the operating point" \
+        [expr {$sigma_n * 1e6}] [expr {sqrt(1.380649e-23 * $kelvin / $c_out) * 1e6}] $gate [printed $text gate $network]]
+
+    set parameters [list \
+        vdd $vdd \
+        vcm $vcm \
+        tper $tper \
+        rs $rs \
+        c_out $c_out \
+        levels $levels \
+        ron $ron \
+        t_cut [dict get $per_level t_cut] \
+        vth_cut $characterise::vth_cut \
+        t_track [minimum [lmap half $halves {dict get $half track}]] \
+        a_m [dict get $per_level a_m] \
+        k_a_aux [dict get $per_level k_a_aux] \
+        vth $vth \
+        order_margin [minimum [lmap half $halves {dict get $half order}]] \
+        c_h $c_h \
+        q_main $q_main \
+        q_dummy $q_dummy \
+        sigma_n $sigma_n \
+        skew_pn [mean $skews]]
+    write_text [file join $folder model.params] [parameter_text $parameters]
+    figures $parameters
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    measure::run characterise::main
+}

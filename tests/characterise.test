@@ -1,0 +1,247 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $support::root model characterise.tcl]
+namespace import tcltest::*
+
+set levels {0.4 0.65 0.9 1.15 1.4}
+set a_m {0.822 0.808 0.793 0.779 0.764}
+set k_a_aux {0.948 0.944 0.940 0.936 0.932}
+set vth {0.778 0.812 0.841 0.866 0.887}
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message options] && [dict get $options -errorcode] eq "MEASURE"} {
+        return "failed: $message"
+    }
+    return "no failure"
+}
+
+# error of out against the source, 2 ps apart, decaying from the step at 1 ns
+proc decay {amplitude tau {offset 0.0}} {
+    set time {}
+    set error {}
+    for {set i 0} {$i <= 1500} {incr i} {
+        set t [expr {$i * 2e-12}]
+        lappend time $t
+        lappend error [expr {$t < 1e-9 ? $amplitude : $amplitude * exp(-($t - 1e-9) / $tau) + $offset}]
+    }
+    list $time $error
+}
+
+# charge fits
+
+test characterise-1.1 {main charges made from known coefficients are fitted back} -body {
+    set charges [lmap v $levels a $a_m t $vth {expr {-3.0e-15 * ($a * 1.8 - $t) + 1.2e-15 * ($v + $t)}}]
+    lassign [characterise::main_charge $levels $a_m $vth 1.8 $charges] coefficients residual
+    lassign $coefficients a b
+    list [expr {abs($a + 3.0e-15) < 1e-21}] [expr {abs($b - 1.2e-15) < 1e-21}] [expr {$residual < 1e-25}]
+} -result {1 1 1}
+
+test characterise-1.2 {dummy charges made from known coefficients are fitted back} -body {
+    set charges [lmap v $levels k $k_a_aux t $vth {expr {2.1e-15 * ($k * 1.8 - $t) - 0.4e-15 * ($v + $k * 1.8)}}]
+    lassign [characterise::dummy_charge $levels $k_a_aux $vth 1.8 $charges] coefficients residual
+    lassign $coefficients c d
+    list [expr {abs($c - 2.1e-15) < 1e-21}] [expr {abs($d + 0.4e-15) < 1e-21}] [expr {$residual < 1e-25}]
+} -result {1 1 1}
+
+test characterise-1.3 {a charge off the model leaves its residual} -body {
+    set charges [lmap v $levels a $a_m t $vth {expr {1.0e-15 * ($a * 1.8 - $t) + 1.0e-15 * ($v + $t)}}]
+    lset charges 2 [expr {[lindex $charges 2] + 5e-17}]
+    lassign [characterise::main_charge $levels $a_m $vth 1.8 $charges] coefficients residual
+    expr {$residual > 1e-17 && $residual < 5e-17}
+} -result 1
+
+test characterise-1.4 {fewer levels than unknowns are refused} -body {
+    failure {characterise::main_charge {0.9} {0.79} {0.84} 1.8 {1e-15}}
+} -match glob -result {failed: 1 values for 1 rows of 2 unknowns}
+
+test characterise-1.5 {a level without a number is refused} -body {
+    failure {characterise::main_charge $levels $a_m [lreplace $vth 1 1 nan] 1.8 {1e-15 1e-15 1e-15 1e-15 1e-15}}
+} -result {failed: the main charge fit is given nan}
+
+# settling
+
+test characterise-2.1 {a rising out settles with its time constant} -body {
+    lassign [decay -0.25 150e-12] time error
+    characterise::settling $time $error 1.05e-9 3e-9 10e-3 0.1e-3
+} -match near -result {150e-12 1e-16}
+
+test characterise-2.2 {a falling out settles with its time constant} -body {
+    lassign [decay 0.25 60e-12] time error
+    characterise::settling $time $error 1.05e-9 3e-9 10e-3 0.1e-3
+} -match near -result {60e-12 1e-16}
+
+test characterise-2.3 {an error that crosses zero is refused} -body {
+    lassign [decay 0.25 150e-12 -0.004] time error
+    failure {characterise::settling $time $error 1.05e-9 3e-9 10e-3 0.1e-3}
+} -match glob -result {failed: the settling after 1.05e-09 s is not exponential *}
+
+test characterise-2.4 {an error that never falls into the window is refused} -body {
+    lassign [decay 0.25 150e-12 0.02] time error
+    failure {characterise::settling $time $error 1.05e-9 3e-9 10e-3 0.1e-3}
+} -result {failed: only 0 points of settling between 0.01 and 0.0001 V after 1.05e-09 s}
+
+# staircase records: hold k holds 0.1 mV times k, so only the third hold at each level fits
+
+proc staircase_record {path differentials} {
+    set cycles [expr {$characterise::warmup + $characterise::repeats * [llength $differentials]}]
+    set inputs [lrepeat $characterise::warmup 0.0]
+    foreach level $differentials {
+        lappend inputs {*}[lrepeat $characterise::repeats $level]
+    }
+    set errors {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend errors [expr {1e-4 * $k}]
+    }
+    support::write_table $path [support::record_end $cycles] \
+        [support::clocked $cycles $inputs $errors [support::zeros $cycles]]
+}
+
+test characterise-3.1 {the third hold at each level is read on both halves} -body {
+    set folder [support::folder staircase]
+    set table [measure::read_table [staircase_record [file join $folder on.dat] $characterise::differentials]]
+    set found {}
+    foreach window [characterise::level_holds $table 5] {
+        foreach side {p n} {
+            lassign [characterise::held_error $table $window $side] level error
+            lappend found [format %.3f/%+.2f $level [expr {$error * 1e3}]]
+        }
+    }
+    set found
+} -result {0.400/+0.30 1.400/-0.30 0.650/+0.45 1.150/-0.45 0.900/+0.60 0.900/-0.60 1.150/+0.75 0.650/-0.75 1.400/+0.90 0.400/-0.90}
+
+test characterise-3.2 {the run with the dummies disabled is read up to the middle level} -body {
+    set found {}
+    foreach window [characterise::level_holds $table [characterise::disabled_count]] {
+        lappend found [dict get $window level]
+    }
+    set found
+} -result {-1.0 -0.5 0.0}
+
+test characterise-3.3 {a record whose levels come in another order is refused} -body {
+    set table [measure::read_table [staircase_record [file join $folder swapped.dat] {-0.5 -1.0 0.0 0.5 1.0}]]
+    failure {characterise::level_holds $table 5}
+} -result {failed: hold 5 holds -0.5000 V differential, not -1.0 V}
+
+test characterise-3.4 {a record that ends early is refused} -body {
+    set table [measure::read_table [staircase_record [file join $folder short.dat] {-1.0 -0.5 0.0}]]
+    failure {characterise::level_holds $table 5}
+} -result {failed: the record ends before hold 16}
+
+# netlist
+
+test characterise-4.1 {capacitance on out: the MIM by name, the wiring summed, other cells ignored} -body {
+    set path [file join [support::folder netlist] cells.spice]
+    characterise::write_text $path [join {
+        "* cells"
+        ".subckt other out vss"
+        "C1 out vss 1p"
+        ".ends other"
+        ".subckt th_half in out ck_main ck_dummy vdd vss"
+        "X15 out vss sky130_fd_pr__cap_mim_m3_1 l=24.35 w=24.35"
+        "X16 aux vss sky130_fd_pr__cap_mim_m3_1 l=10.34"
+        "+ w=10.34"
+        "Cw1 aux out 5.9902e-16"
+        "Cw2 out vss 57.829f"
+        "Cw3 in vss 3.3451e-15"
+        ".ends th_half"
+    } \n]
+    set capacitors [characterise::out_capacitors $path]
+    list [dict get $capacitors mims] [format %.5e [dict get $capacitors wiring]]
+} -result {x15 5.84280e-14}
+
+test characterise-4.2 {a th_half without a MIM on out is refused} -body {
+    characterise::write_text $path ".subckt th_half in out ck_main ck_dummy vdd vss\nCw2 out vss 57.829f\n.ends th_half\n"
+    failure {characterise::out_capacitors $path}
+} -result "failed: $path has no MIM capacitor on out in th_half"
+
+test characterise-4.3 {SPICE numbers with scale suffixes} -body {
+    lmap text {1.5f 2meg 3.3n 47 1e-12} {format %.6g [characterise::number $text]}
+} -result {1.5e-15 2e+06 3.3e-09 47 1e-12}
+
+# ngspice output
+
+set clean "Circuit: * deck\nvth1 = 7.78e-01\ncggp = 2.3e-15\nngspice-45 done\n"
+
+test characterise-5.1 {a printed value is read} -body {
+    characterise::check_log $clean network.log
+    characterise::printed $clean cggp network.log
+} -result 2.3e-15
+
+test characterise-5.2 {a value that was not printed is refused} -body {
+    failure {characterise::printed $clean vth2 network.log}
+} -result {failed: network.log prints no vth2}
+
+test characterise-5.3 {a garbled value is refused} -body {
+    failure {characterise::printed "vth1 = 7.78e-01.5\n" vth1 network.log}
+} -result {failed: network.log prints vth1 as 7.78e-01.5}
+
+test characterise-5.4 {an error line in the log is refused} -body {
+    failure {characterise::check_log "Error: unknown subckt: xth\nngspice-45 done\n" run.log}
+} -result {failed: run.log: Error: unknown subckt: xth}
+
+test characterise-5.5 {a log that stops before ngspice is done is refused} -body {
+    failure {characterise::check_log "Circuit: * deck\nvth1 = 7.78e-01\n" run.log}
+} -result {failed: run.log: ngspice did not finish}
+
+# the whole script, with an ngspice that writes a given log and table
+
+proc run_with {folder log table {status 0}} {
+    set bin [file join $folder bin]
+    set run [file join $folder run]
+    file mkdir $bin $run
+    set fake [file join $bin ngspice]
+    characterise::write_text $fake [join [list \
+        "#!/bin/sh" \
+        "printf '%s' '$log'" \
+        [expr {$table eq "" ? "" : "printf '%s' '$table' > staircase_on.dat"}] \
+        "exit $status"] \n]\n
+    file attributes $fake -permissions 0755
+    characterise::write_text [file join $folder header.spice] "* header\n"
+    characterise::write_text [file join $folder cells.spice] \
+        ".subckt th_half in out ck_main ck_dummy vdd vss\nX15 out vss sky130_fd_pr__cap_mim_m3_1 l=24.35 w=24.35\n.ends th_half\n"
+
+    set settings [list PATH "$bin:$::env(PATH)" SIGNOFF_DIR $run SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder cells.spice] SIGNOFF_CORNER tt SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27]
+    set saved {}
+    foreach {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    set status 0
+    try {
+        exec [info nameofexecutable] [file join $support::root model characterise.tcl] > [file join $folder stdout] 2> [file join $folder stderr]
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        foreach {name value} $settings {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset ::env($name)
+            }
+        }
+    }
+    list $status [string trim [support::read_file [file join $folder stdout]]] \
+        [string trim [support::read_file [file join $folder stderr]]]
+}
+
+set columns {time clk vinp vinn inp inn outp outn gmainp gmainn gdummyp gdummyn auxp auxn botp botn}
+set garbled " [join $columns]\n [join [lrepeat 16 0]]\n 1e-9 x1.8 [join [lrepeat 14 0]]\n"
+
+test characterise-6.1 {a garbled table from ngspice fails the script with no figure} -body {
+    lassign [run_with [support::folder garbled] "ngspice-45 done\n" $garbled] status out err
+    list $status $out [string match "characterise: */staircase_on.dat: line 3, field 2 is not a number (x1.8)" $err]
+} -result {1 {} 1}
+
+test characterise-6.2 {a missing table fails the script} -body {
+    lassign [run_with [support::folder missing] "ngspice-45 done\n" ""] status out err
+    list $status $out [string match "characterise: cannot read */staircase_on.dat" $err]
+} -result {1 {} 1}
+
+test characterise-6.3 {an ngspice error fails the script} -body {
+    lassign [run_with [support::folder error] "Error: unknown subckt: th_top\n" "" 1] status out err
+    list $status $out [string match "characterise: */staircase.log: Error: unknown subckt: th_top" $err]
+} -result {1 {} 1}
+
+support::finish
