@@ -8,7 +8,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout model benches plots crossings crossings-table test tests signoff clean
+.PHONY: all netlist layout model benches plots records crossings crossings-table test tests signoff clean
 
 all: netlist benches
 
@@ -43,10 +43,22 @@ build/model/th_model: $(MODEL_SOURCES)
 benches: netlist
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
-# needs gnuplot and a hold run at tt from make benches
+# the sign-off run of muntrackhold.toml, whose bench folders the plots and records read
+SIGNOFF_RUN := build/signoff/muntrackhold/spec
+
+# needs gnuplot, a sign-off run (make signoff) and make records
 plots: layout
-	gnuplot -e "data='build/signoff/muntrackhold.sim.hold/spec/hold/tt/hold.dat'" doc/plots/hold_edge.gp > doc/plots/hold_edge.png
+	@mkdir -p build/plots
+	gnuplot -e "data='$(SIGNOFF_RUN)/hold/tt/hold.dat'" doc/plots/hold_edge.gp > doc/plots/hold_edge.png
+	tclsh doc/plots/spectrum.tcl $(SIGNOFF_RUN)/model/tt/model_4096.txt 1911 build/plots/spectrum.dat
+	gnuplot -e "data='build/plots/spectrum.dat'" doc/plots/model_spectrum.gp > doc/plots/model_spectrum.png
+	gnuplot -e "folder='build/records'" doc/plots/held_error.gp > doc/plots/held_error.png
 	$(PYTHON_EXE) doc/plots/th_half_layout.py build/layout/th_pair.gds doc/plots/th_half_layout.png
+
+# records too long for CI, on the model with the parameters of the sign-off run
+records: model
+	tclsh model/records.tcl build/model/th_model $(SIGNOFF_RUN)/model doc/long-records.md \
+	  "the model bench of the sign-off run on commit $$(git rev-parse --short HEAD)"
 
 # Runs outside CI. Each bench takes its corners in turn, because signoff empties
 # a bench's run folder before every run; two lanes of benches run side by side.

@@ -367,3 +367,13 @@ The held error at 0.5 V differential with the dummies enabled moves from -0.019 
 ## Open: misses at the corner crossings
 
 `make crossings` on commit 3b9bb89 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.19 mV, the order margin at 79 ps or more and the aux node at 272 mV or more at all five crossings, and the residual on the slope stays between 18 and 44 %. The rows that miss are those that also miss at the sign-off corners. stress_voltage reads 2.141 V at ff, 1.98 V, 125 C with R and C low (MBOT of boot_aux, gate to drain, when the plate dips at the hold edge). stress_junction reads 5 to 15 uV at every crossing (numerical, as in the enable-latch entry). junction_peak reads 240 to 438 mV at every crossing. The figures are in the corner crossings table.
+
+## Model bench on the three blocks
+
+The first run of the model bench (`signoff sim signoff/muntrackhold.toml model --corner tt --samples 0`) stopped in ngspice with "unknown subckt" for phase_gen: with `cell = "th_half"` the netlist that signoff hands to a command holds only th_half. The bench now names all three blocks in its cell key, and its decks find phase_gen and drivers in their schematics and th_half in its extraction, as every other bench does.
+
+The characterisation first stepped the input 1 ns into a track phase, as the comp bench does. There the step met the turn-on of g_main, out undershot, and one settling fit read 13 ps. The steps now come 4 ns into the track phase, where all twenty fits are clean exponentials (rms residual of the log error under 0.0007).
+
+The kT/C estimate first ran .noise with the clock held high as a DC level. The boost capacitor then holds no charge, g_main sits at 1.6 V at tt and 1.24 V at ss_cold, MS is nearly off, and the estimate read 49.7 uV at tt and 3 uV at ss_cold. The noise deck therefore places a second switch of MS's size from inp to outp, outside th_top, with its gate held at the boosted level that the staircase measured at the common mode (2.327 V at tt). It reads 53.6 uV at tt against 57.2 uV for kT/C on c_out, and 44.6 uV at ss_cold against 47.7 uV. That switch is a test device of the estimate only, and no source stands in the circuit of any other run.
+
+With the dummies disabled the held errors of one half run from -18.7 to -19.5 mV over 0.4 to 1.4 V at tt, and with them enabled from -2.5 to -2.7 mV. The linear charge equations of the model fit these to 0.025 fC for the main switch and 0.018 fC for the dummy, against charges of about 24 and 21 fC.
