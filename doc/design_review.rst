@@ -86,24 +86,24 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - The func bench stopped at plus and minus 0.875 V differential, short of the full scale that the function row claims. At ff_cold the full span read 4.32 mV against 4 mV.
      - serious
      - The bench spans minus to plus 1.0 V in nine levels, both ends included.
-     - CI run of commit 3b9bb89, extracted th_half: function 0.23, 0.35, 0.14 and 0.59 mV at tt, ss_hot, ss_cold and ff_cold.
+     - CI run of commit 3d145c0, extracted th_half: function 0.19, 0.43, 0.14 and 0.57 mV at tt, ss_hot, ss_cold and ff_cold.
    * - R14
      - The compensation figure was a null at one level (0.8 % at 0.5 V, 16 and 34 % at 0.25 and 1.0 V).
      - serious
      - The comp bench prints the residual at 0.25, 0.5 and 1.0 V and on the fitted slope, at every corner through the project row compensation_levels, which has no bound.
-     - Same run: 9.2, 9.2 and 9.4 % at tt at the three levels and 9.5 % on the slope. 10.1 and 6.1 % on the slope at ss_hot and ss_cold. At ff_cold the disabled error is only -0.12 mV, so the ratio reads 117 % while the enabled error is +0.25 mV.
+     - Same run: 9.0, 9.1 and 8.0 % at tt at the three levels and 7.5 % on the slope. 33.6 and 3.1 % on the slope at ss_hot and ss_cold. At ff_cold the disabled error is only -0.11 mV, so the ratio reads 155 % while the enabled error is +0.26 mV.
    * - R15
      - The error of the main switch moved with the corner while the dummy's share did not, so the compensated error reached -1.93 mV at ff_cold.
      - serious
      - MS halved to 20 um (pedestal halved), boost capacitors set on the extracted layout, MLIFT on the discharge node of boot_main and benches held to 2 ps steps, which had hidden up to 0.7 mV of integration error (design notes).
-     - Same run: hold error -0.036, +0.134, +0.007 and +0.246 mV at the four corners, also in th_half.toml (SIGNOFF PASS). Crossings table (make crossings on the same commit): within 0.19 mV at the five crossings.
+     - Same run: hold error -0.034, -0.185, -0.049 and +0.256 mV at the four corners, also in th_half.toml (SIGNOFF PASS). Crossings table (make crossings on the same commit): within 0.23 mV at the five crossings.
    * - R16
      - The order margin was timed on g_dummy at 10 %, after boot_aux had begun to draw on CA.
      - minor
      - The margin now runs from MS cut-off to the first rise of the boot_aux bottom plate 10 mV above its lowest level, at 0.4 and 1.4 V a side. The downward kick of MBOT and MSA's own feed-through no longer count, since neither draws on CA. A gate capacitor on dummy_1 of drivers holds the dummy chain back after the lift on g_main delayed the cut-off.
-     - Same run: 90, 133, 95 and 75 ps at tt, ss_hot, ss_cold and ff_cold.
+     - Same run: 91, 132, 94 and 75 ps at tt, ss_hot, ss_cold and ff_cold.
    * - R17
      - The delay inverters of boot_main forward-biased their drains on every clock edge, by 0.37 V at crossing (c).
      - minor
      - Gate capacitors on clkbm (MLOADP, MLOADN) with MDLY1P reshaped at the same gate area. The project row junction_peak bounds the transient forward bias at 170 mV, from the kit's junction model.
-     - The delay inverters now peak at 90 to 111 mV. The row stays open at 240 to 492 mV, from the drain of MP of boot_main at the first edges after power-up and from pg of boot_aux at every hold edge (signoff/pending).
+     - The delay inverters now peak at 90 to 111 mV. The drain of MP of boot_main at power-up (492 mV at ff_cold) and pg of boot_aux at the hold edges (244 mV at tt) followed. A wide low-threshold MPRE in boot_main, a 1/0.15 um MPU and a 2 um MBOT in boot_aux bring the row to 104 to 141 mV at the four corners in the CI run on commit 3d145c0, and to 141 mV or less at the crossings (design notes).

@@ -37,8 +37,8 @@ Each half tracks its input through a bootstrapped NMOS switch (MS). When MS open
 | Cell | Source | Contents |
 |---|---|---|
 | phase_gen | xschem/phase_gen.sch | cross-coupled NAND pair with MOS-loaded delay, buffered phases |
-| drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters) and the enable latch; the dummy chain carries a gate capacitor for the order of the edges |
-| boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release and a PMOS (MLIFT) that holds the discharge node at vdd in the track phase |
+| drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters) and the enable latch with a gate capacitor on its inner node; the dummy chain carries a gate capacitor for the order of the edges |
+| boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release, a PMOS (MLIFT) that holds the discharge node at vdd in the track phase and a wide low-threshold precharge of the boost capacitor |
 | boot_aux | xschem/boot_aux.sch | the same booster, for MD, with MLIFT lifting g_dummy from the supply |
 | th_half | xschem/th_half.sch, layout/th_half.tcl | MS (20 um), MD (10 um), MSA (4 um), CH, CA and both boosters, drawn in Magic |
 | th_top | spice/th_top.spice | phase_gen, two drivers and two th_half (hand-written) |
@@ -47,52 +47,52 @@ The reason for each size is written beside the device in its schematic. th_half 
 
 ![Layout of the pair](doc/plots/th_half_layout.png)
 
-The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 6830.6 um2.
+The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 6901.3 um2.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-12-25 (commit 3b9bb89, wall time 1437 s, while the crossings ran beside it). In the configuration signoff/muntrackhold.toml th_half is its extracted layout (capacitance only), while phase_gen and drivers are their schematics with wire estimates, and sign-off prints those rows as met "on the schematic". signoff/th_half.toml judges the hold error on the extraction alone and ends SIGNOFF PASS. The model is not built. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
+Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-12-25 (commit 3d145c0, wall time 2597 s while the crossings and other simulations ran beside it). In the configuration signoff/muntrackhold.toml th_half is its extracted layout (capacitance only), while phase_gen and drivers are their schematics with wire estimates, and sign-off prints those rows as met "on the schematic". signoff/th_half.toml judges the hold error on the extraction alone and ends SIGNOFF PASS. The model is not built. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typ (mV) | at most 4 | 0.23 | | | | met |
-| function (mV) | at most 4 | 0.23 | 0.35 | 0.14 | 0.59 | met |
-| startup (mV) | at most 0.5 | 0.0007 | 0.091 | 0.055 | 0.00004 | met |
-| hold_error (mV) | -1.5 to 1.5 | -0.036 | +0.134 | +0.007 | +0.246 | met |
-| hold_error of th_half.toml (mV) | -1.5 to 1.5 | -0.036 | +0.134 | +0.007 | +0.246 | met |
-| compensation (%) | at most 25 | 9.2 | | | | met |
-| compensation_stretch (%) | at most 10 | 9.2 | | | | met (stretch) |
-| mismatch, 30 samples (mV) | -3 to 3 | 0.23 | | | | met |
-| sfdr (dB) | at least 60 | 93.3 | 90.7 | 81.8 | 88.0 | met |
-| sfdr_stretch (dB) | at least 66 | 93.3 | | | | met (stretch) |
-| settling (mV) | at most 1 | 0.0001 | 0.013 | 0.0003 | 0.000002 | met |
-| stress_voltage (V) | at most 2.1 | 2.05 | 2.02 | 2.07 | 2.12 | unmet at ff_cold, pending |
-| stress_junction (mV) | at most 0 | 0.010 | 0.017 | 0.0084 | 0.025 | unmet, pending |
-| power (mW) | at most 2.5 | 0.46 | | | | met |
+| function_typ (mV) | at most 4 | 0.19 | | | | met |
+| function (mV) | at most 4 | 0.19 | 0.43 | 0.14 | 0.57 | met |
+| startup (mV) | at most 0.5 | 0.00001 | 0.000005 | 0.00009 | 0.00001 | met |
+| hold_error (mV) | -1.5 to 1.5 | -0.034 | -0.185 | -0.049 | +0.256 | met |
+| hold_error of th_half.toml (mV) | -1.5 to 1.5 | -0.034 | -0.185 | -0.049 | +0.256 | met |
+| compensation (%) | at most 25 | 9.1 | | | | met |
+| compensation_stretch (%) | at most 10 | 9.1 | | | | met (stretch) |
+| mismatch, 30 samples, mean less and plus 3 sigma (mV) | -3 to 3 | -0.28 to +0.22 | | | | met |
+| sfdr (dB) | at least 60 | 97.3 | 84.8 | 83.5 | 91.5 | met |
+| sfdr_stretch (dB) | at least 66 | 97.3 | | | | met (stretch) |
+| settling (mV) | at most 1 | 0.000002 | 0.00004 | 0.000003 | 0.000002 | met |
+| stress_voltage (V) | at most 2.1 | 2.02 | 2.00 | 2.04 | 2.08 | met |
+| stress_junction (mV) | at most 0 | 0.010 | 0.0038 | 0.0085 | 0.025 | unmet, pending after three attempts |
+| power (mW) | at most 2.5 | 0.30 | | | | met |
 | model_sndr (dB) | at least 56 | | | | | not built, pending |
 | model_agreement (dB) | -3 to 3 | | | | | not built, pending |
-| area (um2) | reported | 6830.6 | | | | reported |
-| startup_tracks (mV) | at most 4 | 0.036 | 0.15 | 0.006 | 0.25 | met (project row) |
-| order_margin (ps) | at least 20 | 90 | 133 | 95 | 75 | met (project row) |
-| dummy_done (ps) | at most 1000 | 428 | 614 | 666 | 327 | met (project row) |
-| track_window (ns) | at least 8 | 9.09 | 8.72 | 8.62 | 9.36 | met (project row) |
-| aux_headroom (mV) | at least 100 | 291 | 302 | 305 | 281 | met (project row) |
-| junction_peak (mV) | at most 170 | 366 | 301 | 240 | 492 | unmet, pending (project row) |
+| area (um2) | reported | 6901.3 | | | | reported |
+| startup_tracks (mV) | at most 4 | 0.034 | 0.19 | 0.049 | 0.26 | met (project row) |
+| order_margin (ps) | at least 20 | 91 | 132 | 94 | 75 | met (project row) |
+| dummy_done (ps) | at most 1000 | 441 | 630 | 711 | 330 | met (project row) |
+| track_window (ns) | at least 8 | 9.10 | 8.73 | 8.64 | 9.36 | met (project row) |
+| aux_headroom (mV) | at least 100 | 294 | 301 | 307 | 283 | met (project row) |
+| junction_peak (mV) | at most 170 | 119 | 124 | 141 | 104 | met (project row) |
 
 The comp bench of the same run gives the balance at each corner, as signed held errors at each differential level with the dummies enabled and disabled. The compensation row judges tt at 0.5 V only. The figure at ff_cold is large only because the error with the dummies disabled is small there.
 
 | Corner | 0.25 V on / off (mV) | 0.5 V on / off (mV) | 1.0 V on / off (mV) | residual on the slope (%) |
 |---|---|---|---|---|
-| tt | -0.017 / -0.190 | -0.036 / -0.385 | -0.075 / -0.793 | 9.5 |
-| ss_hot | +0.096 / -0.260 | +0.134 / -0.519 | +0.176 / -1.029 | 10.1 |
-| ss_cold | -0.002 / -0.217 | +0.007 / -0.430 | +0.035 / -0.837 | 6.1 |
-| ff_cold | +0.123 / -0.054 | +0.246 / -0.120 | +0.440 / -0.316 | 117.5 |
+| tt | -0.016 / -0.184 | -0.034 / -0.374 | -0.061 / -0.762 | 7.5 |
+| ss_hot | -0.094 / -0.253 | -0.185 / -0.504 | -0.346 / -0.998 | 33.6 |
+| ss_cold | -0.031 / -0.209 | -0.049 / -0.414 | -0.052 / -0.804 | 3.1 |
+| ff_cold | +0.129 / -0.050 | +0.256 / -0.111 | +0.481 / -0.273 | 154.8 |
 
 The crossings of the specification's ranges are in doc/crossings.md, generated by `make crossings` (not part of CI), with th_half extracted. Everything not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 ![Sampling edge at tt](doc/plots/hold_edge.png)
 
-The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, written by doc/plots/hold_edge.gp through `make plots` from a hold run at tt. It was drawn from the schematic of the first circuit and has not been redrawn since.
+The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, written by doc/plots/hold_edge.gp through `make plots` from a hold run at tt (`signoff sim signoff/muntrackhold.toml hold --corner tt --samples 0` on commit bd41aa1, extracted th_half).
 
 ## Building and testing
 

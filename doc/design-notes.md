@@ -366,4 +366,4 @@ The held error at 0.5 V differential with the dummies enabled moves from -0.019 
 
 ## Open: misses at the corner crossings
 
-`make crossings` on commit 3b9bb89 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.19 mV, the order margin at 79 ps or more and the aux node at 272 mV or more at all five crossings, and the residual on the slope stays between 18 and 44 %. The rows that miss are those that also miss at the sign-off corners. stress_voltage reads 2.141 V at ff, 1.98 V, 125 C with R and C low (MBOT of boot_aux, gate to drain, when the plate dips at the hold edge). stress_junction reads 5 to 15 uV at every crossing (numerical, as in the enable-latch entry). junction_peak reads 240 to 438 mV at every crossing. The figures are in the corner crossings table.
+`make crossings` on commit 3d145c0 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.23 mV, the order margin at 80 ps or more, the aux node at 276 mV or more, stress_voltage at 2.08 V or less and junction_peak at 141 mV or less at all five crossings, and the residual on the slope stays between 26 and 46 %. Only stress_junction misses, by 5 to 12 uV at every crossing, for the numerical reason given in the entry on the stack node of the enable latch. The figures are in the corner crossings table.
