@@ -366,7 +366,7 @@ The held error at 0.5 V differential with the dummies enabled moves from -0.019 
 
 ## Open: misses at the corner crossings
 
-`make crossings` on commit 3b9bb89 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.19 mV, the order margin at 79 ps or more and the aux node at 272 mV or more at all five crossings, and the residual on the slope stays between 18 and 44 %. The rows that miss are those that also miss at the sign-off corners. stress_voltage reads 2.141 V at ff, 1.98 V, 125 C with R and C low (MBOT of boot_aux, gate to drain, when the plate dips at the hold edge). stress_junction reads 5 to 15 uV at every crossing (numerical, as in the enable-latch entry). junction_peak reads 240 to 438 mV at every crossing. The figures are in the corner crossings table.
+`make crossings` on commit 3d145c0 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.23 mV, the order margin at 80 ps or more, the aux node at 276 mV or more, stress_voltage at 2.08 V or less and junction_peak at 141 mV or less at all five crossings, and the residual on the slope stays between 26 and 46 %. Only stress_junction misses, by 5 to 12 uV at every crossing, for the numerical reason given in the entry on the stack node of the enable latch. The figures are in the corner crossings table.
 
 ## Model bench on the three blocks
 
@@ -377,3 +377,39 @@ The characterisation first stepped the input 1 ns into a track phase, as the com
 The kT/C estimate first ran .noise with the clock held high as a DC level. The boost capacitor then holds no charge, g_main sits at 1.6 V at tt and 1.24 V at ss_cold, MS is nearly off, and the estimate read 49.7 uV at tt and 3 uV at ss_cold. The noise deck therefore places a second switch of MS's size from inp to outp, outside th_top, with its gate held at the boosted level that the staircase measured at the common mode (2.327 V at tt). It reads 53.6 uV at tt against 57.2 uV for kT/C on c_out, and 44.6 uV at ss_cold against 47.7 uV. That switch is a test device of the estimate only, and no source stands in the circuit of any other run.
 
 With the dummies disabled the held errors of one half run from -18.7 to -19.5 mV over 0.4 to 1.4 V at tt, and with them enabled from -2.5 to -2.7 mV. The linear charge equations of the model fit these to 0.025 fC for the main switch and 0.018 fC for the dummy, against charges of about 24 and 21 fC.
+
+## Open: model agreement at ss_cold and ff_cold
+
+The model bench (`signoff sim signoff/muntrackhold.toml model --samples 0`, extracted th_half, before the CI run) reads the model's SFDR on the 64-point record against the transistors' on the same record as follows. Both put their largest spur at bin 29, the third harmonic.
+
+| Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) | Model SNDR, 4096 points (dB) |
+|---|---|---|---|---|
+| tt | 96.5 | 97.3 | -0.8 | 79.4 |
+| ss_cold | 79.3 | 83.5 | -4.1 | 77.3 |
+| ff_cold | 108.1 | 91.5 | +16.6 | 80.1 |
+
+At ss_cold the model's third harmonic comes from the on-resistance, which the characterisation finds rising from 69 to 95 ohm over 0.4 to 1.4 V: with a constant 80 ohm the model reads 100.3 dB. At ff_cold the on-resistance moves only from 46 to 52 ohm, the model's distortion is small, and the transistors carry a third harmonic of about 27 uV that the model lacks. Three attempts were made on the parameters characterised at each corner, with the model run by hand on them:
+
+| Attempt | tt (dB) | ss_cold (dB) | ff_cold (dB) |
+|---|---|---|---|
+| as characterised, input steps 4 ns into the track phase | 96.5 | 79.3 | 108.1 |
+| input steps 7 ns into the track phase, so that the on-resistance is the one near the cut-off (characterisation run again) | 96.5 | 79.3 | 108.1 |
+| cut-off where g_main falls through the input plus the threshold of MS with body effect (0.80 to 0.89 V at ff_cold) rather than plus 0.5 V, taken from t_cut less (vth - 0.5) over a fall rate of 50 V/ns | | | 104.9 |
+
+The on-resistance does not change between 4 and 7 ns (within 0.03 %), so the boost has settled by the first step. The threshold-dependent cut-off moves the ff_cold figure by 3 dB toward the transistors, with a fall rate estimated rather than measured. The transistors' extra third harmonic at ff_cold, and the smaller one at ss_cold, are not yet explained by any parameter of the model. The dynamic charge split of MS with a moving input and the memory of boot_main (the entry on the held error that depends on the previous sample) are the next candidates, and neither is in the model.
+
+## Open: second planted circuit fault
+
+The planted fault in phase_gen or drivers must fail model_sndr, and the model bench at tt reads 79.4 dB against the row's 56 dB, an SNDR set by the kT/C noise. The model run by hand shows how far its parameters must move (4096-point record with noise, on the tt parameters of the model bench or the typical parameter file of the model's tests):
+
+| Parameter moved | SNDR (dB) |
+|---|---|
+| none (tt parameters) | 79.4 |
+| track window 0.3 ns instead of 9.06 ns (tt parameters) | 75.4 |
+| order margin -400 ps, so the dummy's charge goes back to the input (tt parameters) | 79.4 |
+| track window 0.5 ns (typical file) | 70.2 |
+| track window 0.3 ns (typical file) | 63.1 |
+| cut-off spread of 90 ps over the input range (typical file) | 63.7 |
+| 20 ps between the halves' edges (typical file) | 78.4 |
+
+A slip whose effect is linear (a delay of both halves alike, a dummy that misses its charge by the same share at every level, a track window that stays several time constants long) changes the fundamental but adds no harmonic, so it moves neither model row. The search for a slip that adds about 1 mV rms of nonlinear error, through the block runs, is not finished, and the fault is listed as pending.
