@@ -58,7 +58,7 @@ plots: layout
 # records too long for CI, on the model with the parameters of the sign-off run
 records: model
 	tclsh model/records.tcl build/model/th_model $(SIGNOFF_RUN)/model doc/long-records.md \
-	  "the model bench of the sign-off run on commit $$(git rev-parse --short HEAD)"
+	  "the sign-off run (make signoff) on commit $$(git rev-parse --short HEAD)"
 
 # Runs outside CI. Each bench takes its corners in turn, because signoff empties
 # a bench's run folder before every run; two lanes of benches run side by side.

@@ -31,7 +31,11 @@ proc static_errors {model params folder} {
         +points=$points +cycles=1 +amplitude=0.5 +noise=0 +seed=1 +warmup=8]
     set pi [expr {acos(-1.0)}]
     set pairs {}
+    # the rising half only, so that each level is met once and in one direction
     for {set k 0} {$k < $points} {incr k} {
+        if {$k > $points / 4 && $k < 3 * $points / 4} {
+            continue
+        }
         set input [expr {sin(2.0 * $pi * $k / $points)}]
         lappend pairs [list $input [expr {[lindex $held $k] - $input}]]
     }
@@ -120,7 +124,7 @@ measure::run {
     puts $channel "# Long records on the model"
     puts $channel ""
     puts $channel "The static error is the held differential value less the input at the centre of each of the 1024\
-        codes of 2 V differential full scale, from one cycle of a full-scale sine over 8192 periods with the noise\
+        codes of 2 V differential full scale, from the rising half of one cycle of a full-scale sine over 8192 periods with the noise\
         off. Its integral nonlinearity is the largest deviation from the line through the first and last code, in\
         LSB of 1.953 mV. The long spectrum is a 16384-point coherent record of a 23.3111 MHz full-scale input\
         (bin 7643) with the kT/C noise on. Every figure comes from the model."

@@ -380,11 +380,12 @@ With the dummies disabled the held errors of one half run from -18.7 to -19.5 mV
 
 ## Open: model agreement at ss_cold and ff_cold
 
-The model bench (`signoff sim signoff/muntrackhold.toml model --samples 0`, extracted th_half, before the CI run) reads the model's SFDR on the 64-point record against the transistors' on the same record as follows. Both put their largest spur at bin 29, the third harmonic.
+The model bench (`signoff sim signoff/muntrackhold.toml model --samples 0` at tt, ss_cold and ff_cold, and the CI run on commit 87bd5c5 at ss_hot, extracted th_half) reads the model's SFDR on the 64-point record against the transistors' on the same record as follows. Both put their largest spur at bin 29, the third harmonic.
 
 | Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) | Model SNDR, 4096 points (dB) |
 |---|---|---|---|---|
 | tt | 96.5 | 97.3 | -0.8 | 79.4 |
+| ss_hot | 80.8 | 84.8 | -4.0 | 76.8 |
 | ss_cold | 79.3 | 83.5 | -4.1 | 77.3 |
 | ff_cold | 108.1 | 91.5 | +16.6 | 80.1 |
 
@@ -412,4 +413,17 @@ The planted fault in phase_gen or drivers must fail model_sndr, and the model be
 | cut-off spread of 90 ps over the input range (typical file) | 63.7 |
 | 20 ps between the halves' edges (typical file) | 78.4 |
 
-A slip whose effect is linear (a delay of both halves alike, a dummy that misses its charge by the same share at every level, a track window that stays several time constants long) changes the fundamental but adds no harmonic, so it moves neither model row. The search for a slip that adds about 1 mV rms of nonlinear error, through the block runs, is not finished, and the fault is listed as pending.
+A slip whose effect is linear (a delay of both halves alike, a dummy that misses its charge by the same share at every level, a track window that stays several time constants long) changes the fundamental but adds no harmonic, so it moves neither model row. No slip tried adds the roughly 1 mV rms of nonlinear error that model_sndr needs, since the cut-off stays almost linear in the level (5 to 11 ps over 1 V) and the track window moves by less than 0.5 ns in each.
+
+Three slips in the main-switch chain of drivers were tried at tt. The first and third were screened by the characterisation script alone, run by hand on the cells netlist that signoff wrote for the hold bench with the drivers subcircuit replaced, and the model binary on the parameters it wrote. The second ran through the whole model bench (`signoff sim signoff/muntrackhold.toml model --corner tt --samples 0`, schematic phase_gen and drivers, extracted th_half) on a patched copy of the project.
+
+| Slip | MS cut-off after the clock edge (ps) | Order margin (ps) | Held error a side, dummies enabled, 0.4 to 1.4 V (mV) | Model SNDR (dB) | Model SFDR (dB) | Transistor SFDR (dB) |
+|---|---|---|---|---|---|---|
+| none (model bench) | 622.1 to 617.0 | 90.7 | -2.60, -2.53, -2.52, -2.57, -2.66 | 79.40 | 96.53 | 97.34 |
+| Cw_ck_main typed 5 pF instead of 5 fF | 1923.8 to 1913.2 | -1211 | -20.61, -20.59, -20.71, -20.94, -21.28 | 79.44 | 99.64 | not run |
+| M7 typed 0.6 um instead of 6 um (model bench) | 1042.9 to 1037.7 | -330.1 | -12.15, -12.30, -12.05, -11.31, -10.64 | 79.42 | 97.30 | 75.22 |
+| source of M11 on vss | 610.9 to 605.9 | 101.9 | -2.66, -2.60, -2.61, -2.67, -2.76 | 79.40 | 96.45 | not run |
+
+With M7 at 0.6 um, the clocking bench at tt reads a ck_main fall time of 190.1 ps against 59.4 ps and a delay from the clock of 948.9 ps against 527.9 ps, and the hold bench reads an order margin of -330.1 ps, a held error of +0.991 mV against -0.034 mV and a track window of 9.55 ns against 9.10 ns. The model bench then reads an SFDR difference of +22.08 dB against -0.82 dB, so model_agreement fails while model_sndr is still met. The model's parameters follow the slip (the cut-off, the order margin and a refitted dummy charge), but its rule for the share of the dummy charge keeps 3 % of it at this margin and gives an error that is nearly linear in the input. On the transistors the dummy draws its charge partly through the main switch while that still conducts, and the held error bends with the level. A cubic through the differential errors at 0.5 and 1.0 V puts the third harmonic near -76 dBc, close to the 75.2 dB of the transistor record. This slip is the candidate for the planted fault. It is caught at tt, but model_agreement already misses at ss_cold and ff_cold without it (the entry on the model agreement), and a fault is counted only on a row that passes without it, so the fault stays out of the configuration until that row is met.
+
+A 5 pF wire estimate delays the cut-off by 1.3 ns, so the dummy fires long before it and returns nothing, and the error stays nearly linear. The source of M11 on vss leaves ck_main almost as it was.
