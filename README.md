@@ -54,6 +54,8 @@ The picture shows th_half and its mirror image, drawn from build/layout/th_pair.
 
 model/th_model.sv models the pair in real-number SystemVerilog, and `make model` builds it into build/model/th_model with Verilator. Each half tracks its input through the 50 ohm source and the on-resistance of the switch, d(out)/dt = (vin - out) / ((rs + ron(out)) c_out). The track window starts t_track before the cut-off from the value held in the previous period, and is integrated in fourth-order Runge-Kutta steps of 5 ps, or an eighth of the smallest time constant where that is shorter. MS opens t_cut(v) after the sampling edge, v being the input at the cut-off, and the edge of the n half comes skew_pn after that of the p half. The held value of a half is the tracked value plus the charge of the main switch, A (a_m vdd - vth) + B (v + vth), and the dummy's share of its own charge, C (k_a_aux vdd - vth) + D (v + k_a_aux vdd), both over c_h, plus a Gaussian of rms sigma_n when noise is on. The record is the held p less the held n.
 
+The model bench (model/bench.tcl, the command of the bench named model) runs at each corner on the circuit that signoff hands it. model/characterise.tcl first simulates the blocks there: a staircase of five differential levels with the dummies enabled and disabled, which gives the held error of each half, a_m, k a_aux, the cut-off, the track window, the order margin and the settling time constant at each level, a device run for the threshold of MS, and .noise of the track-phase network for the kT/C estimate. It fits the charge coefficients by least squares and writes the parameter file. The bench then builds the model with Verilator in its run folder, runs the 64-point record without noise and the 4096-point record with noise, and simulates the 64-point record of the sfdr bench on the transistors for model_agreement.
+
 A parameter that is given at five levels is taken as the quartic through them, held at its end value outside the range. The dummy keeps all of its charge on CH when the order margin is zero or positive and none of it when the margin is -340 ps or less, with a linear share between. The parameter file has no rise time for g_dummy, so 340 ps, the rise in the CI run at tt (dummy_done less the order margin), stands in for it. The noise comes from a splitmix64 generator of each half through the Box-Muller transform, so a seed always gives the same record.
 
 The parameter file has one line `name value ...` for each parameter, in SI units. Blank lines and lines starting with # are skipped. A missing, unknown, repeated or unreadable parameter stops the model with a message and a non-zero exit, and so does a missing or garbled argument.
@@ -149,6 +151,6 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verila
 
 `.ci/run` installs the Debian packages that it needs, builds the netlists and the layout from source and runs the two parts of `make test`. It closes with a line `N passed, N failed` and the CI wall time.
 
-The configuration plants two faults. tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more). `signoff run` applies each to a copy of the project and requires the compensation row to fail there.
+The configuration plants two faults; a third, for the model rows, is not planted yet (signoff/pending). tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more). `signoff run` applies each to a copy of the project and requires the compensation row to fail there.
 
 One bench at one corner runs with `signoff sim signoff/muntrackhold.toml hold --corner tt`. The benches are plain ngspice decks in benches/, held to 2 ps steps where they measure a held value. Each writes a small table into its run folder, and a Tcl script in meas/ computes the figures from it. The test inputs written for those scripts are in tests/cases/.
