@@ -13,6 +13,11 @@ namespace eval characterise {
     variable step_delay 4e-9
     variable ramp 0.1e-9
 
+    # With the dummies disabled each level steps in 0.2 ns after the hold
+    # ends, before g_main rises, so that its first track phase starts from
+    # the value held at the level before.
+    variable hold_step 0.2e-9
+
     # the settling fit starts this far from the source and ends at the floor,
     # well above the microvolts of integration noise on a held node
     variable fit_high 10e-3
@@ -104,9 +109,10 @@ proc characterise::staircase_body {} {
     variable warmup
     variable repeats
     variable step_delay
+    variable hold_step
     variable ramp
-    set from [format %g $step_delay]
-    set to [format %g [expr {$step_delay + $ramp}]]
+    set from "step_at"
+    set to "step_at+[format %g $ramp]"
     set sources {}
     foreach {side sign} {p 1 n -1} {
         set source "vin$side vin$side 0 pwl(0 {vcm}"
@@ -133,12 +139,12 @@ proc characterise::staircase_body {} {
     }
     set lets [lmap name $names node $nodes {string cat "let $name = $node"}]
 
-    string cat [join {
-        ".param enable=1"
-        "vdd vdd 0 {vdd}"
-        "ven en 0 {vdd*enable}"
-        "vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})"
-    } \n] \n [join $sources \n] \n\n \
+    string cat [join [list \
+        ".param enable=1" \
+        ".param step_at=[format %g $step_delay]" \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 {vdd*enable}" \
+        "vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})"] \n] \n [join $sources \n] \n\n \
         "* 2 ps steps, as in the other benches that read a held value\n" \
         ".param periods=$periods\n" \
         ".tran 10p {periods*tper+0.5n} 0 2p\n\n" \
@@ -155,9 +161,12 @@ proc characterise::staircase_body {} {
             "* en is static, so the second run starts from an operating point with en low" \
             "alterparam enable=0" \
             "alterparam periods=$disabled_periods" \
+            "alterparam step_at=[format %g $hold_step]" \
             "reset" \
             "run" \
-            "wrdata staircase_off.dat clk vinp vinn outp outn" \
+            "let gmainp = v(xth.xhalfp.g_main)" \
+            "let gmainn = v(xth.xhalfn.g_main)" \
+            "wrdata staircase_off.dat clk vinp vinn inp inn outp outn gmainp gmainn" \
             "quit" \
             ".endc"] \n] \n
 }
@@ -389,7 +398,7 @@ proc characterise::line {xs ys} {
 }
 
 # coefficients of the least-squares solution of rows * coefficients = values,
-# and the rms of the residual
+# the rms of the residual, and the residual of each value
 proc characterise::least_squares {rows values} {
     if {[llength $rows] != [llength $values] || [llength $rows] < [llength [lindex $rows 0]]} {
         measure::fail "[llength $values] values for [llength $rows] rows of [llength [lindex $rows 0]] unknowns"
@@ -398,15 +407,18 @@ proc characterise::least_squares {rows values} {
         require_numbers "the fit" [concat $row $value]
     }
     set coefficients [math::linearalgebra::leastSquaresSVD $rows $values]
-    set sum 0.0
-    foreach row $rows value $values {
+    set residuals [lmap row $rows value $values {
         set fitted 0.0
         foreach x $row c $coefficients {
             set fitted [expr {$fitted + $x * $c}]
         }
-        set sum [expr {$sum + ($fitted - $value) ** 2}]
+        expr {$value - $fitted}
+    }]
+    set sum 0.0
+    foreach residual $residuals {
+        set sum [expr {$sum + $residual ** 2}]
     }
-    list $coefficients [expr {sqrt($sum / [llength $values])}]
+    list $coefficients [expr {sqrt($sum / [llength $values])}] $residuals
 }
 
 proc characterise::require_numbers {what values} {
@@ -434,8 +446,9 @@ proc characterise::dummy_charge {levels k_a_aux vth vdd charges} {
 # staircase records
 
 # The third hold at each of the first count levels as {level start end
-# track}, track being the start of the track phase before it, and the track
-# phase of the level step as {step step_end}.
+# track}, track being the start of the track phase before it, the track
+# phase of the level step as {step step_end}, the start of the first hold at
+# the level as first, and the end of the hold before it as before.
 proc characterise::level_holds {table count} {
     variable differentials
     variable warmup
@@ -461,7 +474,8 @@ proc characterise::level_holds {table count} {
         lassign [track_before $tracks [lindex $samples $first 0]] step step_end
         lassign [lindex $samples $last] start end
         lassign [track_before $tracks $start] track
-        lappend windows [dict create level $level start $start end $end track $track step $step step_end $step_end]
+        lappend windows [dict create level $level start $start end $end track $track step $step step_end $step_end \
+            first [lindex $samples $first 0] before [lindex $samples $first-1 1]]
         incr index
     }
     return $windows
@@ -504,9 +518,48 @@ proc characterise::side_figures {table window side vdd} {
     set tau [settling $time $error [expr {$step + $step_delay + $ramp}] $step_end $fit_high $fit_low]
 
     set edges [side_edges $table $side $start $end $track]
+    lassign [drive_follow $time $gate $input [expr {$step + $step_delay}] $step_end] k_track settle_drive
     dict create side $side level $source error [expr {$held - $source}] a_m $a_m k_a_aux $k_a_aux \
         t_cut [expr {$cut - $start}] tau $tau track [expr {[dict get $edges track] * 1e-9}] \
-        order [expr {[dict get $edges order] * 1e-12}]
+        order [expr {[dict get $edges order] * 1e-12}] k_track $k_track settle_drive $settle_drive
+}
+
+# Within a track phase the gate follows the input with a gain of 1 - k: the
+# change of g_main less the input across the level step, over the step, from
+# the last nanosecond before it and a nanosecond 2 ns after it. Returns k and
+# g_main less the input after the step, the drive under which out settles.
+proc characterise::drive_follow {time gate input at end} {
+    variable ramp
+    set before [list [expr {$at - 1e-9}] [expr {$at - 0.1e-9}]]
+    set after [list [expr {$at + $ramp + 2e-9}] [expr {$at + $ramp + 3e-9}]]
+    if {[lindex $after 1] > $end} {
+        measure::fail "the track phase ends [format %.3g [expr {$end - $at}]] s after the level step, before the drive is read"
+    }
+    set drive [measure::difference $gate $input]
+    set step [expr {[measure::average $time $input {*}$after] - [measure::average $time $input {*}$before]}]
+    if {abs($step) < 1e-3} {
+        measure::fail "the input steps by [format %.3g $step] V, too little to read the drive against"
+    }
+    set settled [measure::average $time $drive {*}$after]
+    list [expr {-($settled - [measure::average $time $drive {*}$before]) / $step}] $settled
+}
+
+# The drive that a track phase starts with depends also on the value held
+# before it, as the channel of MS forms between the input and that value: k
+# of the drive for each volt that the held value stands above the input, from
+# the first track phase at a level that the input entered in the hold,
+# against the third. Each drive is read from 1.5 to 0.5 ns before its hold,
+# as a_m is.
+proc characterise::start_follow {time gate input out source first start end before} {
+    set drive [measure::difference $gate $input]
+    set first_drive [measure::average $time $drive [expr {$first - 1.5e-9}] [expr {$first - 0.5e-9}]]
+    set settled_drive [measure::average $time $drive [expr {$start - 1.5e-9}] [expr {$start - 0.5e-9}]]
+    set held [measure::average $time $out [expr {$before - 1e-9}] $before]
+    set level [measure::average $time $source [expr {$end - 1e-9}] $end]
+    if {abs($held - $level) < 1e-3} {
+        measure::fail "the value held before [format %.6g $first] s stands only [format %.3g [expr {$held - $level}]] V from the level"
+    }
+    expr {-($first_drive - $settled_drive) / ($held - $level)}
 }
 
 proc characterise::held_error {table window side} {
@@ -603,15 +656,23 @@ proc characterise::main {} {
     set tper [clock_period $on]
     unset on
 
-    # errors with the dummies disabled, as {level error}
-    set off [measure::read_table [file join $folder staircase_off.dat] [measure::common_columns]]
+    # errors with the dummies disabled, as {level error}, and the drive's
+    # dependence on the value held before the track phase
+    set off [measure::read_table [file join $folder staircase_off.dat] {clk vinp vinn inp inn outp outn gmainp gmainn}]
     set disabled {}
+    set previous {}
+    set time [measure::column $off time]
     foreach window [level_holds $off [disabled_count]] {
         foreach side {p n} {
             lappend disabled [held_error $off $window $side]
+            lappend previous [start_follow $time [measure::column $off gmain$side] [measure::column $off in$side] \
+                [measure::column $off out$side] [measure::column $off vin$side] \
+                [dict get $window first] [dict get $window start] [dict get $window end] [dict get $window before]]
         }
     }
-    unset off
+    unset off time
+    measure::note "k_prev [join [lmap k $previous {format %.4f $k}] {, }] at the levels with the dummies disabled, p and n in turn"
+
 
     # each single-ended level is held once by either half
     set vcm [mean [lmap half $halves {dict get $half level}]]
@@ -621,9 +682,10 @@ proc characterise::main {} {
         set level [expr {$vcm + $x / 2.0}]
         set p [pick $halves p $level]
         set n [pick $halves n $level]
-        foreach name {level error a_m k_a_aux t_cut tau} {
+        foreach name {level error a_m k_a_aux t_cut tau k_track} {
             dict lappend per_level $name [expr {([dict get $p $name] + [dict get $n $name]) / 2.0}]
         }
+        dict lappend per_level settling [list [dict get $p tau] [dict get $p settle_drive] [dict get $n tau] [dict get $n settle_drive]]
         set errors {}
         foreach pair $disabled {
             lassign $pair source error
@@ -636,10 +698,11 @@ proc characterise::main {} {
         }
         dict lappend per_level error_off [mean $errors]
         lappend skews [expr {[dict get $p t_cut] - [dict get $n t_cut]}]
-        measure::note [format "%.3f V: held error %+.4f mV (p) and %+.4f mV (n) with the dummies enabled, %+.4f mV disabled, MS cut-off %.2f ps (p) and %.2f ps (n) after the clock edge, settling %.2f ps (p) and %.2f ps (n)" \
+        measure::note [format "%.3f V: held error %+.4f mV (p) and %+.4f mV (n) with the dummies enabled, %+.4f mV disabled, MS cut-off %.2f ps (p) and %.2f ps (n) after the clock edge, settling %.2f ps (p) and %.2f ps (n) at a drive of %.4f V (p) and %.4f V (n), k_track %.4f (p) and %.4f (n)" \
             $level [expr {[dict get $p error] * 1e3}] [expr {[dict get $n error] * 1e3}] [expr {[mean $errors] * 1e3}] \
             [expr {[dict get $p t_cut] * 1e12}] [expr {[dict get $n t_cut] * 1e12}] \
-            [expr {[dict get $p tau] * 1e12}] [expr {[dict get $n tau] * 1e12}]]
+            [expr {[dict get $p tau] * 1e12}] [expr {[dict get $n tau] * 1e12}] \
+            [dict get $p settle_drive] [dict get $n settle_drive] [dict get $p k_track] [dict get $n k_track]]
     }
     set levels [dict get $per_level level]
 
@@ -670,7 +733,18 @@ proc characterise::main {} {
     set comparator [expr {([printed $text cggp $network] + [printed $text cggn $network]) / 2.0}]
     set c_out [expr {$ch + [dict get $capacitors wiring] + $comparator}]
     set rs [source_resistance]
-    set ron [lmap tau [dict get $per_level tau] {expr {$tau / $c_out - $rs}}]
+    # Each half settles at the drive it has after its step, which differs
+    # between a step up and a step down; its on-resistance is taken to the
+    # drive a_m vdd of a track phase that starts at the level, in proportion
+    # to the overdrive over the threshold of MS.
+    set ron [lmap settling [dict get $per_level settling] a [dict get $per_level a_m] t $vth {
+        lassign $settling tau_p drive_p tau_n drive_n
+        set fresh [expr {$a * $vdd - $t}]
+        if {$fresh <= 0.0 || $drive_p <= $t || $drive_n <= $t} {
+            measure::fail "MS has no overdrive over its threshold of [format %.3f $t] V"
+        }
+        expr {(($tau_p / $c_out - $rs) * ($drive_p - $t) + ($tau_n / $c_out - $rs) * ($drive_n - $t)) / (2.0 * $fresh)}
+    }]
     measure::note [format "c_out %.2f fF: MIM %.2f fF, wiring %.2f fF, comparator %.2f fF" \
         [expr {$c_out * 1e15}] [expr {$ch * 1e15}] [expr {[dict get $capacitors wiring] * 1e15}] [expr {$comparator * 1e15}]]
 
@@ -678,8 +752,8 @@ proc characterise::main {} {
     set c_h $c_out
     set main_charges [lmap error [dict get $per_level error_off] {expr {$c_h * $error}}]
     set dummy_charges [lmap on [dict get $per_level error] off [dict get $per_level error_off] {expr {$c_h * ($on - $off)}}]
-    lassign [main_charge $levels [dict get $per_level a_m] $vth $vdd $main_charges] q_main main_residual
-    lassign [dummy_charge $levels [dict get $per_level k_a_aux] $vth $vdd $dummy_charges] q_dummy dummy_residual
+    lassign [main_charge $levels [dict get $per_level a_m] $vth $vdd $main_charges] q_main main_residual main_left
+    lassign [dummy_charge $levels [dict get $per_level k_a_aux] $vth $vdd $dummy_charges] q_dummy dummy_residual dummy_left
     measure::note [format "charge fits: rms residual %.3f fC of main charges up to %.3f fC, %.3f fC of dummy charges up to %.3f fC" \
         [expr {$main_residual * 1e15}] [expr {[lindex [measure::extremes [lmap q $main_charges {expr {abs($q)}}]] 0] * 1e15}] \
         [expr {$dummy_residual * 1e15}] [expr {[lindex [measure::extremes [lmap q $dummy_charges {expr {abs($q)}}]] 0] * 1e15}]]
@@ -704,10 +778,14 @@ proc characterise::main {} {
         a_m [dict get $per_level a_m] \
         k_a_aux [dict get $per_level k_a_aux] \
         vth $vth \
+        k_track [mean [dict get $per_level k_track]] \
+        k_prev [mean $previous] \
         order_margin [minimum [lmap half $halves {dict get $half order}]] \
         c_h $c_h \
         q_main $q_main \
         q_dummy $q_dummy \
+        q_main_residual $main_left \
+        q_dummy_residual $dummy_left \
         sigma_n $sigma_n \
         skew_pn [mean $skews]]
     write_text [file join $folder model.params] [parameter_text $parameters]

@@ -4,20 +4,16 @@ package th_model_params;
 
   localparam real PI = 3.141592653589793;
 
-  // The parameter file carries no rise time for g_dummy, so the rise in the
-  // CI run at tt stands in for it (dummy_done less the order margin, 428 less 90 ps).
-  localparam real DUMMY_RISE = 340e-12;
-
   // corner, as read from the parameter file
-  real vdd, vcm, tper, rs, c_out, t_track, order_margin, c_h, sigma_n, skew_pn;
+  real vdd, vcm, tper, rs, c_out, t_track, c_h, sigma_n, skew_pn, k_track, k_prev;
   real levels[5], ron[5], t_cut[5], a_m[5], k_a_aux[5], vth[5];
-  real q_main[2], q_dummy[2];
+  real q_main[2], q_dummy[2], q_main_residual[5], q_dummy_residual[5];
 
   // derived once the file is read
   real ron_curve[5], t_cut_curve[5], a_m_curve[5], k_a_aux_curve[5], vth_curve[5];
+  real q_main_residual_curve[5], q_dummy_residual_curve[5];
   int  track_steps;
   bit  ideal_track;
-  real dummy_share;
 
   function automatic void fail(string message);
     $fatal(1, "th_model: %s", message);
@@ -41,42 +37,64 @@ package th_model_params;
     return sum;
   endfunction
 
-  function automatic real track_tau(real v);
-    return (rs + at_level(ron_curve, v)) * c_out;
+  // Bootstrap attenuation: the gate of MS stands a_m(v_s) vdd above the
+  // input v_s at the start of the track phase, when CB shares its charge,
+  // less k_prev for each volt that the value held before, v_h, stands above
+  // v_s, as the channel forms between the two. Within the phase the gate
+  // follows the input with a gain of 1 - k_track.
+  function automatic real gate_drive(real v, real v_start, real v_held);
+    return at_level(a_m_curve, v_start) * vdd - k_prev * (v_held - v_start) - k_track * (v - v_start);
+  endfunction
+
+  // MS in triode: the on-resistance characterised at the drive a_m(v) vdd,
+  // scaled by the overdrive that the gate has now.
+  function automatic real switch_resistance(real v, real drive);
+    real threshold = at_level(vth_curve, v);
+    real overdrive = drive - threshold;
+    if (overdrive <= 0.0)
+      fail($sformatf("MS has no overdrive at %g V (drive %g V, threshold %g V)", v, drive, threshold));
+    return at_level(ron_curve, v) * (at_level(a_m_curve, v) * vdd - threshold) / overdrive;
+  endfunction
+
+  function automatic real track_tau(real v, real drive);
+    return (rs + switch_resistance(v, drive)) * c_out;
+  endfunction
+
+  function automatic real static_tau(real v);
+    return track_tau(v, at_level(a_m_curve, v) * vdd);
   endfunction
 
   function automatic void prepare();
-    real tau, tau_low, tau_high, step;
+    real tau, tau_low, step;
 
     fit(ron, ron_curve);
     fit(t_cut, t_cut_curve);
     fit(a_m, a_m_curve);
     fit(k_a_aux, k_a_aux_curve);
     fit(vth, vth_curve);
+    fit(q_main_residual, q_main_residual_curve);
+    fit(q_dummy_residual, q_dummy_residual_curve);
 
-    // time constant over the range, between the levels too
-    tau_low = track_tau(levels[0]);
-    tau_high = tau_low;
-    for (int i = 1; i <= 200; i++) begin
-      tau = track_tau(levels[0] + i * (levels[4] - levels[0]) / 200.0);
-      tau_low = tau < tau_low ? tau : tau_low;
-      tau_high = tau > tau_high ? tau : tau_high;
+    // a switch of no resistance and a source of none is an ideal switch
+    ideal_track = rs == 0.0;
+    foreach (ron[i]) ideal_track &= ron[i] == 0.0;
+    if (ideal_track) begin
+      track_steps = 1;
+      return;
     end
 
-    // a time constant of zero throughout is an ideal switch
-    ideal_track = tau_high == 0.0;
-    if (!ideal_track && tau_low < 0.5e-12)
-      fail($sformatf("track time constant of %g s is below 0.5 ps somewhere in the range", tau_low));
-    step = ideal_track ? t_track : (tau_low / 8.0 < 5e-12 ? tau_low / 8.0 : 5e-12);
-    track_steps = int'($ceil(t_track / step));
+    // time constant over the range at the static drive, between the levels too
+    tau_low = static_tau(levels[0]);
+    for (int i = 1; i <= 200; i++) begin
+      tau = static_tau(levels[0] + i * (levels[4] - levels[0]) / 200.0);
+      tau_low = tau < tau_low ? tau : tau_low;
+    end
 
-    // share of the dummy's charge that stays on CH
-    if (order_margin >= 0.0)
-      dummy_share = 1.0;
-    else if (order_margin <= -DUMMY_RISE)
-      dummy_share = 0.0;
-    else
-      dummy_share = 1.0 + order_margin / DUMMY_RISE;
+    if (tau_low < 0.5e-12)
+      fail($sformatf("track time constant of %g s is below 0.5 ps somewhere in the range", tau_low));
+    // a tenth of the shortest static time constant, as the drive moves it within the phase
+    step = tau_low / 10.0 < 5e-12 ? tau_low / 10.0 : 5e-12;
+    track_steps = int'($ceil(t_track / step));
   endfunction
 
 endpackage
@@ -103,8 +121,8 @@ module th_half #(
     return vcm + SIDE * amplitude * $sin(2.0 * PI * frequency * t);
   endfunction
 
-  function automatic real slope(real input_level, real out);
-    return (input_level - out) / track_tau(out);
+  function automatic real slope(real input_level, real out, real v_start, real v_held);
+    return (input_level - out) / track_tau(out, gate_drive(input_level, v_start, v_held));
   endfunction
 
   // the cut-off lies t_cut(v) after the edge, v being the input at the cut-off itself
@@ -118,33 +136,41 @@ module th_half #(
   function automatic real track(real start, real stop, real out);
     real step = (stop - start) / track_steps;
     real t, at_start, at_middle, at_end, k1, k2, k3, k4;
+    real v_start = vin(start);
+    real v_held = out;
 
     if (ideal_track) return vin(stop);
 
-    at_end = vin(start);
+    at_end = v_start;
     for (int i = 0; i < track_steps; i++) begin
       t = start + i * step;
       at_start = at_end;
       at_middle = vin(t + step / 2.0);
       at_end = vin(t + step);
-      k1 = slope(at_start, out);
-      k2 = slope(at_middle, out + step / 2.0 * k1);
-      k3 = slope(at_middle, out + step / 2.0 * k2);
-      k4 = slope(at_end, out + step * k3);
+      k1 = slope(at_start, out, v_start, v_held);
+      k2 = slope(at_middle, out + step / 2.0 * k1, v_start, v_held);
+      k3 = slope(at_middle, out + step / 2.0 * k2, v_start, v_held);
+      k4 = slope(at_end, out + step * k3, v_start, v_held);
       out += step / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
     end
     return out;
   endfunction
 
-  // charge left on the held node, coulombs
-  function automatic real main_charge(real v);
+  // Charge left on the held node, coulombs: the channel's share of the
+  // overdrive at the cut-off and the overlap's of the gate swing, plus what
+  // these two terms leave of the charge measured at each level. The dummy's
+  // charge is measured at the characterised order margin, so that margin is
+  // in it already.
+  function automatic real main_charge(real v, real drive);
     real threshold = at_level(vth_curve, v);
-    return q_main[0] * (at_level(a_m_curve, v) * vdd - threshold) + q_main[1] * (v + threshold);
+    return q_main[0] * (drive - threshold) + q_main[1] * (v + threshold)
+         + at_level(q_main_residual_curve, v);
   endfunction
 
   function automatic real dummy_charge(real v);
     real boost = at_level(k_a_aux_curve, v) * vdd;
-    return q_dummy[0] * (boost - at_level(vth_curve, v)) + q_dummy[1] * (v + boost);
+    return q_dummy[0] * (boost - at_level(vth_curve, v)) + q_dummy[1] * (v + boost)
+         + at_level(q_dummy_residual_curve, v);
   endfunction
 
   // splitmix64
@@ -166,14 +192,16 @@ module th_half #(
 
   // sampled on the falling edge of clk
   always @(negedge clk) begin
-    real cut, out, pedestal;
+    real cut, start, earlier, out, pedestal;
 
     if (!started) state = seed * 64'd2 + 64'(STREAM);
 
     cut = cut_off(edge_time);
-    out = track(cut - t_track, cut, started ? held : vcm);
+    start = cut - t_track;
+    earlier = started ? held : vcm;
+    out = track(start, cut, earlier);
 
-    pedestal = (main_charge(out) + dummy_share * dummy_charge(out)) / c_h;
+    pedestal = (main_charge(out, gate_drive(vin(cut), vin(start), earlier)) + dummy_charge(out)) / c_h;
     held <= out + pedestal + (noise ? sigma_n * gaussian() : 0.0);
     started <= 1'b1;
   end
@@ -188,8 +216,9 @@ module th_model;
   int value_count[string] = '{
       "vdd": 1, "vcm": 1, "tper": 1, "rs": 1, "c_out": 1,
       "levels": 5, "ron": 5, "t_cut": 5, "vth_cut": 1, "t_track": 1,
-      "a_m": 5, "k_a_aux": 5, "vth": 5, "order_margin": 1, "c_h": 1,
-      "q_main": 2, "q_dummy": 2, "sigma_n": 1, "skew_pn": 1
+      "a_m": 5, "k_a_aux": 5, "vth": 5, "k_track": 1, "k_prev": 1, "order_margin": 1, "c_h": 1,
+      "q_main": 2, "q_dummy": 2, "q_main_residual": 5, "q_dummy_residual": 5,
+      "sigma_n": 1, "skew_pn": 1
   };
 
   logic clk = 1'b1;
@@ -297,7 +326,10 @@ module th_model;
       // the threshold behind t_cut, which the model does not need again
       "vth_cut": ;
       "t_track": t_track = values[0];
-      "order_margin": order_margin = values[0];
+      // the margin at which the dummy's charge was measured, which is in that charge
+      "order_margin": ;
+      "k_track": k_track = values[0];
+      "k_prev": k_prev = values[0];
       "c_h": c_h = values[0];
       "sigma_n": sigma_n = values[0];
       "skew_pn": skew_pn = values[0];
@@ -309,6 +341,8 @@ module th_model;
       "vth": foreach (vth[i]) vth[i] = values[i];
       "q_main": foreach (q_main[i]) q_main[i] = values[i];
       "q_dummy": foreach (q_dummy[i]) q_dummy[i] = values[i];
+      "q_main_residual": foreach (q_main_residual[i]) q_main_residual[i] = values[i];
+      "q_dummy_residual": foreach (q_dummy_residual[i]) q_dummy_residual[i] = values[i];
       default: fail($sformatf("no place for parameter %s", name));
     endcase
   endfunction
@@ -360,6 +394,8 @@ module th_model;
     if (c_h <= 0.0) fail("c_h must be positive");
     if (rs < 0.0 || c_out < 0.0) fail("rs and c_out must not be negative");
     if (sigma_n < 0.0) fail("sigma_n must not be negative");
+    if (k_track < 0.0 || k_track >= 1.0) fail("k_track must lie from 0 up to 1");
+    if (k_prev <= -1.0 || k_prev >= 1.0) fail("k_prev must lie between -1 and 1");
     if (t_track <= 0.0 || t_track >= tper) fail("t_track must lie between 0 and tper");
     if (skew_pn <= -tper / 2.0 || skew_pn >= tper / 2.0) fail("skew_pn must be within half a period");
     for (int i = 0; i < 5; i++) begin

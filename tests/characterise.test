@@ -49,6 +49,18 @@ test characterise-1.3 {a charge off the model leaves its residual} -body {
     expr {$residual > 1e-17 && $residual < 5e-17}
 } -result 1
 
+test characterise-1.6 {the fit and the residual of each level give back the charges} -body {
+    set charges [lmap v $levels a $a_m t $vth {expr {1.0e-15 * ($a * 1.8 - $t) + 1.0e-15 * ($v + $t)}}]
+    lset charges 2 [expr {[lindex $charges 2] + 5e-17}]
+    lassign [characterise::main_charge $levels $a_m $vth 1.8 $charges] coefficients residual left
+    lassign $coefficients a b
+    set worst 0.0
+    foreach v $levels m $a_m t $vth q $charges r $left {
+        set worst [expr {max($worst, abs($a * ($m * 1.8 - $t) + $b * ($v + $t) + $r - $q))}]
+    }
+    list [llength $left] [expr {$worst < 1e-27}] [expr {abs([lindex $left 2]) > 2e-17}]
+} -result {5 1 1}
+
 test characterise-1.4 {fewer levels than unknowns are refused} -body {
     failure {characterise::main_charge {0.9} {0.79} {0.84} 1.8 {1e-15}}
 } -match glob -result {failed: 1 values for 1 rows of 2 unknowns}
@@ -181,6 +193,60 @@ test characterise-5.4 {an error line in the log is refused} -body {
 test characterise-5.5 {a log that stops before ngspice is done is refused} -body {
     failure {characterise::check_log "Circuit: * deck\nvth1 = 7.78e-01\n" run.log}
 } -result {failed: run.log: ngspice did not finish}
+
+# gate drive within a track phase
+
+# input from 0.9 V to 1.15 V in 0.1 ns at 4 ns, the gate 1.3 V above it less
+# 0.08 of the input's rise
+proc drive_record {} {
+    set time {}
+    set input {}
+    set gate {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set v [expr {$t <= 4e-9 ? 0.9 : $t >= 4.1e-9 ? 1.15 : 0.9 + 0.25 * ($t - 4e-9) / 0.1e-9}]
+        lappend time $t
+        lappend input $v
+        lappend gate [expr {$v + 1.3 - 0.08 * ($v - 0.9)}]
+    }
+    list $time $gate $input
+}
+
+test characterise-7.1 {the gate's share of the input step within a track phase is read} -body {
+    lassign [characterise::drive_follow {*}[drive_record] 4e-9 9e-9] k drive
+    list [format %.6f $k] [format %.6f $drive]
+} -result {0.080000 1.280000}
+
+test characterise-7.2 {a track phase that ends before the drive is read is refused} -body {
+    failure {characterise::drive_follow {*}[drive_record] 4e-9 6e-9}
+} -result {failed: the track phase ends 2e-09 s after the level step, before the drive is read}
+
+# a held value of 0.4 V before the first track phase at 0.9 V, in which the
+# gate stands 1.3 V above the input less 0.012 of the 0.5 V difference, and
+# 1.3 V in the third
+proc start_record {} {
+    set time {}
+    foreach name {gate input out source} {
+        set $name {}
+    }
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend time $t
+        lappend input 0.9
+        lappend source 0.9
+        lappend out [expr {$t < 10.5e-9 ? 0.4 : 0.9}]
+        lappend gate [expr {0.9 + ($t < 30e-9 ? 1.3 + 0.012 * 0.5 : 1.3)}]
+    }
+    list $time $gate $input $out $source
+}
+
+test characterise-7.3 {the drive's share of the value held before the track phase is read} -body {
+    format %.6f [characterise::start_follow {*}[start_record] 30e-9 50e-9 59e-9 10e-9]
+} -result 0.012000
+
+test characterise-7.4 {a value held at the level itself is refused} -body {
+    failure {characterise::start_follow {*}[start_record] 30e-9 50e-9 59e-9 20e-9}
+} -match glob -result {failed: the value held before 3e-08 s stands only * V from the level}
 
 # the whole script, with an ngspice that writes a given log and table
 

@@ -250,17 +250,53 @@ test model-4.1 {a linear pedestal gives its gain error} -body {
     model::largest_difference $record $expected
 } -match below -result 1e-9
 
-test model-4.2 {a swapped edge leaves the dummy's charge off CH} -body {
-    set record [model::record [model::variant linear {order_margin -1e-9}]]
+# Charge of -0.125, 0, 0.125, 0.25 and 0.375 fC at the levels, 1e-4 (1 + 4 x)
+# on 1.25 pF a side: the pair gains 8e-4 x on 2 x, a gain of 1 + 4e-4.
+test model-4.2 {the charge that the two terms leave is added at each level} -body {
+    set residual {-1.25e-16 0 1.25e-16 2.5e-16 3.75e-16}
     set reference [model::ideal_samples 64 31 0.5 2.8e-10]
-    list [format %.9f [model::gain $record $reference]] \
-        [expr {[model::largest_difference $record [model::scaled $reference 0.99]] < 1e-9}]
-} -result {0.990000000 1}
+    set expected [model::scaled $reference [expr {1.0 - 0.01 + 0.004 + 4e-4}]]
+    lmap name {q_main_residual q_dummy_residual} {
+        expr {[model::largest_difference [model::record [model::variant linear [list $name $residual]]] $expected] < 1e-9}
+    }
+} -result {1 1}
 
-test model-4.3 {a dummy half way through its rise at the cut-off returns half its charge} -body {
-    set record [model::record [model::variant linear {order_margin -170e-12}]]
-    format %.9f [model::gain $record [model::ideal_samples 64 31 0.5 2.8e-10]]
-} -result 0.992000000
+# With q_main -12.5 fC/V on the overdrive and k_track 0.1, each half holds
+# 0.001 (v - v_s) more than at the drive of its start, v_s being the input
+# t_track before the cut-off; the constant part is common to the pair.
+test model-4.3 {the gate drive set at the start of the track phase moves the main charge} -body {
+    set record [model::record [model::variant ideal {q_main {-1.25e-14 0} k_track 0.1}]]
+    set now [model::ideal_samples 64 31 0.5 2.8e-10]
+    set start [model::ideal_samples 64 31 0.5 [expr {2.8e-10 - 9.1e-9}]]
+    set expected [lmap x $now x0 $start {expr {$x + 0.001 * ($x - $x0)}}]
+    list [expr {[model::largest_difference $now $expected] > 1e-4}] \
+        [expr {[model::largest_difference $record $expected] < 1e-9}]
+} -result {1 1}
+
+# With k_prev 0.1 and q_main -12.5 fC/V on the overdrive, each half holds
+# 0.001 (h - v_s) more than at the drive a_m vdd, h being its held value of
+# the period before, from vcm at the first warm-up period.
+test model-4.4 {the value held before the track phase moves the drive} -body {
+    set record [model::record [model::variant ideal {q_main {-1.25e-14 0} k_prev 0.1}]]
+    set omega [expr {2.0 * $model::pi * 31 / (64 * $model::tper)}]
+    set expected {}
+    set held {p 0.9 n 0.9}
+    for {set k -4} {$k < 64} {incr k} {
+        set t [expr {$k * $model::tper + 2.8e-10}]
+        foreach {side sign} {p 1.0 n -1.0} {
+            set v [expr {0.9 + $sign * 0.5 * sin($omega * $t)}]
+            set start [expr {0.9 + $sign * 0.5 * sin($omega * ($t - 9.1e-9))}]
+            set drive [expr {0.89 * 1.8 - 0.1 * ([dict get $held $side] - $start)}]
+            dict set held $side [expr {$v - 0.01 * ($drive - 0.6)}]
+        }
+        if {$k >= 0} {
+            lappend expected [expr {[dict get $held p] - [dict get $held n]}]
+        }
+    }
+    set without [model::record [model::variant ideal {q_main {-1.25e-14 0}}]]
+    list [expr {[model::largest_difference $without $expected] > 1e-4}] \
+        [expr {[model::largest_difference $record $expected] < 1e-9}]
+} -result {1 1}
 
 # A cubic a_m puts k x^3 on each half, with k = q_main(A) vdd c3 / c_h =
 # 0.00504 for c3 = -0.28 V^-3, so the differential 2x + 2k x^3 at a = 0.5 V

@@ -52,11 +52,11 @@ The picture shows th_half and its mirror image, drawn from build/layout/th_pair.
 
 ## Model
 
-model/th_model.sv models the pair in real-number SystemVerilog, and `make model` builds it into build/model/th_model with Verilator. Each half tracks its input through the 50 ohm source and the on-resistance of the switch, d(out)/dt = (vin - out) / ((rs + ron(out)) c_out). The track window starts t_track before the cut-off from the value held in the previous period, and is integrated in fourth-order Runge-Kutta steps of 5 ps, or an eighth of the smallest time constant where that is shorter. MS opens t_cut(v) after the sampling edge, v being the input at the cut-off, and the edge of the n half comes skew_pn after that of the p half. The held value of a half is the tracked value plus the charge of the main switch, A (a_m vdd - vth) + B (v + vth), and the dummy's share of its own charge, C (k_a_aux vdd - vth) + D (v + k_a_aux vdd), both over c_h, plus a Gaussian of rms sigma_n when noise is on. The record is the held p less the held n.
+model/th_model.sv models the pair in real-number SystemVerilog, and `make model` builds it into build/model/th_model with Verilator. Each half tracks its input through the 50 ohm source and the on-resistance of the switch, d(out)/dt = (vin - out) / ((rs + ron(out, drive)) c_out). The gate drive of MS (g_main less the input) is set when CB shares its charge at the start of the track window, as the channel of MS forms between the input and the value held before, and the gate then follows the input with a gain of 1 - k_track: drive = a_m(v_s) vdd - k_prev (v_h - v_s) - k_track (vin - v_s), v_s being the input at the start and v_h the value held in the period before. The on-resistance is the one characterised at the drive a_m(v) vdd, scaled by the overdrive, ron(v, drive) = ron(v) (a_m(v) vdd - vth(v)) / (drive - vth(v)). The track window starts t_track before the cut-off from the value held in the previous period, and is integrated in fourth-order Runge-Kutta steps of 5 ps, or a tenth of the smallest time constant at the static drive where that is shorter. MS opens t_cut(v) after the sampling edge, v being the input at the cut-off, and the edge of the n half comes skew_pn after that of the p half. The held value of a half is the tracked value plus the charge of the main switch, A (drive - vth) + B (v + vth) + r_main(v) with the drive at the cut-off, and the dummy's charge, C (k_a_aux vdd - vth) + D (v + k_a_aux vdd) + r_dummy(v), both over c_h, plus a Gaussian of rms sigma_n when noise is on. r_main and r_dummy are what the two-term forms leave of the charges measured at each level, so that the model holds the measured static error there. The record is the held p less the held n.
 
-The model bench (model/bench.tcl, the command of the bench named model) runs at each corner on the circuit that signoff hands it. model/characterise.tcl first simulates the blocks there: a staircase of five differential levels with the dummies enabled and disabled, which gives the held error of each half, a_m, k a_aux, the cut-off, the track window, the order margin and the settling time constant at each level, a device run for the threshold of MS, and .noise of the track-phase network for the kT/C estimate. It fits the charge coefficients by least squares and writes the parameter file. The bench then builds the model with Verilator in its run folder, runs the 64-point record without noise and the 4096-point record with noise, and simulates the 64-point record of the sfdr bench on the transistors for model_agreement.
+The model bench (model/bench.tcl, the command of the bench named model) runs at each corner on the circuit that signoff hands it. model/characterise.tcl first simulates the blocks there: a staircase of five differential levels with the dummies enabled and disabled, which gives the held error of each half, a_m, k a_aux, the cut-off, the track window, the order margin, the settling time constant and the drive under which it settles at each level, and k_track from the drive across each level step; in the run with the dummies disabled the input changes in the hold instead, and the drive of the first track phase at each level gives k_prev, a device run for the threshold of MS, and .noise of the track-phase network for the kT/C estimate. It fits the charge coefficients by least squares, keeps what the fits leave at each level, takes each half's on-resistance to the drive a_m vdd in proportion to the overdrive, and writes the parameter file. The bench then builds the model with Verilator in its run folder, runs the 64-point record without noise and the 4096-point record with noise, and simulates the 64-point record of the sfdr bench on the transistors for model_agreement.
 
-A parameter that is given at five levels is taken as the quartic through them, held at its end value outside the range. The dummy keeps all of its charge on CH when the order margin is zero or positive and none of it when the margin is -340 ps or less, with a linear share between. The parameter file has no rise time for g_dummy, so 340 ps, the rise in the CI run at tt (dummy_done less the order margin), stands in for it. The noise comes from a splitmix64 generator of each half through the Box-Muller transform, so a seed always gives the same record.
+A parameter that is given at five levels is taken as the quartic through them, held at its end value outside the range. The dummy's charge is measured at the order margin of the circuit, so the model does not apply the margin again (an earlier rule that scaled the charge by the margin counted it twice; see the design notes). The noise comes from a splitmix64 generator of each half through the Box-Muller transform, so a seed always gives the same record.
 
 The parameter file has one line `name value ...` for each parameter, in SI units. Blank lines and lines starting with # are skipped. A missing, unknown, repeated or unreadable parameter stops the model with a message and a non-zero exit, and so does a missing or garbled argument.
 
@@ -69,11 +69,14 @@ The parameter file has one line `name value ...` for each parameter, in SI units
 | t_cut | 5 | cut-off of MS (g_main through the level plus vth_cut) after the sampling edge |
 | vth_cut | 1 | threshold behind t_cut, not used by the model |
 | t_track | 1 | track window, g_main above 90 % to the cut-off |
-| a_m, k_a_aux | 5 each | boost of g_main and of g_dummy over their inputs, over vdd |
+| a_m, k_a_aux | 5 each | boost of g_main and of g_dummy over their inputs, over vdd, in a track phase that starts at the level |
 | vth | 5 | threshold of MS with body effect |
-| order_margin | 1 | cut-off of MS to the first draw of boot_aux on CA |
+| k_track | 1 | share of an input change within the track phase that the gate of MS does not follow |
+| k_prev | 1 | drive lost at the start of the track phase for each volt that the value held before stands above the input |
+| order_margin | 1 | cut-off of MS to the first draw of boot_aux on CA, not used by the model (the measured dummy charge carries it) |
 | c_h | 1 | capacitance on the held node |
 | q_main, q_dummy | 2 each | fitted charge coefficients A, B and C, D, in coulombs per volt, signed as charge left on the held node |
+| q_main_residual, q_dummy_residual | 5 each | measured charge less the two-term form at each level, in coulombs |
 | sigma_n | 1 | rms kT/C noise of one half, an estimate from .noise |
 | skew_pn | 1 | sampling edge of the n half less that of the p half |
 
@@ -88,7 +91,7 @@ The parameter file has one line `name value ...` for each parameter, in SI units
 | +seed=S | seed of the noise |
 | +warmup=W | periods run ahead of the record |
 
-The input of each side is vcm +/- amplitude sin(2 pi K t / (N tper)), with t = 0 at the first sampling edge of the record. On the typical parameter file of the tests, a 4096-point record with noise takes about 1.4 s on one core and a 64-point record 0.03 s. tests/model.test builds the model and checks it on the parameter files in tests/cases/model: an ideal switch returns its input samples, a constant on-resistance gives a first-order low pass, a short track window carries the previous held value, the cut-off moves with the level, linear and cubic charge give their gain error and third harmonic, a swapped edge drops the dummy's charge, a seed repeats its record, and a broken parameter file or argument is refused.
+The input of each side is vcm +/- amplitude sin(2 pi K t / (N tper)), with t = 0 at the first sampling edge of the record. On the typical parameter file of the tests, a 4096-point record with noise takes about 4.5 s on one core and a 64-point record 0.1 s (a loaded machine, 2026-12-25). tests/model.test builds the model and checks it on the parameter files in tests/cases/model: an ideal switch returns its input samples, a constant on-resistance gives a first-order low pass, a short track window carries the previous held value, the cut-off moves with the level, linear and cubic charge give their gain error and third harmonic, the charge that the two-term forms leave is added at each level, the drive set at the start of the track window and the value held before it move the main charge, a seed repeats its record, and a broken parameter file or argument is refused.
 
 ## Results
 

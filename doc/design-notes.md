@@ -289,7 +289,7 @@ With MLIFT holding dis at vdd through the track, MDIS has further to pull dis at
 ## Open: held error depends on the previous sample
 
 The held error of a sample depends on the level of the sample before it. In the comp bench at tt, the first hold after a step from 0.5 to 0.25 V differential reads +0.43 mV and the third +0.03 mV, and the first hold after a step from 0.25 to 1.0 V reads -1.68 mV and the third -0.52 mV. The dummies disabled show the same shift (+0.40 and -1.18 mV), so it comes from the main switch, at about -1.6 mV for each volt of step. The track phase itself settles to 0.0005 mV (settle bench), so the shift arises at the sampling edge. The function staircase, which steps by 0.25 V every period, therefore reads about 0.4 mV below the static hold error at the same level.
-On the extracted th_half at tt, g_main ends the track 26 mV higher after a step from 0.4 to 1.4 V than with 1.4 V throughout, and 24 mV higher when the step comes 3 ns into the track, after the boost has settled, so the memory sits in boot_main. Removing MPRE, narrowing MCHG to 0.5 um, narrowing MPU to 0.42/1 um or taking MCAS off g_main did not remove it (ngspice on copies of the extracted netlist with a 10 ps step, so these figures carry that step's error). With a 13 um boot_main capacitor the same memory, larger at 1.4 V input at the slow corners, limited the SFDR there to 62 dB. The cause has not been isolated.
+On the extracted th_half at tt, g_main ends the track 26 mV higher after a step from 0.4 to 1.4 V than with 1.4 V throughout, and 24 mV higher when the step comes 3 ns into the track, after the boost has settled, so the memory sits in boot_main. Removing MPRE, narrowing MCHG to 0.5 um, narrowing MPU to 0.42/1 um or taking MCAS off g_main did not remove it (ngspice on copies of the extracted netlist with a 10 ps step, so these figures carry that step's error). With a 13 um boot_main capacitor the same memory, larger at 1.4 V input at the slow corners, limited the SFDR there to 62 dB. The cause has not been isolated. The entry on the model agreement later found that the drive of MS is set when the track phase starts, from the input then and the value held before, and follows the input within the phase with a gain of 1 - k_track; the model carries that, but how much of the shift in the table below it accounts for has not been worked out.
 
 | Bench | Corner | Netlist | Step (V differential) | First hold (mV) | Third hold (mV) |
 |---|---|---|---|---|---|
@@ -378,9 +378,9 @@ The kT/C estimate first ran .noise with the clock held high as a DC level. The b
 
 With the dummies disabled the held errors of one half run from -18.7 to -19.5 mV over 0.4 to 1.4 V at tt, and with them enabled from -2.5 to -2.7 mV. The linear charge equations of the model fit these to 0.025 fC for the main switch and 0.018 fC for the dummy, against charges of about 24 and 21 fC.
 
-## Open: model agreement at ss_cold and ff_cold
+## Model agreement: the drive of the main switch and the measured charges
 
-The model bench (`signoff sim signoff/muntrackhold.toml model --samples 0` at tt, ss_cold and ff_cold, and the CI run on commit 87bd5c5 at ss_hot, extracted th_half) reads the model's SFDR on the 64-point record against the transistors' on the same record as follows. Both put their largest spur at bin 29, the third harmonic.
+The model bench (`signoff sim signoff/muntrackhold.toml model --samples 0` at tt, ss_cold and ff_cold, and the CI run on commit 87bd5c5 at ss_hot, extracted th_half) first read the model's SFDR on the 64-point record against the transistors' on the same record as follows. Both put their largest spur at bin 29, the third harmonic.
 
 | Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) | Model SNDR, 4096 points (dB) |
 |---|---|---|---|---|
@@ -389,7 +389,7 @@ The model bench (`signoff sim signoff/muntrackhold.toml model --samples 0` at tt
 | ss_cold | 79.3 | 83.5 | -4.1 | 77.3 |
 | ff_cold | 108.1 | 91.5 | +16.6 | 80.1 |
 
-At ss_cold the model's third harmonic comes from the on-resistance, which the characterisation finds rising from 69 to 95 ohm over 0.4 to 1.4 V: with a constant 80 ohm the model reads 100.3 dB. At ff_cold the on-resistance moves only from 46 to 52 ohm, the model's distortion is small, and the transistors carry a third harmonic of about 27 uV that the model lacks. Three attempts were made on the parameters characterised at each corner, with the model run by hand on them:
+At ss_cold the model's third harmonic came from the on-resistance, which the characterisation finds rising from 69 to 95 ohm over 0.4 to 1.4 V: with a constant 80 ohm the model read 100.3 dB. At ff_cold the on-resistance moves only from 46 to 52 ohm, and the transistors carried a third harmonic of about 27 uV that the model lacked. Three attempts were made on the parameters characterised at each corner, with the model run by hand on them:
 
 | Attempt | tt (dB) | ss_cold (dB) | ff_cold (dB) |
 |---|---|---|---|
@@ -397,7 +397,47 @@ At ss_cold the model's third harmonic comes from the on-resistance, which the ch
 | input steps 7 ns into the track phase, so that the on-resistance is the one near the cut-off (characterisation run again) | 96.5 | 79.3 | 108.1 |
 | cut-off where g_main falls through the input plus the threshold of MS with body effect (0.80 to 0.89 V at ff_cold) rather than plus 0.5 V, taken from t_cut less (vth - 0.5) over a fall rate of 50 V/ns | | | 104.9 |
 
-The on-resistance does not change between 4 and 7 ns (within 0.03 %), so the boost has settled by the first step. The threshold-dependent cut-off moves the ff_cold figure by 3 dB toward the transistors, with a fall rate estimated rather than measured. The transistors' extra third harmonic at ff_cold, and the smaller one at ss_cold, are not yet explained by any parameter of the model. The dynamic charge split of MS with a moving input and the memory of boot_main (the entry on the held error that depends on the previous sample) are the next candidates, and neither is in the model.
+The cause was then taken apart on the transistor record itself: the sfdr deck that the model bench wrote in the CI run on commit 87bd5c5, run by ngspice outside sign-off at ss_cold and ff_cold with g_main and the input node saved, at 31 cycles in 64 periods and again at 3 cycles (tt at 3 cycles only). The third harmonic is given as a phasor against the cube of the tone, so that a static bend reads in phase (real) and a timing or tracking error in quadrature (imaginary), in uV of the differential record.
+
+| Record | Transistors | Model as first built |
+|---|---|---|
+| ff_cold, 3 cycles | -13.4 - 3.7j | +4.9 - 0.1j |
+| ff_cold, 31 cycles | -26.8 + 5.2j | +3.6 - 1.5j |
+| ss_cold, 3 cycles | +14.3 - 12.9j | -2.4 - 10.5j |
+| ss_cold, 31 cycles | -23.1 - 62.6j | -19.5 - 106.5j |
+
+Two causes came out of it.
+
+- The static part. The two-term charge forms, A (a_m vdd - vth) + B (v + vth) and the dummy's, leave 0.023 to 0.031 fC rms at the five levels, some 20 uV of held error, and their cubic part was the whole difference at 3 cycles: the held errors of the staircase alone put the static third harmonic at -10.1 uV at ff_cold and +15.7 uV at ss_cold, as the transistors show. The model now adds what the two terms leave at each level (q_main_residual and q_dummy_residual), so that it holds the measured static error there.
+- The drive of MS during the track phase. g_main less the input is not a_m(v) vdd of the level at each instant. In the staircase the drive after a step within the track phase follows the input with a gain of 1 - k_track (k_track 0.074 at ss_cold, 0.087 at ff_cold), while a track phase that starts at the new level shows the static slope of a_m vdd (0.096 and 0.116 per volt). So the drive is set when CB shares its charge at the start of the track phase, and in the 31-cycle record at ss_cold it differs from a_m(v) vdd by 10.4 mV rms. With the drive taken from the input at the start and k_track it still differs by 6.5 mV rms; a fit over both records puts the rest on the value held before the track phase, 0.011 (ss_cold) and 0.013 (ff_cold) of the drive for each volt that it stands above the input, and on a lag of the gate behind the input (23 and 5 ps), and leaves 0.13 and 0.25 mV rms. The lag is not in the model. The channel of MS forms between the input and that held value when the gate rises. This is also the memory of boot_main of the entry on the held error that depends on the previous sample. The characterisation now reads k_track across each level step, and k_prev from the run with the dummies disabled, whose input changes in the hold so that its first track phase at each level starts from the value held at the level before: 0.0105 at tt, 0.0092 at ss_hot, 0.0091 at ss_cold and 0.0122 at ff_cold.
+
+The on-resistance enters the model at the drive of the moment, scaled by the overdrive over the threshold of MS, and the staircase's figure of each half is taken to the drive a_m vdd of a track phase that starts at the level. A check with ramps of 50 mV/ns through each level, up and down, in a track phase (ngspice on the staircase's netlists of the model bench runs, outside sign-off) gives on-resistances from the lag of out that sit 1.3 to 2.9 ohm above the step-settling ones at every level and corner, with the same bend, so the settling fit stands for a moving input.
+
+The fourth attempt is the model as it now is, in three steps, each run by hand on the parameters that the model bench wrote at each corner (transistor SFDR as above):
+
+| Step | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) |
+|---|---|---|---|---|
+| drive set at the start with k_track, on-resistance scaled by the overdrive, residual charges | 93.5 | 80.6 | 79.7 | 92.0 |
+| the same, with the on-resistance of each level left at the drives of the two halves' steps | 94.9 | 82.8 | 82.0 | 91.8 |
+| drive set at the start with k_track and k_prev, on-resistance scaled by the overdrive, residual charges | 99.2 | 83.5 | 82.3 | 93.0 |
+| transistors | 97.3 | 84.8 | 83.5 | 91.5 |
+
+The second row is shown only because it lies closer than the first: it leaves the end levels' on-resistance at drives above a_m vdd, which is not what a track phase that starts at the level has, and it was not kept. The third row is the model of the bench.
+
+The model bench with it (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0` at each corner, on copies of the working tree, extracted th_half) reads:
+
+| Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) | Model SNDR, 4096 points (dB) | k_track | k_prev |
+|---|---|---|---|---|---|---|
+| tt | 99.21 | 97.34 | +1.86 | 79.40 | 0.0796 | 0.0105 |
+| ss_hot | 83.54 | 84.77 | -1.23 | 77.54 | 0.0734 | 0.0092 |
+| ss_cold | 82.30 | 83.45 | -1.15 | 78.76 | 0.0736 | 0.0091 |
+| ff_cold | 93.05 | 91.49 | +1.56 | 79.85 | 0.0868 | 0.0122 |
+
+model_agreement is met at every corner with these runs; the CI figures are in the datasheet.
+
+## Dummy's share of its charge counted the order margin twice
+
+The model first scaled the dummy's charge by a share of the order margin (all of it at zero margin or more, none at -340 ps or less). The dummy's charge in the parameter file, however, is the one measured with the dummies enabled and disabled on the circuit itself, at its own order margin, so a margin below zero was counted once in the measurement and again in the share. With M7 of the main chain typed 0.6 um (margin -330 ps) the model kept 3 % of a charge that the measurement had already reduced, and its SFDR read 22 dB above the transistors'. The rule is gone: the model uses the measured charge as it is, and the order margin stays in the parameter file for the reader.
 
 ## Open: second planted circuit fault
 
@@ -415,7 +455,7 @@ The planted fault in phase_gen or drivers must fail model_sndr, and the model be
 
 A slip whose effect is linear (a delay of both halves alike, a dummy that misses its charge by the same share at every level, a track window that stays several time constants long) changes the fundamental but adds no harmonic, so it moves neither model row. No slip tried adds the roughly 1 mV rms of nonlinear error that model_sndr needs, since the cut-off stays almost linear in the level (5 to 11 ps over 1 V) and the track window moves by less than 0.5 ns in each.
 
-Three slips in the main-switch chain of drivers were tried at tt. The first and third were screened by the characterisation script alone, run by hand on the cells netlist that signoff wrote for the hold bench with the drivers subcircuit replaced, and the model binary on the parameters it wrote. The second ran through the whole model bench (`signoff sim signoff/muntrackhold.toml model --corner tt --samples 0`, schematic phase_gen and drivers, extracted th_half) on a patched copy of the project.
+Three slips in the main-switch chain of drivers were tried at tt. The first and third were screened by the characterisation script alone, run by hand on the cells netlist that signoff wrote for the hold bench with the drivers subcircuit replaced, and the model binary on the parameters it wrote. The second ran through the whole model bench (`signoff sim signoff/muntrackhold.toml model --corner tt --samples 0`, schematic phase_gen and drivers, extracted th_half) on a patched copy of the project. The model figures in this table are those of the first model, before the entry on the model agreement.
 
 | Slip | MS cut-off after the clock edge (ps) | Order margin (ps) | Held error a side, dummies enabled, 0.4 to 1.4 V (mV) | Model SNDR (dB) | Model SFDR (dB) | Transistor SFDR (dB) |
 |---|---|---|---|---|---|---|
@@ -424,6 +464,6 @@ Three slips in the main-switch chain of drivers were tried at tt. The first and 
 | M7 typed 0.6 um instead of 6 um (model bench) | 1042.9 to 1037.7 | -330.1 | -12.15, -12.30, -12.05, -11.31, -10.64 | 79.42 | 97.30 | 75.22 |
 | source of M11 on vss | 610.9 to 605.9 | 101.9 | -2.66, -2.60, -2.61, -2.67, -2.76 | 79.40 | 96.45 | not run |
 
-With M7 at 0.6 um, the clocking bench at tt reads a ck_main fall time of 190.1 ps against 59.4 ps and a delay from the clock of 948.9 ps against 527.9 ps, and the hold bench reads an order margin of -330.1 ps, a held error of +0.991 mV against -0.034 mV and a track window of 9.55 ns against 9.10 ns. The model bench then reads an SFDR difference of +22.08 dB against -0.82 dB, so model_agreement fails while model_sndr is still met. The model's parameters follow the slip (the cut-off, the order margin and a refitted dummy charge), but its rule for the share of the dummy charge keeps 3 % of it at this margin and gives an error that is nearly linear in the input. On the transistors the dummy draws its charge partly through the main switch while that still conducts, and the held error bends with the level. A cubic through the differential errors at 0.5 and 1.0 V puts the third harmonic near -76 dBc, close to the 75.2 dB of the transistor record. This slip is the candidate for the planted fault. It is caught at tt, but model_agreement already misses at ss_cold and ff_cold without it (the entry on the model agreement), and a fault is counted only on a row that passes without it, so the fault stays out of the configuration until that row is met.
+With M7 at 0.6 um, the clocking bench at tt reads a ck_main fall time of 190.1 ps against 59.4 ps and a delay from the clock of 948.9 ps against 527.9 ps, and the hold bench reads an order margin of -330.1 ps, a held error of +0.991 mV against -0.034 mV and a track window of 9.55 ns against 9.10 ns. The first model read an SFDR difference of +22.08 dB against -0.82 dB there, but only because its rule for the dummy's share counted the order margin a second time (the entry on that rule). On the transistors the dummy draws its charge partly through the main switch while that still conducts, and the held error bends with the level (-12.15, -12.30, -12.05, -11.31 and -10.64 mV a side over 0.4 to 1.4 V); a cubic through the differential errors at 0.5 and 1.0 V puts the third harmonic near -76 dBc, close to the 75.2 dB of the transistor record. The model as it now is holds the measured static errors, and the model bench at tt on a copy of the working tree with the slip reads a model SFDR of 75.35 dB against the transistors' 75.22 dB (model_agreement +0.14 dB) and a model SNDR of 73.86 dB. Neither model row fails, so this slip is no longer a planted fault that the model bench catches.
 
 A 5 pF wire estimate delays the cut-off by 1.3 ns, so the dummy fires long before it and returns nothing, and the error stays nearly linear. The source of M11 on vss leaves ck_main almost as it was.
