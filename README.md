@@ -95,7 +95,7 @@ The input of each side is vcm +/- amplitude sin(2 pi K t / (N tper)), with t = 0
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-12-25 (commit 87bd5c5, wall time 1892 s). The circuit is that of commit 3d145c0, whose own CI run gave the same transistor figures. In the configuration signoff/muntrackhold.toml th_half is its extracted layout (capacitance only), while phase_gen and drivers are their schematics with wire estimates, and sign-off prints those rows as met "on the schematic". signoff/th_half.toml judges the hold error on the extraction alone and ends SIGNOFF PASS. The model rows come from the model bench of the same run, which characterises the blocks at each corner and runs the model and the transistor record there. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
+Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-12-25 (commit 184874f, wall time 2355 s). The circuit is that of commit 3d145c0, whose own CI run gave the same transistor figures. In the configuration signoff/muntrackhold.toml th_half is its extracted layout (capacitance only), while phase_gen and drivers are their schematics with wire estimates, and sign-off prints those rows as met "on the schematic". signoff/th_half.toml judges the hold error on the extraction alone and ends SIGNOFF PASS. The model rows come from the model bench of the same run, which characterises the blocks at each corner and runs the model and the transistor record there. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -113,8 +113,8 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-1
 | stress_voltage (V) | at most 2.1 | 2.02 | 2.00 | 2.04 | 2.08 | met |
 | stress_junction (mV) | at most 0 | 0.010 | 0.0038 | 0.0085 | 0.025 | unmet, pending after three attempts |
 | power (mW) | at most 2.5 | 0.30 | | | | met |
-| model_sndr (dB) | at least 56 | 79.4 | 76.8 | 77.3 | 80.1 | met (model) |
-| model_agreement (dB) | -3 to 3 | -0.8 | -4.0 | -4.1 | +16.6 | unmet at ss_hot, ss_cold and ff_cold, pending after three attempts |
+| model_sndr (dB) | at least 56 | 79.4 | 77.5 | 78.8 | 79.9 | met (model) |
+| model_agreement (dB) | -3 to 3 | +1.86 | -1.23 | -1.15 | +1.56 | met (model against extracted) |
 | area (um2) | reported | 6901.3 | | | | reported |
 | startup_tracks (mV) | at most 4 | 0.034 | 0.19 | 0.049 | 0.26 | met (project row) |
 | order_margin (ps) | at least 20 | 91 | 132 | 94 | 75 | met (project row) |
@@ -136,7 +136,7 @@ The datasheet (doc/datasheet.md) carries the same figures with the model's kT/C 
 
 ![Sampling edge at tt](doc/plots/hold_edge.png)
 
-The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, written by doc/plots/hold_edge.gp through `make plots` from the hold bench at tt of the sign-off run on commit 87bd5c5 (extracted th_half).
+The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, written by doc/plots/hold_edge.gp through `make plots` from the hold bench at tt of the sign-off run on commit 184874f (extracted th_half).
 
 ## Building and testing
 

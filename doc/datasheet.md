@@ -36,7 +36,7 @@ The drawn core (th_half) measures 6901.3 um2, and the pair of mirrored halves ab
 
 Each row below gives the figure at every corner, its source (the extracted layout of th_half with phase_gen and drivers in schematic, or the model) and the run that made it. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
 
-All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-25 at commit 87bd5c5 (`signoff run signoff/muntrackhold.toml` and `signoff run signoff/th_half.toml`). "Extracted" means th_half as its extracted layout (capacitance only) with phase_gen and drivers as schematics with wire estimates; "model" means the real-number model with parameters characterised on that circuit at the same corner.
+All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-25 at commit 184874f (wall time 2355 s) (`signoff run signoff/muntrackhold.toml` and `signoff run signoff/th_half.toml`). "Extracted" means th_half as its extracted layout (capacitance only) with phase_gen and drivers as schematics with wire estimates; "model" means the real-number model with parameters characterised on that circuit at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,18 +50,18 @@ All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-25 at 
 | stress_voltage (V) | at most 2.1 | 2.02 | 2.00 | 2.04 | 2.08 | extracted | met |
 | stress_junction at the end of each phase (mV) | at most 0 | 0.010 | 0.0038 | 0.0085 | 0.025 | extracted | unmet, numerical (design notes) |
 | power at 49.9712 MHz (mW) | at most 2.5 | 0.30 | | | | extracted | met |
-| model_sndr, 4096 points at 23.3142 MHz (dB) | at least 56 | 79.4 | 76.8 | 77.3 | 80.1 | model | met |
-| model_agreement, model less transistor SFDR (dB) | -3 to 3 | -0.8 | -4.0 | -4.1 | +16.6 | model and extracted | unmet at three corners |
+| model_sndr, 4096 points at 23.3142 MHz (dB) | at least 56 | 79.4 | 77.5 | 78.8 | 79.9 | model | met |
+| model_agreement, model less transistor SFDR (dB) | -3 to 3 | +1.86 | -1.23 | -1.15 | +1.56 | model and extracted | met |
 | kT/C noise of one half, rms (uV) | estimate | 53.6 | 58.5 | 44.6 | 49.6 | .noise, extracted | reported |
 | area of th_half (um2) | reported | 6901.3 | | | | layout | not binding |
 
 Project rows of the same run: order margin 91, 132, 94 and 75 ps; track window 9.10, 8.73, 8.64 and 9.36 ns; aux node at the end of a hold at 0.4 V a side 294, 301, 307 and 283 mV; largest transient forward bias 119, 124, 141 and 104 mV (tt, ss_hot, ss_cold, ff_cold). th_half.toml signs off the drawn core alone (DRC, LVS, extraction and the hold error at every corner): SIGNOFF PASS.
 
-Two rows are not met. stress_junction reads microvolts of numerical ringing of the trapezoidal rule on nodes held at a rail; no node sits beyond a rail by a physical current. model_agreement misses because the model lacks part of the third harmonic of the transistors at ff_cold and overstates it at ss_hot and ss_cold. Both are listed with three recorded attempts in the design notes.
+One row is not met. stress_junction reads microvolts of numerical ringing of the trapezoidal rule on nodes held at a rail; no node sits beyond a rail by a physical current. It is listed with three recorded attempts in the design notes. The model's SFDR on the 64-point record reads 99.2, 83.5, 82.3 and 93.1 dB against the transistors' 97.3, 84.8, 83.5 and 91.5 dB.
 
 ## Model
 
-The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. The README describes the equations and the parameter file.
+The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, with the gate drive of the main switch set when the track phase starts (from the input then and the value held before) and following the input within the phase, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input and of the drive, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. The README describes the equations and the parameter file.
 
 ## Curves
 
@@ -73,4 +73,4 @@ The real-number model (model/th_model.sv, Verilator) tracks through the signal-d
 
 ![Layout of the pair](plots/th_half_layout.png)
 
-The spectrum is the model's 4096-point record at tt with noise on, from the sign-off run. The static held error is that of the model at the centre of each of the 1024 codes (`make records`, doc/long-records.md). The sampling edge is the hold bench at tt on the extracted core. `make plots` draws all four.
+The spectrum is the model's 4096-point record at tt with noise on, from the CI run on commit 184874f. The static held error is that of the model at the centre of each of the 1024 codes (`make records`, doc/long-records.md). The sampling edge is the hold bench at tt on the extracted core. `make plots` draws all four.
