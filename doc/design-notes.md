@@ -466,4 +466,13 @@ Three slips in the main-switch chain of drivers were tried at tt. The first and 
 
 With M7 at 0.6 um, the clocking bench at tt reads a ck_main fall time of 190.1 ps against 59.4 ps and a delay from the clock of 948.9 ps against 527.9 ps, and the hold bench reads an order margin of -330.1 ps, a held error of +0.991 mV against -0.034 mV and a track window of 9.55 ns against 9.10 ns. The first model read an SFDR difference of +22.08 dB against -0.82 dB there, but only because its rule for the dummy's share counted the order margin a second time (the entry on that rule). On the transistors the dummy draws its charge partly through the main switch while that still conducts, and the held error bends with the level (-12.15, -12.30, -12.05, -11.31 and -10.64 mV a side over 0.4 to 1.4 V); a cubic through the differential errors at 0.5 and 1.0 V puts the third harmonic near -76 dBc, close to the 75.2 dB of the transistor record. The model as it now is holds the measured static errors, and the model bench at tt on a copy of the working tree with the slip reads a model SFDR of 75.35 dB against the transistors' 75.22 dB (model_agreement +0.14 dB) and a model SNDR of 73.86 dB. Neither model row fails, so this slip is no longer a planted fault that the model bench catches.
 
+Further slips were screened with the sfdr bench at tt (`signoff sim signoff/muntrackhold.toml sfdr --corner tt --samples 0`, patched copies of the project, extracted th_half), and the model bench as it now is was run on the two that cost the most:
+
+| Slip | Transistor SFDR at tt (dB) | Model bench at tt |
+|---|---|---|
+| source of M7 of the main-switch chain of drivers on ck_main instead of vdd | 77.18 | model SFDR 77.30 dB, model_agreement +0.12 dB, model SNDR 75.35 dB: not caught |
+| source of M6 of the track chain of phase_gen on track_2 instead of vdd | 33.28 | stops in the characterisation: only 0 points of settling after the level step |
+
+With the source of M6 on track_2, the clocking bench at tt reads a track phase of 0.76 ns (track_rise 40.55 ns, track_fall 41.31 ns) and ck_main falling 1.6 ns after the clock rises, and the hold bench finds no falling crossing to measure. The track window is cut short, as a slip of this kind should be, and the transistors lose 64 dB of SFDR, but the characterisation steps its input 4 ns after the clock rises, when MS is already off, and finds nothing to fit, so the model bench ends without a figure; signoff counts a run that stops as no catch. A characterisation that first finds the track window and then places its steps and reads the on-resistance within it (or from a run of th_half alone) would carry the short window into the model's t_track. Whether the model's SNDR would then fail has not been worked out: a 0.3 ns window on the tt parameters gave 75.4 dB in the table above, since the memory of the previous sample is mostly linear, and what else this slip does to the transistors (its 33 dB) was not taken apart. Such a characterisation is not built, and the second planted circuit fault stays open in signoff/pending.
+
 A 5 pF wire estimate delays the cut-off by 1.3 ns, so the dummy fires long before it and returns nothing, and the error stays nearly linear. The source of M11 on vss leaves ck_main almost as it was.
