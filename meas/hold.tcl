@@ -156,7 +156,10 @@ measure::run {
     lassign [lindex $samples end] start end held input
     set figures [list err_mv [expr {($held - $input) * 1e3}]]
 
-    # gate tracking before the hold
+    # Gate tracking before the hold: the differential gain of g_main over the
+    # switch input. It is not the boost over vdd that the model's parameter
+    # a_m is, and a loss of boost that is the same at every level barely
+    # moves it.
     set from [expr {$start - 1.5e-9}]
     set to [expr {$start - 0.5e-9}]
     lappend figures a_m [gain $table gmain in $from $to "the switch input differential is zero before the hold"]

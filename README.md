@@ -69,7 +69,7 @@ The parameter file has one line `name value ...` for each parameter, in SI units
 | t_cut | 5 | cut-off of MS (g_main through the level plus vth_cut) after the sampling edge |
 | vth_cut | 1 | threshold behind t_cut, not used by the model |
 | t_track | 1 | track window, g_main above 90 % to the cut-off |
-| a_m, k_a_aux | 5 each | boost of g_main and of g_dummy over their inputs, over vdd, in a track phase that starts at the level |
+| a_m, k_a_aux | 5 each | boost of g_main and of g_dummy over their inputs, over vdd, in a track phase that starts at the level (the hold bench's printed a_m and k_a_aux are other figures: the differential gains of the gates over their inputs) |
 | vth | 5 | threshold of MS with body effect |
 | k_track | 1 | share of an input change within the track phase that the gate of MS does not follow |
 | k_prev | 1 | drive lost at the start of the track phase for each volt that the value held before stands above the input |

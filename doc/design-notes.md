@@ -466,12 +466,17 @@ Three slips in the main-switch chain of drivers were tried at tt. The first and 
 
 With M7 at 0.6 um, the clocking bench at tt reads a ck_main fall time of 190.1 ps against 59.4 ps and a delay from the clock of 948.9 ps against 527.9 ps, and the hold bench reads an order margin of -330.1 ps, a held error of +0.991 mV against -0.034 mV and a track window of 9.55 ns against 9.10 ns. The first model read an SFDR difference of +22.08 dB against -0.82 dB there, but only because its rule for the dummy's share counted the order margin a second time (the entry on that rule). On the transistors the dummy draws its charge partly through the main switch while that still conducts, and the held error bends with the level (-12.15, -12.30, -12.05, -11.31 and -10.64 mV a side over 0.4 to 1.4 V); a cubic through the differential errors at 0.5 and 1.0 V puts the third harmonic near -76 dBc, close to the 75.2 dB of the transistor record. The model as it now is holds the measured static errors, and the model bench at tt on a copy of the working tree with the slip reads a model SFDR of 75.35 dB against the transistors' 75.22 dB (model_agreement +0.14 dB) and a model SNDR of 73.86 dB. Neither model row fails, so this slip is no longer a planted fault that the model bench catches.
 
-Further slips were screened with the sfdr bench at tt (`signoff sim signoff/muntrackhold.toml sfdr --corner tt --samples 0`, patched copies of the project, extracted th_half), and the model bench as it now is was run on the two that cost the most:
+Five further slips were screened with the sfdr, hold and clocking benches at tt (`signoff sim signoff/muntrackhold.toml BENCH --corner tt --samples 0` on patched copies of the project, schematic phase_gen and drivers, extracted th_half). The model bench was run on some of them, with the first model (copies of commit d5d0d81) or the model as it now is (copies of commit 184874f), as the last column says.
 
-| Slip | Transistor SFDR at tt (dB) | Model bench at tt |
-|---|---|---|
-| source of M7 of the main-switch chain of drivers on ck_main instead of vdd | 77.18 | model SFDR 77.30 dB, model_agreement +0.12 dB, model SNDR 75.35 dB: not caught |
-| source of M6 of the track chain of phase_gen on track_2 instead of vdd | 33.28 | stops in the characterisation: only 0 points of settling after the level step |
+| Slip | Transistor SFDR (dB) | Hold bench at tt: held error, order margin, track window | Model bench |
+|---|---|---|---|
+| source of M7 of the main-switch chain of drivers on ck_main instead of vdd | 77.2 (tt), 75.3 (ss_cold), 29.9 (ss_hot), 20.7 (ff_cold) | -0.132 mV, 29.7 ps, 9.15 ns | model as it now is, tt: model SFDR 77.30 dB, model_agreement +0.12 dB, model SNDR 75.35 dB, not caught; first model: ff_cold model SNDR 59.3 dB, ss_hot stops in the characterisation |
+| gate of M6 of the main-switch chain on ck_main instead of main_0 | 93.9 | -0.053 mV, 161 ps, 8.91 ns | not run |
+| Cw_ck_main typed 5 pF instead of 5 fF | 94.2 | -0.344 mV, -1211 ps, 8.74 ns | not run |
+| source of M1 of drivers on ck_dummy instead of vdd | 75.8 | +0.069 mV, -241 ps, 9.43 ns | first model, tt: model SNDR 72.3 dB, model_agreement -2.2 dB, not caught |
+| source of M6 of the track chain of phase_gen on track_2 instead of vdd | 33.3 | hold bench finds no falling crossing | model as it now is, tt: stops in the characterisation (only 0 points of settling after the level step) |
+
+From ngspice runs on copies of these decks outside sign-off: with the source of M7 on ck_main, ck_main parks near 0.85 V in the hold instead of ground and the boost of g_main falls (1.25 to 1.13 V over the levels at tt against 1.48 to 1.38 V); at ss_hot the track phase is 6.70 ns and the half stepped to 1.4 V is still 96 mV short at its end, so the characterisation stops there. The edges of ck_main barely reach MS, since the clock inverter in boot_main sharpens them again: a 6 ns fall of ck_main moved the cut-off by only 17 ps. Slips of the edge order keep the held error near -76 dBc at any delay (M7 swept from 2 to 0.42 um gave 75.7 to 84.6 dB on the transistors).
 
 With the source of M6 on track_2, the clocking bench at tt reads a track phase of 0.76 ns (track_rise 40.55 ns, track_fall 41.31 ns) and ck_main falling 1.6 ns after the clock rises, and the hold bench finds no falling crossing to measure. The track window is cut short, as a slip of this kind should be, and the transistors lose 64 dB of SFDR, but the characterisation steps its input 4 ns after the clock rises, when MS is already off, and finds nothing to fit, so the model bench ends without a figure; signoff counts a run that stops as no catch. A characterisation that first finds the track window and then places its steps and reads the on-resistance within it (or from a run of th_half alone) would carry the short window into the model's t_track. Whether the model's SNDR would then fail has not been worked out: a 0.3 ns window on the tt parameters gave 75.4 dB in the table above, since the memory of the previous sample is mostly linear, and what else this slip does to the transistors (its 33 dB) was not taken apart. Such a characterisation is not built, and the second planted circuit fault stays open in signoff/pending.
 
