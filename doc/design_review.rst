@@ -46,7 +46,7 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - A circuit fault planted in boot_aux cannot reach the rows once th_half is drawn.
      - serious
      - Circuit faults go in drivers or phase_gen. The layout fault goes in the script of th_half.
-     - The fault dummy_chain_on_track (a patch to drivers) fails compensation at tt, 189 % in a trial run on a patched copy. The fault that must move the model and the layout fault are not built yet and are listed in signoff/pending.
+     - The fault dummy_chain_on_track (a patch to drivers) fails compensation at tt, 189 % in a trial run on a patched copy. The layout fault g_dummy_long_way fails compensation too, and both are [[fault]] entries that CI runs. The circuit fault that must move the model is not planted yet and is listed in signoff/pending, with the slips tried in the design notes.
    * - R8
      - The en-low run of comp was not pinned down.
      - minor
@@ -70,8 +70,8 @@ The cases R1 to R12 were found in the architecture before any circuit was design
    * - R12
      - Model noise would set the SFDR of the short agreement record.
      - minor
-     - The model is to run noiseless on the 64-point record and with noise on the 4096-point run.
-     - Not built yet. The model bench is listed in signoff/pending.
+     - The model runs noiseless on the 64-point record and with noise on the 4096-point run.
+     - model/bench.tcl runs both. CI run on commit 184874f: model_agreement +1.86, -1.23, -1.15 and +1.56 dB at tt, ss_hot, ss_cold and ff_cold.
    * - S1
      - The startup row passes a circuit that never starts, because both held values would be 0 V.
      - serious

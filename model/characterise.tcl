@@ -18,6 +18,19 @@ namespace eval characterise {
     # the value held at the level before.
     variable hold_step 0.2e-9
 
+    # A level step within the track phase needs the gate boosted this long
+    # before it, and the phase to run on for the drive and settling readings.
+    variable boost_lead 1e-9
+    variable read_span 3e-9
+
+    # a step in the hold must be over this long before g_main starts to rise
+    variable rise_lead 0.2e-9
+
+    # Held values that move less than this from one period to the next at a
+    # level have settled. Below it they wander by tens of microvolts with the
+    # other half's steps, which is no memory to read.
+    variable memory_floor 0.5e-3
+
     # the settling fit starts this far from the source and ends at the floor,
     # well above the microvolts of integration noise on a held node
     variable fit_high 10e-3
@@ -104,11 +117,10 @@ proc characterise::disabled_count {} {
 # The two halves are the same circuit, so the run with the dummies disabled
 # stops after the middle level, once each single-ended level has been held
 # by one half or the other, which saves 6 of 38 simulated periods.
-proc characterise::staircase_body {} {
+proc characterise::staircase_body {step} {
     variable differentials
     variable warmup
     variable repeats
-    variable step_delay
     variable hold_step
     variable ramp
     set from "step_at"
@@ -141,7 +153,7 @@ proc characterise::staircase_body {} {
 
     string cat [join [list \
         ".param enable=1" \
-        ".param step_at=[format %g $step_delay]" \
+        ".param step_at=[format %g $step]" \
         "vdd vdd 0 {vdd}" \
         "ven en 0 {vdd*enable}" \
         "vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})"] \n] \n [join $sources \n] \n\n \
@@ -171,13 +183,39 @@ proc characterise::staircase_body {} {
             ".endc"] \n] \n
 }
 
+# A few periods at the common mode, from which the track window of each half
+# is found before the staircase places its level steps.
+proc characterise::window_body {} {
+    variable warmup
+    join [list \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 {vdd}" \
+        "vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})" \
+        "vinp vinp 0 {vcm}" \
+        "vinn vinn 0 {vcm}" \
+        "" \
+        ".tran 10p {$warmup*tper+0.5n} 0 2p" \
+        "" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=9" \
+        "save v(clk) v(inp) v(inn) v(xth.xhalfp.g_main) v(xth.xhalfn.g_main)" \
+        "run" \
+        "let gmainp = v(xth.xhalfp.g_main)" \
+        "let gmainn = v(xth.xhalfn.g_main)" \
+        "wrdata window.dat clk inp inn gmainp gmainn" \
+        "quit" \
+        ".endc"] \n
+}
+
 # A DC clock leaves the boost capacitor of boot_main without charge, so in
 # the operating point g_main sits below vdd and MS is nearly off at vcm (at
 # ss_cold the noise then fell below the band and read 3 uV). A second device
 # of MS's size is therefore placed from inp to outp outside th_top, its gate
 # at the level that g_main reaches in the staircase at vcm, to give the track
 # phase its conductance. It adds its own gate and junctions to outp.
-proc characterise::network_body {mims gate} {
+proc characterise::network_body {mims gate {drives {}}} {
     variable differentials
     variable vth_cut
     set lines [list \
@@ -202,6 +240,19 @@ proc characterise::network_body {mims gate} {
             "vms$index ms$index 0 {vcm$source}" \
             "vmsg$index msg$index 0 {vcm$source+$vth_cut}"
         lappend probes vth$index "@m.xms$index.msky130_fd_pr__nfet_01v8\[vth\]"
+    }
+    if {[llength $drives] > 0} {
+        lappend lines "" "* MS alone at each level, drain on source, gate at the drive of its track window"
+        set index 0
+        foreach level $differentials drive $drives {
+            incr index
+            set source [format %+g [expr {$level / 2.0}]]
+            lappend lines \
+                "xron$index ron$index rong$index ron$index 0 sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74" \
+                "vron$index ron$index 0 {vcm$source}" \
+                "vrong$index rong$index 0 {vcm$source+[format %.6g $drive]}"
+            lappend probes gds$index "@m.xron$index.msky130_fd_pr__nfet_01v8\[gds\]"
+        }
     }
     foreach side {p n} {
         lappend probes cgg$side "@m.xcmp$side.msky130_fd_pr__nfet_01v8\[cgg\]"
@@ -448,7 +499,8 @@ proc characterise::dummy_charge {levels k_a_aux vth vdd charges} {
 # The third hold at each of the first count levels as {level start end
 # track}, track being the start of the track phase before it, the track
 # phase of the level step as {step step_end}, the start of the first hold at
-# the level as first, and the end of the hold before it as before.
+# the level as first, the end of the hold before it as before, and the end
+# of every hold at the level as ends.
 proc characterise::level_holds {table count} {
     variable differentials
     variable warmup
@@ -474,8 +526,9 @@ proc characterise::level_holds {table count} {
         lassign [track_before $tracks [lindex $samples $first 0]] step step_end
         lassign [lindex $samples $last] start end
         lassign [track_before $tracks $start] track
+        set ends [lmap sample [lrange $samples $first $last] {lindex $sample 1}]
         lappend windows [dict create level $level start $start end $end track $track step $step step_end $step_end \
-            first [lindex $samples $first 0] before [lindex $samples $first-1 1]]
+            first [lindex $samples $first 0] before [lindex $samples $first-1 1] ends $ends]
         incr index
     }
     return $windows
@@ -562,6 +615,178 @@ proc characterise::start_follow {time gate input out source first start end befo
     expr {-($first_drive - $settled_drive) / ($held - $level)}
 }
 
+# track window
+
+# g_main between two times: its peak, where it leaves ground (10 % of the
+# peak), where it rises through the input plus vth_cut (open), where it
+# reaches 90 % of the peak, and its cut-off, where it falls through the input
+# plus vth_cut.
+proc characterise::gate_window {time gate input from to} {
+    variable vth_cut
+    set first [expr {[lsearch -sorted -real -bisect $time $from] + 1}]
+    set last [lsearch -sorted -real -bisect $time $to]
+    lassign [measure::extremes [lrange $gate $first $last]] peak
+    if {$peak eq "-Inf" || $peak <= $vth_cut} {
+        measure::fail "g_main does not rise between [format %.6g $from] and [format %.6g $to] s"
+    }
+    set drive [measure::difference $gate $input]
+    set rise [measure::cross $time $gate [expr {0.1 * $peak}] rise $from]
+    set open [measure::cross $time $drive $vth_cut rise $from]
+    set on [measure::cross $time $gate [expr {0.9 * $peak}] rise $from]
+    if {[catch {measure::cross $time $drive $vth_cut fall $on} cut] || $cut >= $to} {
+        measure::fail "g_main does not fall through the input plus $vth_cut V before [format %.6g $to] s"
+    }
+    dict create peak $peak rise $rise open $open on $on cut $cut
+}
+
+# The window of each half in the last whole period of the window run, in
+# seconds from the clock's rise, with the clock's fall as fall.
+proc characterise::track_windows {table} {
+    set time [measure::column $table time]
+    set clk [measure::column $table clk]
+    set level [measure::mid_level $clk]
+    set rises [measure::crossings $time $clk $level rise]
+    if {[llength $rises] < 2} {
+        measure::fail "the window run holds no whole clock period"
+    }
+    lassign [lrange $rises end-1 end] from to
+    set fall [expr {[measure::cross $time $clk $level fall $from] - $from}]
+    set windows [dict create]
+    foreach side {p n} {
+        set edges [gate_window $time [measure::column $table gmain$side] [measure::column $table in$side] $from $to]
+        dict set windows $side [dict map {name value} $edges {
+            expr {$name eq "peak" ? $value : $value - $from}
+        }]
+        dict set windows $side fall $fall
+    }
+    return $windows
+}
+
+# Where the level steps of the staircase go. Within the track phase, 4 ns
+# after the clock's rise, where the gate has been boosted for boost_lead and
+# the phase runs on for read_span; otherwise in the hold, before g_main rises,
+# as in the run with the dummies disabled. Returns {track step} or {hold step}.
+proc characterise::step_place {windows} {
+    variable step_delay
+    variable hold_step
+    variable ramp
+    variable boost_lead
+    variable read_span
+    variable rise_lead
+    set within 1
+    set before 1
+    dict for {side window} $windows {
+        dict with window {}
+        if {$on + $boost_lead > $step_delay || $step_delay + $ramp + $read_span > min($cut, $fall)} {
+            set within 0
+        }
+        if {$hold_step + $ramp + $rise_lead > $rise} {
+            set before 0
+        }
+    }
+    if {$within} {
+        return [list track [expr {double($step_delay)}]]
+    }
+    if {$before} {
+        return [list hold [expr {double($hold_step)}]]
+    }
+    measure::fail "the track window holds no level step, and g_main rises before a step in the hold is over"
+}
+
+# When out does not settle within the track window, the held values of one
+# half at one level approach their limit by a share m of the distance each
+# period. From the last three: {m limit}, m being 0 where they have settled.
+proc characterise::memory {held} {
+    variable memory_floor
+    if {[llength $held] < 3} {
+        measure::fail "[llength $held] held values, three are needed for the memory"
+    }
+    lassign [lrange $held end-2 end] first second third
+    set earlier [expr {$second - $first}]
+    set later [expr {$third - $second}]
+    if {abs($earlier) < $memory_floor && abs($later) < $memory_floor} {
+        return [list 0.0 $third]
+    }
+    set m [expr {$later / $earlier}]
+    if {$m <= 0.0 || $m >= 1.0} {
+        measure::fail "the held values do not approach a limit (ratio [format %.4f $m] from one period to the next)"
+    }
+    list $m [expr {$third + $later * $m / (1.0 - $m)}]
+}
+
+proc characterise::held_values {table window side} {
+    set time [measure::column $table time]
+    set out [measure::column $table out$side]
+    lmap end [dict get $window ends] {
+        measure::average $time $out [expr {$end - 1e-9}] $end
+    }
+}
+
+# One half at one level when the level steps in the hold, from the track
+# phase ahead of the last hold. Such a gate rises and falls without a level
+# to read, so the track window is the time that it stands above the input
+# plus vth_cut, and its drive is read from 90 % of its peak to the cut-off.
+# The error is the share of the limit that one period adds, so that a model
+# which tracks with memory m holds the measured limit. The time constant
+# follows once t_track is known.
+proc characterise::side_figures_short {table window side vdd} {
+    set time [measure::column $table time]
+    dict with window {}
+    set last [list [expr {$end - 1e-9}] $end]
+    set source [measure::average $time [measure::column $table vin$side] {*}$last]
+    set input [measure::column $table in$side]
+    set gate [measure::column $table gmain$side]
+    lassign [memory [held_values $table $window $side]] m limit
+
+    set edges [gate_window $time $gate $input $track [expr {$end - 1e-9}]]
+    set on [dict get $edges on]
+    set cut [dict get $edges cut]
+    set drive [measure::average $time [measure::difference $gate $input] $on $cut]
+    set k_a_aux [expr {([measure::average $time [measure::column $table gdummy$side] {*}$last]
+                        - [measure::average $time [measure::column $table aux$side] {*}$last]) / $vdd}]
+
+    # first draw on CA after the cut-off
+    set draw [first_rise $time [measure::column $table bot$side] $::draw_step $start $cut $end]
+    if {$draw eq ""} {
+        measure::fail "bot$side never rises [expr {$::draw_step * 1e3}] mV above its lowest level within the hold"
+    }
+
+    dict create side $side level $source error [expr {($limit - $source) * (1.0 - $m)}] a_m [expr {$drive / $vdd}] \
+        k_a_aux $k_a_aux t_cut [expr {$cut - $start}] track [expr {$cut - [dict get $edges open]}] \
+        order [expr {[lindex $draw 0] - $cut}] k_track 0.0 settle_drive $drive memory $m
+}
+
+# the same share for the run with the dummies disabled, as {level error}
+proc characterise::held_error_short {table window side} {
+    set time [measure::column $table time]
+    set end [dict get $window end]
+    set source [measure::average $time [measure::column $table vin$side] [expr {$end - 1e-9}] $end]
+    lassign [memory [held_values $table $window $side]] m limit
+    list $source [expr {($limit - $source) * (1.0 - $m)}]
+}
+
+# start_follow with each drive read over the gate's own track window, in the
+# track phase of the level step and in the one ahead of the last hold
+proc characterise::start_follow_short {table window side} {
+    set time [measure::column $table time]
+    set gate [measure::column $table gmain$side]
+    set input [measure::column $table in$side]
+    set drive [measure::difference $gate $input]
+    dict with window {}
+    set drives {}
+    foreach from [list $step $track] to [list [lindex $ends 0] $end] {
+        set edges [gate_window $time $gate $input $from [expr {$to - 1e-9}]]
+        lappend drives [measure::average $time $drive [dict get $edges on] [dict get $edges cut]]
+    }
+    lassign $drives first_drive settled_drive
+    set held [measure::average $time [measure::column $table out$side] [expr {$before - 1e-9}] $before]
+    set level [measure::average $time [measure::column $table vin$side] [expr {$end - 1e-9}] $end]
+    if {abs($held - $level) < 1e-3} {
+        measure::fail "the value held before [format %.6g $first] s stands only [format %.3g [expr {$held - $level}]] V from the level"
+    }
+    expr {-($first_drive - $settled_drive) / ($held - $level)}
+}
+
 proc characterise::held_error {table window side} {
     set time [measure::column $table time]
     set end [dict get $window end]
@@ -638,10 +863,23 @@ proc characterise::main {} {
     set temp [setting TEMP]
     set netlist [setting NETLIST]
 
+    # track window, which places the level steps
+    deck $folder window "muntrackhold characterisation, track window at the common mode" [window_body]
+    simulate $folder window
+    set windows [track_windows [measure::read_table [file join $folder window.dat] {clk inp inn gmainp gmainn}]]
+    lassign [step_place $windows] place step
+    dict for {side window} $windows {
+        measure::note [format "track window of the %s half: g_main leaves ground %.3f ns and reaches 90 %% of its peak %.3f ns after the clock rises, and cuts off %.3f ns after it" \
+            $side [expr {[dict get $window rise] * 1e9}] [expr {[dict get $window on] * 1e9}] [expr {[dict get $window cut] * 1e9}]]
+    }
+    if {$place eq "hold"} {
+        measure::note "the track window is too short for a level step within it: the levels step in the hold, the on-resistance is read from the memory of the held values, and k_track is not read (written as 0)"
+    }
+
     # staircase
     set capacitors [out_capacitors $netlist]
     set mims [dict get $capacitors mims]
-    deck $folder staircase "muntrackhold characterisation, staircase with the dummies enabled and disabled" [staircase_body]
+    deck $folder staircase "muntrackhold characterisation, staircase with the dummies enabled and disabled" [staircase_body $step]
     simulate $folder staircase
 
     # each half at each differential level
@@ -650,11 +888,32 @@ proc characterise::main {} {
     set halves {}
     foreach window [level_holds $on [llength $differentials]] {
         foreach side {p n} {
-            lappend halves [side_figures $on $window $side $vdd]
+            if {$place eq "track"} {
+                lappend halves [side_figures $on $window $side $vdd]
+            } else {
+                lappend halves [side_figures_short $on $window $side $vdd]
+            }
         }
     }
     set tper [clock_period $on]
     unset on
+    set tracks [lmap half $halves {dict get $half track}]
+    set t_track [minimum $tracks]
+
+    # With memory m a period, the model's track window of t_track leaves the
+    # share m of the distance when the time constant is t_track / ln(1/m).
+    # Such a window moves with the level, and the model has one, so it is the
+    # longest and each level's on-resistance carries the shorter window of
+    # its own: with the shortest, a level that settles further in a longer
+    # window would need less than the source resistance.
+    if {$place eq "hold"} {
+        set t_track [lindex [measure::extremes $tracks] 0]
+        set halves [lmap half $halves {
+            set m [dict get $half memory]
+            dict set half tau [expr {$m > 0.0 ? $t_track / log(1.0 / $m) : 0.0}]
+        }]
+        measure::note "memory [join [lmap half $halves {format %.4f [dict get $half memory]}] {, }] of the held values a period at the levels, p and n in turn"
+    }
 
     # errors with the dummies disabled, as {level error}, and the drive's
     # dependence on the value held before the track phase
@@ -664,10 +923,15 @@ proc characterise::main {} {
     set time [measure::column $off time]
     foreach window [level_holds $off [disabled_count]] {
         foreach side {p n} {
-            lappend disabled [held_error $off $window $side]
-            lappend previous [start_follow $time [measure::column $off gmain$side] [measure::column $off in$side] \
-                [measure::column $off out$side] [measure::column $off vin$side] \
-                [dict get $window first] [dict get $window start] [dict get $window end] [dict get $window before]]
+            if {$place eq "track"} {
+                lappend disabled [held_error $off $window $side]
+                lappend previous [start_follow $time [measure::column $off gmain$side] [measure::column $off in$side] \
+                    [measure::column $off out$side] [measure::column $off vin$side] \
+                    [dict get $window first] [dict get $window start] [dict get $window end] [dict get $window before]]
+            } else {
+                lappend disabled [held_error_short $off $window $side]
+                lappend previous [start_follow_short $off $window $side]
+            }
         }
     }
     unset off time
@@ -685,7 +949,8 @@ proc characterise::main {} {
         foreach name {level error a_m k_a_aux t_cut tau k_track} {
             dict lappend per_level $name [expr {([dict get $p $name] + [dict get $n $name]) / 2.0}]
         }
-        dict lappend per_level settling [list [dict get $p tau] [dict get $p settle_drive] [dict get $n tau] [dict get $n settle_drive]]
+        dict lappend per_level settling [list [dict get $p tau] [dict get $p settle_drive] [dict get $n tau] [dict get $n settle_drive] \
+            [expr {[dict exists $p memory] && [dict get $p memory] == 0.0}] [expr {[dict exists $n memory] && [dict get $n memory] == 0.0}]]
         set errors {}
         foreach pair $disabled {
             lassign $pair source error
@@ -712,7 +977,13 @@ proc characterise::main {} {
         measure::fail "the staircase has no level at vcm"
     }
     set gate [expr {$vcm + [lindex [dict get $per_level a_m] $middle] * $vdd}]
-    deck $folder network "muntrackhold characterisation, track-phase network and main-switch threshold" [network_body $mims $gate]
+    # In the hold placement a half that settles within its window gives no
+    # time constant, and takes the channel resistance of MS at its drive.
+    set drives {}
+    if {$place eq "hold"} {
+        set drives [lmap a [dict get $per_level a_m] {expr {$a * $vdd}}]
+    }
+    deck $folder network "muntrackhold characterisation, track-phase network and main-switch threshold" [network_body $mims $gate $drives]
     set network [file join $folder network.log]
     set text [simulate $folder network]
     set vth {}
@@ -737,14 +1008,29 @@ proc characterise::main {} {
     # between a step up and a step down; its on-resistance is taken to the
     # drive a_m vdd of a track phase that starts at the level, in proportion
     # to the overdrive over the threshold of MS.
+    set index 0
     set ron [lmap settling [dict get $per_level settling] a [dict get $per_level a_m] t $vth {
-        lassign $settling tau_p drive_p tau_n drive_n
+        lassign $settling tau_p drive_p tau_n drive_n settled_p settled_n
+        incr index
         set fresh [expr {$a * $vdd - $t}]
         if {$fresh <= 0.0 || $drive_p <= $t || $drive_n <= $t} {
             measure::fail "MS has no overdrive over its threshold of [format %.3f $t] V"
         }
-        expr {(($tau_p / $c_out - $rs) * ($drive_p - $t) + ($tau_n / $c_out - $rs) * ($drive_n - $t)) / (2.0 * $fresh)}
+        set sum 0.0
+        foreach tau [list $tau_p $tau_n] drive [list $drive_p $drive_n] settled [list $settled_p $settled_n] {
+            if {$settled} {
+                set sum [expr {$sum + 1.0 / [printed $text gds$index $network]}]
+            } else {
+                set sum [expr {$sum + ($tau / $c_out - $rs) * ($drive - $t) / $fresh}]
+            }
+        }
+        expr {$sum / 2.0}
     }]
+    foreach r $ron {
+        if {$r < 0.0} {
+            measure::fail "a negative on-resistance: [join [lmap r $ron {format %.1f $r}] {, }] ohm over the levels"
+        }
+    }
     measure::note [format "c_out %.2f fF: MIM %.2f fF, wiring %.2f fF, comparator %.2f fF" \
         [expr {$c_out * 1e15}] [expr {$ch * 1e15}] [expr {[dict get $capacitors wiring] * 1e15}] [expr {$comparator * 1e15}]]
 
@@ -774,7 +1060,7 @@ proc characterise::main {} {
         ron $ron \
         t_cut [dict get $per_level t_cut] \
         vth_cut $characterise::vth_cut \
-        t_track [minimum [lmap half $halves {dict get $half track}]] \
+        t_track $t_track \
         a_m [dict get $per_level a_m] \
         k_a_aux [dict get $per_level k_a_aux] \
         vth $vth \

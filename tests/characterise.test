@@ -248,6 +248,116 @@ test characterise-7.4 {a value held at the level itself is refused} -body {
     failure {characterise::start_follow {*}[start_record] 30e-9 50e-9 59e-9 20e-9}
 } -match glob -result {failed: the value held before 3e-08 s stands only * V from the level}
 
+# track window and the place of the level steps
+
+# g_main over two periods at a constant 0.9 V input: a gate that rises in
+# 0.4 ns from 1 ns after the clock and falls 0.5 ns after it, or one that
+# rises for a whole nanosecond and falls at once
+proc window_record {path lead ramp fall_after} {
+    set transitions {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend transitions [expr {[support::rise $k] + $lead}] $ramp 2.4
+        lappend transitions [expr {[support::rise $k] + $fall_after}] 0.1 0.0
+    }
+    set gate [support::steps 0.0 $transitions]
+    set input [support::constant 0.9]
+    support::write_table $path [support::record_end 2] \
+        [dict create clk [support::clock_wave 2] inp $input inn $input gmainp $gate gmainn $gate]
+    measure::read_table $path {clk inp inn gmainp gmainn}
+}
+
+proc window_figures {windows} {
+    set found {}
+    foreach name {peak rise open on cut fall} {
+        set value [dict get $windows p $name]
+        lappend found $name [format %.4f [expr {$name eq "peak" ? $value : $value * 1e9}]]
+    }
+    set found
+}
+
+test characterise-8.1 {a long track window is found from the clock's rise} -body {
+    set folder [support::folder window]
+    window_figures [characterise::track_windows [window_record [file join $folder long.dat] 1.0 0.4 10.5]]
+} -result {peak 2.4000 rise 1.0400 open 1.2333 on 1.3600 cut 10.5417 fall 10.0000}
+
+test characterise-8.2 {a short track window is found from the clock's rise} -body {
+    window_figures [characterise::track_windows [window_record [file join $folder short.dat] 0.8 1.0 1.8]]
+} -result {peak 2.4000 rise 0.9000 open 1.3833 on 1.7000 cut 1.8417 fall 10.0000}
+
+test characterise-8.3 {a long window takes the level step within the track phase} -body {
+    characterise::step_place [characterise::track_windows [window_record [file join $folder long.dat] 1.0 0.4 10.5]]
+} -result {track 4e-9}
+
+test characterise-8.4 {a short window takes the level step in the hold} -body {
+    characterise::step_place [characterise::track_windows [window_record [file join $folder short.dat] 0.8 1.0 1.8]]
+} -result {hold 2e-10}
+
+test characterise-8.5 {a short window whose gate rises at once leaves no place for a step} -body {
+    failure {characterise::step_place [characterise::track_windows [window_record [file join $folder early.dat] 0.3 1.0 1.8]]}
+} -result {failed: the track window holds no level step, and g_main rises before a step in the hold is over}
+
+test characterise-8.6 {a gate that stays up through the period is refused} -body {
+    failure {characterise::track_windows [window_record [file join $folder stuck.dat] 1.0 0.4 30.0]}
+} -match glob -result {failed: g_main does not fall through the input plus 0.5 V before *}
+
+# memory of the held values
+
+test characterise-9.1 {held values that rise toward a limit give the memory and the limit} -body {
+    lassign [characterise::memory [lmap k {1 2 3} {expr {1.0 - 0.2 * 0.3 ** $k}}]] m limit
+    format {%.6f %.6f} $m $limit
+} -result {0.300000 1.000000}
+
+test characterise-9.2 {held values that fall toward a limit give the memory and the limit} -body {
+    lassign [characterise::memory [lmap k {1 2 3} {expr {0.4 + 0.5 * 0.05 ** $k}}]] m limit
+    format {%.6f %.6f} $m $limit
+} -result {0.050000 0.400000}
+
+test characterise-9.3 {held values that have settled carry no memory} -body {
+    characterise::memory {1.0 1.0003 0.9999}
+} -result {0.0 0.9999}
+
+test characterise-9.7 {held values that move once past the floor are read} -body {
+    failure {characterise::memory {1.0 1.0003 1.0009}}
+} -result {failed: the held values do not approach a limit (ratio 2.0000 from one period to the next)}
+
+test characterise-9.4 {held values that move away are refused} -body {
+    failure {characterise::memory {1.0 1.01 1.03}}
+} -result {failed: the held values do not approach a limit (ratio 2.0000 from one period to the next)}
+
+test characterise-9.5 {held values that swing about a level are refused} -body {
+    failure {characterise::memory {1.0 1.01 1.005}}
+} -result {failed: the held values do not approach a limit (ratio -0.5000 from one period to the next)}
+
+# holds at each level of the run with the dummies disabled approach E (1 +
+# 10 m^k) differential, so one period adds E (1 - m) of the limit
+proc memory_record {path m} {
+    set differentials {-1.0 -0.5 0.0}
+    set cycles [expr {$characterise::warmup + $characterise::repeats * [llength $differentials]}]
+    set inputs [lrepeat $characterise::warmup 0.0]
+    set errors [lrepeat $characterise::warmup 0.0]
+    foreach level $differentials error {2e-3 4e-3 6e-3} {
+        for {set k 1} {$k <= $characterise::repeats} {incr k} {
+            lappend inputs $level
+            lappend errors [expr {$error * (1.0 + 10.0 * $m ** $k)}]
+        }
+    }
+    support::write_table $path [support::record_end $cycles] \
+        [support::clocked $cycles $inputs $errors [support::zeros $cycles]]
+}
+
+test characterise-9.6 {each level of a record with memory gives the share that one period adds} -body {
+    set folder [support::folder memory]
+    set table [measure::read_table [memory_record [file join $folder off.dat] 0.3]]
+    set found {}
+    foreach window [characterise::level_holds $table [characterise::disabled_count]] {
+        foreach side {p n} {
+            lassign [characterise::held_error_short $table $window $side] level error
+            lappend found [format %.3f/%+.3f $level [expr {$error * 1e3}]]
+        }
+    }
+    set found
+} -result {0.400/+0.700 1.400/-0.700 0.650/+1.400 1.150/-1.400 0.900/+2.100 0.900/-2.100}
+
 # the whole script, with an ngspice that writes a given log and table
 
 proc run_with {folder log table {status 0}} {
@@ -258,7 +368,7 @@ proc run_with {folder log table {status 0}} {
     characterise::write_text $fake [join [list \
         "#!/bin/sh" \
         "printf '%s' '$log'" \
-        [expr {$table eq "" ? "" : "printf '%s' '$table' > staircase_on.dat"}] \
+        [expr {$table eq "" ? "" : "printf '%s' '$table' > \$(sed -n 's/^wrdata \\(\[^ \]*\\).*/\\1/p' \"\$2\" | head -n 1)"}] \
         "exit $status"] \n]\n
     file attributes $fake -permissions 0755
     characterise::write_text [file join $folder header.spice] "* header\n"
@@ -297,17 +407,17 @@ set garbled " [join $columns]\n [join [lrepeat 16 0]]\n 1e-9 x1.8 [join [lrepeat
 
 test characterise-6.1 {a garbled table from ngspice fails the script with no figure} -body {
     lassign [run_with [support::folder garbled] "ngspice-45 done\n" $garbled] status out err
-    list $status $out [string match "characterise: */staircase_on.dat: line 3, field 2 is not a number (x1.8)" $err]
+    list $status $out [string match "characterise: */window.dat: line 3, field 2 is not a number (x1.8)" $err]
 } -result {1 {} 1}
 
 test characterise-6.2 {a missing table fails the script} -body {
     lassign [run_with [support::folder missing] "ngspice-45 done\n" ""] status out err
-    list $status $out [string match "characterise: cannot read */staircase_on.dat" $err]
+    list $status $out [string match "characterise: cannot read */window.dat" $err]
 } -result {1 {} 1}
 
 test characterise-6.3 {an ngspice error fails the script} -body {
     lassign [run_with [support::folder error] "Error: unknown subckt: th_top\n" "" 1] status out err
-    list $status $out [string match "characterise: */staircase.log: Error: unknown subckt: th_top" $err]
+    list $status $out [string match "characterise: */window.log: Error: unknown subckt: th_top" $err]
 } -result {1 {} 1}
 
 support::finish

@@ -54,7 +54,9 @@ The picture shows th_half and its mirror image, drawn from build/layout/th_pair.
 
 model/th_model.sv models the pair in real-number SystemVerilog, and `make model` builds it into build/model/th_model with Verilator. Each half tracks its input through the 50 ohm source and the on-resistance of the switch, d(out)/dt = (vin - out) / ((rs + ron(out, drive)) c_out). The gate drive of MS (g_main less the input) is set when CB shares its charge at the start of the track window, as the channel of MS forms between the input and the value held before, and the gate then follows the input with a gain of 1 - k_track: drive = a_m(v_s) vdd - k_prev (v_h - v_s) - k_track (vin - v_s), v_s being the input at the start and v_h the value held in the period before. The on-resistance is the one characterised at the drive a_m(v) vdd, scaled by the overdrive, ron(v, drive) = ron(v) (a_m(v) vdd - vth(v)) / (drive - vth(v)). The track window starts t_track before the cut-off from the value held in the previous period, and is integrated in fourth-order Runge-Kutta steps of 5 ps, or a tenth of the smallest time constant at the static drive where that is shorter. MS opens t_cut(v) after the sampling edge, v being the input at the cut-off, and the edge of the n half comes skew_pn after that of the p half. The held value of a half is the tracked value plus the charge of the main switch, A (drive - vth) + B (v + vth) + r_main(v) with the drive at the cut-off, and the dummy's charge, C (k_a_aux vdd - vth) + D (v + k_a_aux vdd) + r_dummy(v), both over c_h, plus a Gaussian of rms sigma_n when noise is on. r_main and r_dummy are what the two-term forms leave of the charges measured at each level, so that the model holds the measured static error there. The record is the held p less the held n.
 
-The model bench (model/bench.tcl, the command of the bench named model) runs at each corner on the circuit that signoff hands it. model/characterise.tcl first simulates the blocks there: a staircase of five differential levels with the dummies enabled and disabled, which gives the held error of each half, a_m, k a_aux, the cut-off, the track window, the order margin, the settling time constant and the drive under which it settles at each level, and k_track from the drive across each level step; in the run with the dummies disabled the input changes in the hold instead, and the drive of the first track phase at each level gives k_prev, a device run for the threshold of MS, and .noise of the track-phase network for the kT/C estimate. It fits the charge coefficients by least squares, keeps what the fits leave at each level, takes each half's on-resistance to the drive a_m vdd in proportion to the overdrive, and writes the parameter file. The bench then builds the model with Verilator in its run folder, runs the 64-point record without noise and the 4096-point record with noise, and simulates the 64-point record of the sfdr bench on the transistors for model_agreement.
+The model bench (model/bench.tcl, the command of the bench named model) runs at each corner on the circuit that signoff hands it. model/characterise.tcl first simulates the blocks there: four periods at the common mode, which give the track window of each half, then a staircase of five differential levels with the dummies enabled and disabled, which gives the held error of each half, a_m, k a_aux, the cut-off, the track window, the order margin, the settling time constant and the drive under which it settles at each level, and k_track from the drive across each level step; in the run with the dummies disabled the input changes in the hold instead, and the drive of the first track phase at each level gives k_prev, a device run for the threshold of MS, and .noise of the track-phase network for the kT/C estimate. It fits the charge coefficients by least squares, keeps what the fits leave at each level, takes each half's on-resistance to the drive a_m vdd in proportion to the overdrive, and writes the parameter file. The bench then builds the model with Verilator in its run folder, runs the 64-point record without noise and the 4096-point record with noise, and simulates the 64-point record of the sfdr bench on the transistors for model_agreement.
+
+The level steps come 4 ns after the clock rises, within the track phase, where the window holds them: g_main has stood at 90 % of its peak for 1 ns by then, and the phase runs on for another 3.1 ns. The circuit as designed does so at every corner. A circuit whose window is shorter (a slip in phase_gen or drivers, say) has its levels step in the hold instead, before g_main rises, and is read from what its held values do. Out then does not settle within one window, so the held values of a half at a level approach their limit by a share m of the distance each period. m and the limit come from the last three holds at the level. The error is the share of the limit that one period adds, and the time constant is t_track / ln(1/m), which the on-resistance then carries. t_track is the longest time over the levels that g_main stands above the input plus vth_cut, because the window moves with the level and the model has one. A half whose held values move by less than 0.5 mV from one period to the next has settled. It takes the channel resistance of MS at its drive from a device run, since it has no memory to read. k_track is not read in this placement, and is written as 0. The notes printed by the bench say which placement was taken.
 
 A parameter that is given at five levels is taken as the quartic through them, held at its end value outside the range. The dummy's charge is measured at the order margin of the circuit, so the model does not apply the margin again (an earlier rule that scaled the charge by the margin counted it twice; see the design notes). The noise comes from a splitmix64 generator of each half through the Box-Muller transform, so a seed always gives the same record.
 
@@ -68,10 +70,10 @@ The parameter file has one line `name value ...` for each parameter, in SI units
 | ron | 5 | on-resistance of the track path |
 | t_cut | 5 | cut-off of MS (g_main through the level plus vth_cut) after the sampling edge |
 | vth_cut | 1 | threshold behind t_cut, not used by the model |
-| t_track | 1 | track window, g_main above 90 % to the cut-off |
+| t_track | 1 | track window, g_main above 90 % to the cut-off (where the levels step in the hold, the longest time over the levels that g_main stands above the input plus vth_cut) |
 | a_m, k_a_aux | 5 each | boost of g_main and of g_dummy over their inputs, over vdd, in a track phase that starts at the level (the hold bench's printed a_m and k_a_aux are other figures: the differential gains of the gates over their inputs) |
 | vth | 5 | threshold of MS with body effect |
-| k_track | 1 | share of an input change within the track phase that the gate of MS does not follow |
+| k_track | 1 | share of an input change within the track phase that the gate of MS does not follow (0 where the levels step in the hold, since it is not read there) |
 | k_prev | 1 | drive lost at the start of the track phase for each volt that the value held before stands above the input |
 | order_margin | 1 | cut-off of MS to the first draw of boot_aux on CA, not used by the model (the measured dummy charge carries it) |
 | c_h | 1 | capacitance on the held node |

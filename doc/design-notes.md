@@ -439,7 +439,7 @@ model_agreement is met at every corner with these runs; the CI figures are in th
 
 The model first scaled the dummy's charge by a share of the order margin (all of it at zero margin or more, none at -340 ps or less). The dummy's charge in the parameter file, however, is the one measured with the dummies enabled and disabled on the circuit itself, at its own order margin, so a margin below zero was counted once in the measurement and again in the share. With M7 of the main chain typed 0.6 um (margin -330 ps) the model kept 3 % of a charge that the measurement had already reduced, and its SFDR read 22 dB above the transistors'. The rule is gone: the model uses the measured charge as it is, and the order margin stays in the parameter file for the reader.
 
-## Open: second planted circuit fault
+## Second planted circuit fault: the search
 
 The planted fault in phase_gen or drivers must fail model_sndr, and the model bench at tt reads 79.4 dB against the row's 56 dB, an SNDR set by the kT/C noise. The model run by hand shows how far its parameters must move (4096-point record with noise, on the tt parameters of the model bench or the typical parameter file of the model's tests):
 
@@ -478,6 +478,45 @@ Five further slips were screened with the sfdr, hold and clocking benches at tt 
 
 From ngspice runs on copies of these decks outside sign-off: with the source of M7 on ck_main, ck_main parks near 0.85 V in the hold instead of ground and the boost of g_main falls (1.25 to 1.13 V over the levels at tt against 1.48 to 1.38 V); at ss_hot the track phase is 6.70 ns and the half stepped to 1.4 V is still 96 mV short at its end, so the characterisation stops there. The edges of ck_main barely reach MS, since the clock inverter in boot_main sharpens them again: a 6 ns fall of ck_main moved the cut-off by only 17 ps. Slips of the edge order keep the held error near -76 dBc at any delay (M7 swept from 2 to 0.42 um gave 75.7 to 84.6 dB on the transistors).
 
-With the source of M6 on track_2, the clocking bench at tt reads a track phase of 0.76 ns (track_rise 40.55 ns, track_fall 41.31 ns) and ck_main falling 1.6 ns after the clock rises, and the hold bench finds no falling crossing to measure. The track window is cut short, as a slip of this kind should be, and the transistors lose 64 dB of SFDR, but the characterisation steps its input 4 ns after the clock rises, when MS is already off, and finds nothing to fit, so the model bench ends without a figure; signoff counts a run that stops as no catch. A characterisation that first finds the track window and then places its steps and reads the on-resistance within it (or from a run of th_half alone) would carry the short window into the model's t_track. Whether the model's SNDR would then fail has not been worked out: a 0.3 ns window on the tt parameters gave 75.4 dB in the table above, since the memory of the previous sample is mostly linear, and what else this slip does to the transistors (its 33 dB) was not taken apart. Such a characterisation is not built, and the second planted circuit fault stays open in signoff/pending.
+With the source of M6 on track_2, the clocking bench at tt reads a track phase of 0.76 ns (track_rise 40.55 ns, track_fall 41.31 ns) and ck_main falling 1.6 ns after the clock rises, and the hold bench finds no falling crossing to measure. The track window is cut short, as a slip of this kind should be, and the transistors lose 64 dB of SFDR, but the characterisation steps its input 4 ns after the clock rises, when MS is already off, and finds nothing to fit, so the model bench ends without a figure; signoff counts a run that stops as no catch. A characterisation that first finds the track window and then places its steps and reads the on-resistance within it (or from a run of th_half alone) would carry the short window into the model's t_track. Whether the model's SNDR would then fail has not been worked out: a 0.3 ns window on the tt parameters gave 75.4 dB in the table above, since the memory of the previous sample is mostly linear, and what else this slip does to the transistors (its 33 dB) was not taken apart. The next two entries describe that characterisation and what it found.
 
 A 5 pF wire estimate delays the cut-off by 1.3 ns, so the dummy fires long before it and returns nothing, and the error stays nearly linear. The source of M11 on vss leaves ck_main almost as it was.
+
+## Characterisation that finds the track window
+
+The characterisation now runs four periods at the common mode before the staircase and finds, for each half and from the clock's rise, where g_main leaves ground (10 % of its peak), rises through the input plus vth_cut, reaches 90 % of its peak and cuts off. Where g_main has stood at 90 % of its peak for 1 ns at 4 ns and the phase runs on for 3.1 ns after the step, the levels step 4 ns after the clock rises as before. The circuit as designed does so at every corner, and its staircase deck is the one before, line for line. The model bench on it (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0` at the four corners, on copies of the working tree, extracted th_half) reads the same figures as the CI run of commit 184874f: model_sndr 79.396, 77.543, 78.764 and 79.85 dB and model_agreement +1.861, -1.228, -1.151 and +1.559 dB at tt, ss_hot, ss_cold and ff_cold.
+
+Where the window is shorter, the levels step in the hold, 0.2 ns after the clock rises, and g_main must not leave ground before 0.5 ns. Out then does not settle within one window, and each half at each level is read from its three held values. They approach their limit by a share m of the distance each period, and m and the limit follow from the two differences. The error of the charge fits is the share of the limit that one period adds, (limit - level)(1 - m), so that a model which tracks with memory m holds the measured limit. The time constant is t_track / ln(1/m). The gate's drive and k_prev are read from 90 % of the peak to the cut-off in each track phase, and k_track is not read (the model then has no gate follow within the window, and the parameter file carries 0).
+
+Three attempts on the slip of the next entry at tt set the rest of this placement:
+
+| Attempt | Result |
+|---|---|
+| t_track from 90 % of the peak to the cut-off, the shortest over the levels (0.12 ns) | on-resistance -29.2 and -20.9 ohm at 0.4 and 0.65 V, which the model refuses |
+| t_track from the input plus vth_cut to the cut-off, the shortest over the levels (0.22 ns) | -12.6 ohm at 0.4 V: the window moves with the level, and the memory runs from 0.0098 at 0.4 V to 0.51 at 1.4 V, so a level that settles further in its longer window needs less than the 50 ohm source in the shortest |
+| the same window, the longest over the levels (0.80 ns) | 86 to 819 ohm over the levels, model SNDR 30.1 dB and SFDR 31.0 dB against the transistors' 33.3 dB |
+
+The third is the characterisation as it stands. A screen of a second slip (the source of M7 of the main chain of drivers on ck_main, ss_hot) then showed held values that have settled wandering by 30 to 380 uV from one period to the next as the other half steps, with ratios of -0.74 and -0.5, which are no memory. A half whose held values move by less than 0.5 mV in both periods is now taken as settled, and its on-resistance is the channel resistance of MS at its drive, 1/gds of a device run beside the threshold devices of the noise deck. The negative on-resistance that a level could still reach is refused with its figures.
+
+## Open: second planted circuit fault
+
+With the characterisation of the entry above, the source of M6 of the track chain of phase_gen on track_2 (the label of M6's source changed from vdd to track_2) was planted in a scratch copy as a [[fault]] entry failing spec:model_sndr, and `signoff run signoff/muntrackhold.toml --only faults` was run there. The model bench of the patched copy read, with the characterisation as it stands:
+
+| Corner | Track window found | Model SNDR (dB) | Model SFDR (dB) | Transistor SFDR (dB) | model_agreement (dB) |
+|---|---|---|---|---|---|
+| tt | 0.74 ns above the input plus 0.5 V, cut-off 1.72 ns after the clock rises; levels step in the hold | 30.06 | 30.97 | 33.28 | -2.31 |
+| ss_hot | phi_track a runt of 0.95 V on the 1.62 V supply, so drivers never switch and g_main never rises | stops | | | |
+| ss_cold | as designed (cut-off 10.88 ns after the clock rises) | 78.71 | 82.17 | 83.36 | -1.20 |
+| ff_cold | 0.96 ns, cut-off 1.66 ns after the clock rises; levels step in the hold | 55.60 | 56.29 | 79.47 | -23.17 |
+
+At tt the model takes the short window from the block runs and falls with the transistors, as the fault is meant to show. The rerun of the patched copy, however, ends with the row as an error, not a failure ("ERROR spec, 0 of 1 items passed ... error model_sndr: 1 of 4 runs gave no value" at ss_hot, in its run log), and a run that gives no value is no catch. The run as a whole then stopped on a time-out of its clean pass of the specification (60 minutes, on a machine loaded with eight other model benches), so it gave no verdict on any fault. At ss_hot the slipped circuit never samples at all, so no characterisation of a track-and-hold can give its parameters there. At ff_cold the model reads 23 dB below the transistors, with five of its ten halves settled and on the channel resistance of the device run (with the earlier floor of 10 uV, which read a memory in every half, it read 16.8 dB below). Its cause was not taken apart.
+
+Other slips screened with the window run of the characterisation (four periods at the common mode, ngspice outside sign-off) or with the model bench (`signoff sim ... model --samples 0` on patched copies):
+
+| Slip | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| source of M7 of the main chain of drivers on ck_main, model bench | as designed; model SNDR 75.35 dB, agreement +0.12 dB | levels step in the hold; the boost of g_main falls below the threshold of MS, which the model's on-resistance law cannot take, and the bench stops | as designed; 74.06 dB, -0.61 dB | as designed; 38.51 dB, +17.79 dB (transistors 20.69 dB) |
+| gates of M1 and M3 of phase_gen (the hold_n input of the track NAND) on phi_hold, window run | g_main peaks at 1.65 V, 0.19 ns above the input plus 0.5 V | 1.49 V, 0.20 ns | not run | g_main rises 0.38 ns after the clock, with no place for a level step |
+| the same gates on hold_1, window run | 1.61 V, 0.14 ns | 1.34 V, 0.08 ns | not run | no place for a level step |
+
+A track window short enough to move the model's SNDR is a pulse of a few gate delays. Such a pulse is either too short for boot_main to reach its boost or, at ss_hot, a runt that never clocks drivers, and no slip tried gives a short but working window at every corner. The second planted circuit fault therefore stays open in signoff/pending. The patch is not in the project, and the slip is given above by its label.
