@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CELLS := phase_gen drivers th_half
 CONFIG := signoff/muntrackhold.toml
-BENCHES := clocking func startup hold comp sfdr settle stress power
+BENCHES := clocking func startup hold comp sfdr settle stress feedthrough power
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -40,8 +40,16 @@ build/model/th_model: $(MODEL_SOURCES)
 	verilator --binary -j 1 --top-module th_model -Mdir build/model/obj -o th_model $(MODEL_SOURCES)
 	cp build/model/obj/th_model $@
 
-benches: netlist
-	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
+# Every bench at tt side by side (each has its own run folder under
+# build/signoff), then the table of their figures; the benches read the
+# extracted th_half, so the layout is drawn first.
+benches: netlist layout
+	@rm -rf build/benches
+	@mkdir -p build/benches
+	@for bench in $(BENCHES); do \
+	  { signoff sim $(CONFIG) $$bench --corner tt > build/benches/$$bench.log 2>&1; echo $$? > build/benches/$$bench.status; } & \
+	done; wait
+	@tclsh meas/bench_table.tcl build/benches $(BENCHES)
 
 # the sign-off run of muntrackhold.toml, whose bench folders the plots and records read
 SIGNOFF_RUN := build/signoff/muntrackhold/spec
@@ -79,7 +87,7 @@ crossings: netlist
 	    echo "$$bench at $$corner: exit $$(cat $$folder/status), $$(( $$(date +%s) - bench_start )) s"; \
 	  done; done; \
 	}; \
-	lane stress clocking & lane comp hold & wait; \
+	lane stress clocking feedthrough & lane comp hold & wait; \
 	echo "seconds $$(( $$(date +%s) - start ))" >> build/crossings/run.txt
 	$(MAKE) --no-print-directory crossings-table
 

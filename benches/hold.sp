@@ -15,12 +15,12 @@ vinn vinn 0 {vcm-vdiff/2}
 * 10 ps step left up to 0.7 mV of integration error at ff_cold
 .tran 10p {5*tper+0.5n} 0 2p
 
-* the boot_aux bottom plate is probed by its name in the extracted th_half (xba_bot)
+* the boot_aux bottom plate is probed by its th_half net name, aux_bot, which the schematic and the extracted th_half share
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(clk) v(vinp) v(vinn) v(inp) v(inn) v(outp) v(outn) v(xth.xhalfp.g_main) v(xth.xhalfn.g_main) v(xth.xhalfp.g_dummy) v(xth.xhalfn.g_dummy) v(xth.xhalfp.aux) v(xth.xhalfn.aux) v(xth.xhalfp.xba_bot) v(xth.xhalfn.xba_bot)
+save v(clk) v(vinp) v(vinn) v(inp) v(inn) v(outp) v(outn) v(xth.xhalfp.g_main) v(xth.xhalfn.g_main) v(xth.xhalfp.g_dummy) v(xth.xhalfn.g_dummy) v(xth.xhalfp.aux) v(xth.xhalfn.aux) v(xth.xhalfp.aux_bot) v(xth.xhalfn.aux_bot)
 run
 let gmainp = v(xth.xhalfp.g_main)
 let gmainn = v(xth.xhalfn.g_main)
@@ -28,8 +28,8 @@ let gdummyp = v(xth.xhalfp.g_dummy)
 let gdummyn = v(xth.xhalfn.g_dummy)
 let auxp = v(xth.xhalfp.aux)
 let auxn = v(xth.xhalfn.aux)
-let botp = v(xth.xhalfp.xba_bot)
-let botn = v(xth.xhalfn.xba_bot)
+let botp = v(xth.xhalfp.aux_bot)
+let botn = v(xth.xhalfn.aux_bot)
 wrdata hold.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn botp botn
 
 * 1.4 V and 0.4 V a side, for the edge order at both ends of the range
@@ -42,8 +42,8 @@ let gdummyp = v(xth.xhalfp.g_dummy)
 let gdummyn = v(xth.xhalfn.g_dummy)
 let auxp = v(xth.xhalfp.aux)
 let auxn = v(xth.xhalfn.aux)
-let botp = v(xth.xhalfp.xba_bot)
-let botn = v(xth.xhalfn.xba_bot)
+let botp = v(xth.xhalfp.aux_bot)
+let botn = v(xth.xhalfn.aux_bot)
 wrdata hold_full.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn botp botn
 quit
 .endc

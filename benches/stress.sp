@@ -14,12 +14,12 @@ vstepn stepn 0 pwl(0 1.4 {4*tper+0.1n} 1.4 {4*tper+0.2n} 0.4 {6*tper+0.1n} 0.4 {
 vsinp vinp stepp sin(0 0.5 {fin} {8*tper+0.1n})
 vsinn vinn stepn sin(0 -0.5 {fin} {8*tper+0.1n})
 
-.tran 10p {12*tper}
+.tran 10p {12*tper} 0 2p
 
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=6
+option numdgt=9
 run
 meas tran auxlow find v(xth.xhalfp.aux) at=79.846n
 let aux_mv = auxlow*1000

@@ -1,7 +1,8 @@
 # sizes in the schematic's terms: MOS total W, fingers, L; MIM W, L
 array set size {
     MS          {20 4 0.15}
-    MD          {10 2 0.15}
+    MSR         {20 4 0.15}
+    MD          {13 2 0.15}
     MSA         {4 1 0.15}
     CH          {24.35 24.35}
     CA          {10.34 10.34}
@@ -79,15 +80,15 @@ set boot_aux {
 # boost cell ports as seen from th_half
 array set port_of {
     bm.s in  bm.g g_main  bm.clk ck_main  bm.vdd vdd  bm.vss vss
-    ba.s aux ba.g g_dummy ba.clk ck_dummy ba.vdd vdd ba.vss vss
+    ba.s aux ba.g g_dummy ba.clk ck_dummy ba.vdd vdd ba.vss vss  ba.bot aux_bot
 }
 
 # channel tracks under the device row, top to bottom: nets, width. A bare name stands
 # for that local net of both boost cells. The gate nets take the level next to the
 # devices, with local tracks between them and the supply and clock tracks.
 set tracks {
-    {g_main g_dummy} 0.33   d1 0.33   pg 0.33   bot 0.33   top 0.33
-    {in ba.dis} 0.33   {aux bm.dis} 0.33   {out clkbm clkd} 0.33   clkbd 0.33
+    {g_main g_dummy} 0.33   d1 0.33   pg 0.33   {bot aux_bot} 0.33   top 0.33
+    {in ba.dis} 0.33   inx 0.33   {aux bm.dis} 0.33   {out clkbm clkd} 0.33   clkbd 0.33
     clkb 0.33   d2 0.33   {ck_main ck_dummy} 0.33   vdd 0.6   vss 0.8
 }
 
@@ -370,10 +371,12 @@ foreach {nets width} $tracks {
 }
 set channel_bottom [expr {$y + $track_space}]
 
-# switches: MS, MSA and MD side by side; MD is mirrored so that both gate drops face
+# switches: MS, its replica MSR, MSA and MD side by side; MD is mirrored so that both gate drops face
 # their boost cells
 set ms [mos MS n {*}$size(MS) {left 0} {in out} g_main vss]
-set msa [mos MSA n {*}$size(MSA) [list left [expr {[lindex $ms 6] + $gap}]] {in aux} g_main vss]
+# the replica of MS beside it, with the same fingers and stubs, so that out sees inx as it sees in
+set msr [mos MSR n {*}$size(MSR) [list left [expr {[lindex $ms 6] + $gap}]] {inx out} vss vss]
+set msa [mos MSA n {*}$size(MSA) [list left [expr {[lindex $msr 6] + $gap}]] {in aux} g_main vss]
 set md [mos MD n {*}$size(MD) [list left [expr {[lindex $msa 6] + $gap}]] {out out} g_dummy vss 1]
 
 # the gate straps: from each switch's gate drop to the nearest g stripe of its MCAS, equal length
@@ -390,7 +393,7 @@ lassign [mim CH {*}$size(CH) [list left $xch] $ymim out vss [lindex $ms 0]] ch0 
 lassign [mim bm.CB {*}$size(bm.CB) [list right [expr {$ch0 - $mim_space}]] $ymim bm.top bm.bot right bm.top/2] x0 x1
 lassign [mim bm.C1 {*}$size(bm.C1) [list right [expr {$x0 - $mim_space}]] $ymim bm.d1 bm.clkb right] x0 x1
 lassign [mim bm.C2 {*}$size(bm.C2) [list right [expr {$x0 - $mim_space}]] $ymim bm.d2 ck_main right] x0 x1
-lassign [mim ba.CB {*}$size(ba.CB) [list left [expr {$ch1 + $mim_space}]] $ymim ba.top ba.bot left ba.top/2] x0 x1
+lassign [mim ba.CB {*}$size(ba.CB) [list left [expr {$ch1 + $mim_space}]] $ymim ba.top aux_bot left ba.top/2] x0 x1
 lassign [mim CA {*}$size(CA) [list left [expr {$x1 + $mim_space}]] $ymim aux vss left] x0 x1
 lassign [mim ba.C1 {*}$size(ba.C1) [list left [expr {$x1 + $mim_space}]] $ymim ba.d1 ba.clkb left] x0 x1
 lassign [mim ba.C2 {*}$size(ba.C2) [list left [expr {$x1 + $mim_space}]] $ymim ba.d2 ck_dummy left] x0 x1
@@ -405,7 +408,7 @@ foreach net [array names landing] {
 
 # ports on their tracks, in the order of the schematic
 set index 1
-foreach net {in out ck_main ck_dummy vdd vss} {
+foreach net {in out ck_main ck_dummy vdd vss inx} {
     set x [expr {$track_x0($net) + 0.2}]
     set y [track_y $net]
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]

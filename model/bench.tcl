@@ -75,7 +75,17 @@ measure::run {
     if {![string is double -strict $sigma] || $sigma <= 0.0} {
         measure::fail "$params gives no kT/C noise (sigma_n)"
     }
-    measure::note "kT/C noise of one half: an estimate from .noise of the track-phase network, not a periodic noise analysis"
+    set noise [dict create]
+    if {[catch {
+        set channel [open [file join $folder noise.txt] r]
+        foreach line [split [string trim [read $channel]] \n] {
+            dict set noise [lindex $line 0] [lindex $line 1]
+        }
+        close $channel
+    }] || ![dict exists $noise estimate] || ![dict exists $noise floor]} {
+        measure::fail "the characterisation wrote no noise estimate and kT/C floor ([file join $folder noise.txt])"
+    }
+    measure::note "kT/C noise of one half: the larger of an estimate from .noise of the track-phase network (not a periodic noise analysis) and kT/C on the held node"
 
     # the model, built for this run alone
     set build [file join $folder model]
@@ -105,7 +115,9 @@ measure::run {
     }
     lassign [measure::spur [lrange $held end-63 end] 31] transistor_sfdr transistor_spur
 
-    list sndr_db $sndr ktc_rms_uv [expr {$sigma * 1e6}] sfdr_delta_db [expr {$model_sfdr - $transistor_sfdr}] \
+    list sndr_db $sndr ktc_rms_uv [expr {$sigma * 1e6}] \
+        ktc_estimate_uv [expr {[dict get $noise estimate] * 1e6}] ktc_floor_uv [expr {[dict get $noise floor] * 1e6}] \
+        sfdr_delta_db [expr {$model_sfdr - $transistor_sfdr}] \
         model_sfdr_db $model_sfdr model_spur_bin $model_spur \
         transistor_sfdr_db $transistor_sfdr transistor_spur_bin $transistor_spur
 }

@@ -144,7 +144,7 @@ proc characterise::staircase_body {step} {
     set nodes {}
     set names {}
     foreach side {p n} {
-        foreach {name node} {gmain g_main gdummy g_dummy aux aux bot xba_bot} {
+        foreach {name node} {gmain g_main gdummy g_dummy aux aux bot aux_bot} {
             lappend nodes "v(xth.xhalf$side.$node)"
             lappend names $name$side
         }
@@ -1044,11 +1044,16 @@ proc characterise::main {} {
         [expr {$main_residual * 1e15}] [expr {[lindex [measure::extremes [lmap q $main_charges {expr {abs($q)}}]] 0] * 1e15}] \
         [expr {$dummy_residual * 1e15}] [expr {[lindex [measure::extremes [lmap q $dummy_charges {expr {abs($q)}}]] 0] * 1e15}]]
 
-    # noise estimate
-    set sigma_n [printed $text onoise_total $network]
+    # Noise: the estimate from .noise of the track-phase network, but never
+    # less than kT/C on c_out, which a switch of any resistance leaves there
+    # (the estimate reads below it where its band or its operating point falls short).
+    set estimate [printed $text onoise_total $network]
     set kelvin [expr {$temp + 273.15}]
-    measure::note [format "sigma_n is an estimate from .noise of the track-phase network, %.2f uV against %.2f uV of kT/C on c_out, with the second switch's gate at %.3f V and g_main at %.3f V in the operating point" \
-        [expr {$sigma_n * 1e6}] [expr {sqrt(1.380649e-23 * $kelvin / $c_out) * 1e6}] $gate [printed $text gate $network]]
+    set floor [expr {sqrt(1.380649e-23 * $kelvin / $c_out)}]
+    set sigma_n [expr {max($estimate, $floor)}]
+    measure::note [format "sigma_n %.2f uV: the larger of the estimate from .noise of the track-phase network, %.2f uV, and kT/C on c_out, %.2f uV, with the second switch's gate at %.3f V and g_main at %.3f V in the operating point" \
+        [expr {$sigma_n * 1e6}] [expr {$estimate * 1e6}] [expr {$floor * 1e6}] $gate [printed $text gate $network]]
+    write_text [file join $folder noise.txt] [format "estimate %.6e\nfloor %.6e\n" $estimate $floor]
 
     set parameters [list \
         vdd $vdd \

@@ -14,6 +14,7 @@ C {iopin.sym} 40 -470 0 0 {name=p2 lab=s}
 C {opin.sym} 200 -500 0 0 {name=p3 lab=g}
 C {iopin.sym} 200 -470 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 320 -470 0 0 {name=p5 lab=vss}
+C {opin.sym} 320 -500 0 0 {name=p6 lab=bot}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MINVP W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {twice the nmos for equal edges} 140 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -300 0 0 {name=l1 lab=clk}

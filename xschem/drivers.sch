@@ -731,3 +731,9 @@ C {devices/lab_pin.sym} 3180 3500 0 0 {name=l153 lab=latch_n}
 C {devices/lab_pin.sym} 3220 3470 0 1 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 3220 3530 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 3220 3500 0 1 {name=l156 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 3800 0 0 {name=M39 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitor on track_n only. The rising phi_track edge couples track_n above vdd through the gate-drain capacitance of M25 and M26 before M26 pulls it down: M26 saw 2.113 V from drain to source at ff_cold with a 2 ps maximum step, 2.097 V at most on any device with it (stress bench, 2 ps and 1 ps alike)} 3240 3840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3180 3800 0 0 {name=l157 lab=track_n}
+C {devices/lab_pin.sym} 3220 3770 0 1 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 3220 3830 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 3220 3800 0 1 {name=l160 lab=vss}

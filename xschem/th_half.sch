@@ -10,6 +10,7 @@ C {ipin.sym} 40 -470 0 0 {name=p3 lab=ck_main}
 C {ipin.sym} 40 -440 0 0 {name=p4 lab=ck_dummy}
 C {iopin.sym} 200 -470 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 200 -440 0 0 {name=p6 lab=vss}
+C {ipin.sym} 40 -410 0 0 {name=p7 lab=inx}
 T {main track and hold} 40 -380 0 0 0.3 0.3 {}
 C {boot_main.sym} 160 -240 0 0 {name=xbm}
 C {lab_pin.sym} 80 -260 0 0 {name=l1 lab=ck_main}
@@ -24,8 +25,14 @@ C {lab_pin.sym} 520 -270 0 1 {name=l7 lab=in}
 C {lab_pin.sym} 520 -210 0 1 {name=l8 lab=out}
 C {lab_pin.sym} 520 -240 0 1 {name=l9 lab=vss}
 T {body on the substrate, a body on in would forward-bias the drain in hold} 540 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MD W=10 L=0.15 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {dummy, half of MS, source and drain both on out} 540 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -240 0 0 {name=MSR W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica of MS, always off, from the other half's input: each held node then sees both inputs through the same off capacitance, so the feed-through of a hold cancels in the differential} 740 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 -240 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 720 -270 0 1 {name=l28 lab=inx}
+C {lab_pin.sym} 720 -210 0 1 {name=l29 lab=out}
+C {lab_pin.sym} 720 -240 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MD W=13 L=0.15 nf=2 mult=1 ad=1.885 as=3.77 pd=13.58 ps=27.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dummy, source and drain both on out. 13 um: with the replica MSR, the kick that the other half puts on its input at the edge no longer reaches the held differential, so the main error grew by a quarter and the dummy with it (10 um left 24 % at tt)} 540 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 -80 0 0 {name=l10 lab=g_dummy}
 C {lab_pin.sym} 520 -110 0 1 {name=l11 lab=out}
 C {lab_pin.sym} 520 -50 0 1 {name=l12 lab=out}
@@ -51,3 +58,5 @@ C {lab_pin.sym} 80 240 0 0 {name=l23 lab=aux}
 C {lab_pin.sym} 240 220 0 1 {name=l24 lab=g_dummy}
 C {lab_pin.sym} 160 150 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 160 290 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 240 250 0 1 {name=l31 lab=aux_bot}
+T {the bottom plate of boot_aux, named here so that a bench probes it by one name in the schematic and in the extracted th_half} 260 260 0 0 0.2 0.2 {}

@@ -520,3 +520,60 @@ Other slips screened with the window run of the characterisation (four periods a
 | the same gates on hold_1, window run | 1.61 V, 0.14 ns | 1.34 V, 0.08 ns | not run | no place for a level step |
 
 A track window short enough to move the model's SNDR is a pulse of a few gate delays. Such a pulse is either too short for boot_main to reach its boost or, at ss_hot, a runt that never clocks drivers, and no slip tried gives a short but working window at every corner. The second planted circuit fault therefore stays open in signoff/pending. The patch is not in the project, and the slip is given above by its label.
+
+### Screen of single-terminal slips
+
+To find a slip with a window at every corner, every gate and every source of the track NAND and the track and hold chains of phase_gen (M1 to M4, M6 to M11, M14 to M17, M19 to M24) and of the main chain of drivers (M1 to M12) was moved in turn to each other net of its cell: 904 slips. Each ran the window deck of the characterisation (four periods at the common mode) at tt and at ss_hot, ngspice outside sign-off with a 10 ps maximum step instead of 2 ps (the M6 slip above gives the same window either way at tt: 0.737 ns, cut-off 1.718 ns against 1.717 ns), and track_windows and step_place of model/characterise.tcl read the result.
+
+| Outcome at tt | Slips |
+|---|---|
+| no track window found (g_main never rises, or never falls back within the period) | 282 |
+| window from the input plus 0.5 V to the cut-off under 3 ns | 11 |
+| of these, a window at ss_hot too | 10 |
+| of these, g_main at 2.09 V or more at its peak (at or near its boost) | 3 |
+
+The three, with the window deck at ss_cold and ff_cold as well and the model bench (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0` on patched copies of the working tree, extracted th_half) where it was run:
+
+| Slip | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| source of M4 of phase_gen (the clock input at the foot of the track NAND) on phi_track | window 1.29 ns, peak 2.09 V; model SNDR 34.69 dB, model SFDR 37.63 dB, transistors 29.86 dB, agreement +7.77 dB | 1.81 ns, 2.21 V; 48.33 dB, 48.17 dB, 22.95 dB, +25.22 dB | 4.22 ns, 2.22 V; 59.71 dB, 59.72 dB, 17.51 dB, +42.21 dB | 0.16 ns, 1.75 V; stops: at the 1.4 V level g_main stands at most 0.48 V above the input, so MS never conducts there |
+| source of M4 of the main chain of drivers on ck_main | 1.30 ns, 2.11 V; 35.74 dB, 38.69 dB, 29.45 dB, +9.24 dB | 1.85 ns, 2.21 V; not run | 5.53 ns, 2.22 V; not run | 0.16 ns, 1.75 V; stops as the phase_gen slip does |
+| source of M5 of the main chain of drivers on main_2 | 1.76 ns, 2.33 V; stops: a half that has nearly settled moves its held value once and then by a ratio of -0.0002 | 3.61 ns, 2.11 V | as designed | as designed in the window run; stops: the boost of g_main collapses from 2.44 V to 2.08 V 3.5 ns into the phase, so the settling after the level step is not exponential |
+
+The two slips at the foot of a NAND turn it into a relaxation: the NAND output falls, the chain output rises and pulls the NAND's foot up with it, and the phase ends when the foot has risen far enough. Its length therefore spreads 26 times over the corners (0.16 to 4.22 ns), far more than a gate delay does. Where it is long enough for boot_main to boost, the model takes the short window and fails model_sndr at tt and ss_hot, and model_agreement at all three corners, most at ss_cold, where the transistors lose far more than the model (17.5 dB against 59.7 dB; that difference was not taken apart); at ff_cold the pulse is too short for boot_main to boost at all, g_main stops near 1.75 V whatever the input, and the half never samples the top of the range. A characterisation cannot give the parameters of a switch that never closes, so the bench stops at ff_cold and the row has no value there.
+
+What the screen shows: a track window cut short by a gate delay or a chain of them (the track phase less a delay) disappears at the slow corner first, and one made by a pulse disappears at the fast corner first. A window short enough to fail a model row at one corner has, in each slip screened, no window or no conduction at another, because a delay spreads over the corners by more than the room between a window that moves the model and one that still samples. The second planted circuit fault therefore stays open in signoff/pending. This screen is the fourth recorded attempt, after the M6 slip, the M7 slip and the two NAND gate slips above.
+
+## Hold-mode feed-through, cancelled by a replica of MS
+
+While the comparator decides, the held differential moved with the input: 0.38 to 0.48 % of the input's change over a hold in the 64-point records of a CI run (design review, section "Review of the drawn core and the model", R19). The path was 5.51 fF from in to out in the extracted th_half (the interleaved source and drain stripes of MS, their stubs and the tracks), against 1.27 pF on out.
+
+The feedthrough bench (benches/feedthrough.sp, meas/feedthrough.tcl) runs the sfdr bench's tone (31 cycles in 64 periods, 1 Vpp a side) for eight periods with 2 ps steps, and reads each hold after the first 60 ns from 2 ns after the clock's fall to 0.5 ns before its rise, each end averaged over 0.2 ns. Its figure is the largest drift of the held differential as a share of the source's differential change over the same time, over the holds whose input moves by at least a quarter of the largest move. On th_half as drawn before (`signoff sim signoff/muntrackhold.toml feedthrough --corner tt --samples 0`, extracted th_half) it read 0.4249 %, 0.4246 to 0.4249 % in all five holds, 2.30 mV for a change of 0.54 V.
+
+Each held node now also sees the other half's input through MSR, a replica of MS (20 um in four 5 um fingers) whose gate is on vss, drawn beside MS by the same device procedure with its stripes on inx and out and its own track for inx. th_half has a port inx, and th_top brings inn to the replica of the p half and inp to that of the n half. Out then couples 5.61 fF to inx and 5.56 fF to in in the extraction, and what the input feeds through is the sum of both inputs, which a differential input holds constant. The same bench, on copies of the working tree with the replica, extracted th_half:
+
+| Corner | Before (%) | With the replica (%) | Largest drift with the replica (mV) |
+|---|---|---|---|
+| tt | 0.4249 | 0.0014 | 0.0046 |
+| ss_hot | not run | 0.0148 | 0.0301 |
+| ss_cold | not run | 0.0071 | 0.0121 |
+| ff_cold | not run | 0.0010 | 0.0056 |
+
+The project row holdmode_feedthrough (0.08 % or less at every corner) reads this figure. The replica adds the junctions of a 20 um device to each input and each held node, and th_half grows from 6901.3 to 7106.9 um2. The mirrored pair th_pair is drawn for the area and the picture only; it does not route the inputs across to the replicas, which th_top does in the netlist.
+
+## Converged stress
+
+The stress bench integrated with 10 ps steps and no maximum step. With a 2 ps maximum step (`signoff sim signoff/muntrackhold.toml stress --corner C --samples 0` on copies of the working tree, extracted th_half), track_n of drivers, the output of the 0.42 um inverter on phi_track, jumps above vdd at every track start: the rising phi_track couples through the gate-drain capacitance of M25 and M26 before M26 pulls track_n down. The bench now has a 2 ps maximum step, and prints its time column with nine digits, since six left two points at the same time once the step fell below 1 ps.
+
+| Attempt, ff_cold | stress_voltage (V) | Device | peak_forward (mV) |
+|---|---|---|---|
+| as before, 2 ps | 2.1133 | M26 of drivers, drain to source (track_n 133 mV above vdd) | 133.3 |
+| a 2 by 1 um gate capacitor (M39) on track_n, 2 ps | 2.0966 | M18 of drivers, gate to source (dummy_0 117 mV above vdd) | 116.5 |
+| the same, 1 ps | 2.0975 | M18 of drivers | 117.5 |
+| also 2 by 1 um gate capacitors on main_0 and dummy_0, 2 ps (not kept) | 2.0890 | MDIS of boot_main, drain to source (its discharge node 109 mV above vdd) | 108.9 |
+
+M39 is kept. Halving the step moves the figure by 0.9 mV. The third attempt shows what the next loads would buy: 7 mV, after which the nodes inside th_half set the figure. At ff_cold every logic node that a fast edge drives overshoots the rails, from 40 to 117 mV above vdd (dummy_0, main_0, the discharge node and clkbd of boot_main, clkb of boot_aux, ck_main, phi_hold, phi_track) and up to 105 mV below ground, so the 2.0 V that the design aims at (the 1.98 V supply plus 20 mV) needs slower edges throughout, not one more load. stress_voltage is met at every corner on the converged bench; the 2.0 V aim stays open in signoff/pending.
+
+## kT/C estimate below kT/C
+
+The .noise estimate of the track-phase network read 53.6 uV at tt against 57.2 uV for kT/C on c_out: the test switch's channel at zero drain-source voltage and the finite band give less than any network of a resistor and c_out must. sigma_n is now the larger of the two, and the model bench prints both (ktc_estimate_uv, ktc_floor_uv) beside the one used (ktc_rms_uv).
