@@ -99,10 +99,24 @@ test: tests signoff
 tests:
 	tclsh tests/all.tcl
 
+# the configurations side by side, each into its own log, printed in turn; any
+# that fails, or whose log is missing, fails the target
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlist layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff-logs/$$name.*; \
+	  { signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status; } & \
+	done; wait; \
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  cat build/signoff-logs/$$name.log || status=1; \
+	  [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -16,8 +16,10 @@ proc run_logged {log args} {
     }
 }
 
-# the sfdr bench's deck, on the circuit of this run
-proc transistor_record {folder header netlist} {
+# the sfdr bench's deck, on the circuit of this run, started in the background:
+# it shares nothing with the characterisation, so the two run side by side on
+# two cores, one thread each, and the bench waits for it once the model has run
+proc transistor_start {folder header netlist} {
     set channel [open [file join $::root benches sfdr.sp] r]
     set lines [split [read $channel] \n]
     close $channel
@@ -34,12 +36,27 @@ proc transistor_record {folder header netlist} {
     puts $channel [join $deck \n]
     close $channel
 
-    set log [file join $folder run.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b run.sp >& $log} message]
+    set pipe [open [list | ngspice -b run.sp >& run.log] w]
     cd $here
-    set channel [open $log r]
+    return $pipe
+}
+
+# ends the background run when the bench stops before it has waited for it
+proc transistor_stop {pipe} {
+    foreach id [pid $pipe] {
+        catch {exec kill $id}
+    }
+    catch {close $pipe}
+}
+
+proc transistor_wait {pipe folder} {
+    set failed [catch {close $pipe} message]
+    set log [file join $folder run.log]
+    if {[catch {open $log r} channel]} {
+        measure::fail "the transistor record left no log ($log)"
+    }
     set text [read $channel]
     close $channel
     if {$failed || [regexp -line {^\s*(Error|ERROR|Fatal)\M|simulation\(s\) aborted|Timestep too small} $text]} {
@@ -54,11 +71,9 @@ proc samples_of {path} {
     return $samples
 }
 
-measure::run {
-    set folder [setting SIGNOFF_DIR]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-
+# the block runs at this corner, the model built on their parameters and its two records
+proc model_figures {folder} {
+    global root
     # block runs at this corner
     run_logged [file join $folder characterise.log] tclsh [file join $root model characterise.tcl]
     set params [file join $folder model.params]
@@ -105,15 +120,29 @@ measure::run {
         +points=4096 +cycles=1911 +amplitude=0.5 +noise=1 +seed=1 +warmup=8
     set sndr [measure::sndr [samples_of $long] 1911]
 
-    # the same 64-point record on the transistors
+    dict create sndr $sndr sigma $sigma noise $noise model_sfdr $model_sfdr model_spur $model_spur
+}
+
+measure::run {
+    set folder [setting SIGNOFF_DIR]
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+
+    # the same 64-point record on the transistors, beside the characterisation
     set transistors [file join $folder transistors]
-    transistor_record $transistors $header $netlist
+    set pipe [transistor_start $transistors $header $netlist]
+    if {[catch {model_figures $folder} figures options]} {
+        transistor_stop $pipe
+        return -options $options $figures
+    }
+    transistor_wait $pipe $transistors
     set table [measure::read_table [file join $transistors sfdr.dat] [measure::common_columns]]
     set held [lmap sample [measure::hold_samples $table] {lindex $sample 2}]
     if {[llength $held] < 64} {
         measure::fail "[llength $held] complete holds on the transistors, 64 are needed"
     }
     lassign [measure::spur [lrange $held end-63 end] 31] transistor_sfdr transistor_spur
+    dict with figures {}
 
     list sndr_db $sndr ktc_rms_uv [expr {$sigma * 1e6}] \
         ktc_estimate_uv [expr {[dict get $noise estimate] * 1e6}] ktc_floor_uv [expr {[dict get $noise floor] * 1e6}] \

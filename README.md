@@ -20,7 +20,10 @@ Each half tracks its input through a bootstrapped NMOS switch (MS). When MS open
                   +-[MSA]- aux -+-[CA 0.22 pF]- vss
                      gate g_main |
                               boot_aux (s = aux, clk = ck_dummy) -> g_dummy
+  inn (other half's in) = inx -[MSR, gate on vss]- outp
 ```
+
+MSR is an always-off replica of MS from the other half's input to each held node. What MS and the wiring from in to out feed through during the hold then comes from both inputs alike, and a differential input leaves the held differential unmoved.
 
 ## Results
 
@@ -85,8 +88,8 @@ The plot shows the falling main gate, the rising dummy gate and the held differe
 | drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters) and the enable latch with a gate capacitor on its inner node; the dummy chain carries a gate capacitor for the order of the edges |
 | boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release, a PMOS (MLIFT) that holds the discharge node at vdd in the track phase and a wide low-threshold precharge of the boost capacitor |
 | boot_aux | xschem/boot_aux.sch | the same booster, for MD, with MLIFT lifting g_dummy from the supply |
-| th_half | xschem/th_half.sch, layout/th_half.tcl | MS (20 um), MD (10 um), MSA (4 um), CH, CA and both boosters, drawn in Magic |
-| th_top | spice/th_top.spice | phase_gen, two drivers and two th_half (hand-written) |
+| th_half | xschem/th_half.sch, layout/th_half.tcl | MS (20 um), MD (13 um), MSR (20 um, off), MSA (4 um), CH, CA and both boosters, drawn in Magic |
+| th_top | spice/th_top.spice | phase_gen, two drivers and two th_half, each half's inx on the other half's input (hand-written) |
 | th_model | model/th_model.sv | real-number model of the pair, built by Verilator |
 
 The reason for each size is written beside the device in its schematic. th_half is drawn by layout/th_half.tcl with the kit's device generators and explicit wires, and the same script places a mirrored copy for the pair. phase_gen and drivers stay schematic and carry estimated wire loads as capacitors named Cw_*. Design failures met on the way are in doc/design-notes.md, and the review of the architecture and of the first circuit is in doc/design_review.rst.
@@ -105,11 +108,11 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verila
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic into build/netlist and runs every bench at tt with `signoff sim` |
+| `make` | netlists every schematic, draws th_half, runs every bench except the model bench at tt side by side with `signoff sim` (logs in build/benches) and ends with the table of their figures |
 | `make layout` | draws th_half and the mirrored pair into build/layout with Magic |
 | `make model` | builds the real-number model into build/model/th_model with Verilator |
 | `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`), muntrackhold.toml and th_half.toml |
-| `make crossings` | hold, comp, stress and the clocking bench at the five crossings of the specification's ranges, outside CI, and doc/crossings.md from their logs |
+| `make crossings` | hold, comp, stress, feedthrough and the clocking bench at the five crossings of the specification's ranges, outside CI, and doc/crossings.md from their logs |
 | `make plots` | the sampling-edge plot, the model's spectrum and static error and the layout picture, from the sign-off run in build/signoff and from `make records` |
 | `make records` | the static linearity over the 1024 codes and a 16384-point spectrum on the model, with the parameters of the sign-off run, into doc/long-records.md |
 

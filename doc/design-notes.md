@@ -561,6 +561,10 @@ Each held node now also sees the other half's input through MSR, a replica of MS
 
 The project row holdmode_feedthrough (0.08 % or less at every corner) reads this figure. The replica adds the junctions of a 20 um device to each input and each held node, and th_half grows from 6901.3 to 7106.9 um2. The mirrored pair th_pair is drawn for the area and the picture only; it does not route the inputs across to the replicas, which th_top does in the netlist.
 
+## Balance set again for the replica
+
+With MSR in place the compensation at tt rose to 24.18 % against the 25 % limit and missed the 10 % stretch (hold error -0.111 mV with MD at 10 um; comp and hold benches, `signoff sim signoff/muntrackhold.toml comp --corner tt --samples 0` on a copy of the working tree, extracted th_half). At the sampling edge the other half's input takes the kick of its own switch, and MSR now carries that kick onto this half's held node with the opposite sign of the differential, so the main switch's share of the held differential grew by about a quarter. MD was widened from 10 to 13 um (two fingers of 6.5 um against the 5 um fingers of MS, same length), drawn by the same procedure; DRC and LVS of th_half pass. The same benches then read, at tt: compensation 1.53 % at 0.5 V (1.50 % at 0.25 V, 0.25 % at 1.0 V, 0.27 % on the slope), hold error -0.0071 mV, order margin 90.2 ps, dummy done 449 ps, track window 9.09 ns. The finger of MD is now wider than that of MS, so the two no longer share a finger geometry; the corner balance of the dummy against the main switch (design review, R22) is left for the later balance over the corners.
+
 ## Converged stress
 
 The stress bench integrated with 10 ps steps and no maximum step. With a 2 ps maximum step (`signoff sim signoff/muntrackhold.toml stress --corner C --samples 0` on copies of the working tree, extracted th_half), track_n of drivers, the output of the 0.42 um inverter on phi_track, jumps above vdd at every track start: the rising phi_track couples through the gate-drain capacitance of M25 and M26 before M26 pulls track_n down. The bench now has a 2 ps maximum step, and prints its time column with nine digits, since six left two points at the same time once the step fell below 1 ps.
