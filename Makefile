@@ -69,7 +69,7 @@ records: model
 	  "the sign-off run (make signoff) on commit $$(git rev-parse --short HEAD)"
 
 # Runs outside CI. Each bench takes its corners in turn, because signoff empties
-# a bench's run folder before every run; two lanes of benches run side by side.
+# a bench's run folder before every run; the benches run side by side, one lane each.
 crossings: netlist
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
@@ -87,7 +87,7 @@ crossings: netlist
 	    echo "$$bench at $$corner: exit $$(cat $$folder/status), $$(( $$(date +%s) - bench_start )) s"; \
 	  done; done; \
 	}; \
-	lane stress clocking feedthrough & lane comp hold & wait; \
+	lane stress & lane clocking & lane feedthrough & lane comp & lane hold & wait; \
 	echo "seconds $$(( $$(date +%s) - start ))" >> build/crossings/run.txt
 	$(MAKE) --no-print-directory crossings-table
 
