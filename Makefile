@@ -70,7 +70,7 @@ records: model
 
 # Runs outside CI. Each bench takes its corners in turn, because signoff empties
 # a bench's run folder before every run; the benches run side by side, one lane each.
-crossings: netlist
+crossings: netlist layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@{ echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
