@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CELLS := phase_gen drivers th_half
 CONFIG := signoff/muntrackhold.toml
-BENCHES := clocking func startup hold comp sfdr settle stress feedthrough power
+BENCHES := clocking func startup hold edges comp sfdr settle stress feedthrough power
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -87,7 +87,7 @@ crossings: netlist layout
 	    echo "$$bench at $$corner: exit $$(cat $$folder/status), $$(( $$(date +%s) - bench_start )) s"; \
 	  done; done; \
 	}; \
-	lane stress & lane clocking & lane feedthrough & lane comp & lane hold & wait; \
+	lane stress & lane clocking & lane feedthrough & lane comp & lane hold & lane edges & wait; \
 	echo "seconds $$(( $$(date +%s) - start ))" >> build/crossings/run.txt
 	$(MAKE) --no-print-directory crossings-table
 

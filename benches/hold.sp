@@ -1,4 +1,5 @@
-* muntrackhold hold error at 0.5 V differential, edge order at 0.5 V and 1.0 V differential
+* muntrackhold hold error and edge order at 0.5 V differential; the edges bench takes the edge
+* order at 1.0 V, so the mismatch samples, which read only the held error, run one level
 .include ../spice/th_top.spice
 .include ../build/netlist/phase_gen.spice
 .include ../build/netlist/drivers.spice
@@ -32,19 +33,6 @@ let botp = v(xth.xhalfp.aux_bot)
 let botn = v(xth.xhalfn.aux_bot)
 wrdata hold.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn botp botn
 
-* 1.4 V and 0.4 V a side, for the edge order at both ends of the range
-alterparam vdiff=1.0
-reset
-run
-let gmainp = v(xth.xhalfp.g_main)
-let gmainn = v(xth.xhalfn.g_main)
-let gdummyp = v(xth.xhalfp.g_dummy)
-let gdummyn = v(xth.xhalfn.g_dummy)
-let auxp = v(xth.xhalfp.aux)
-let auxn = v(xth.xhalfn.aux)
-let botp = v(xth.xhalfp.aux_bot)
-let botn = v(xth.xhalfn.aux_bot)
-wrdata hold_full.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn botp botn
 quit
 .endc
 .end

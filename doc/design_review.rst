@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases R1 to R12 were found in the architecture before any circuit was designed, by hand calculation and by reading the specification, the architecture and the locked limits. Nothing was simulated to find them. Cases S1 and S2 were found later in the same way. The table gives each failing case, its severity, the fix, and the bench, test or run that shows it closed or open. Figures are from the schematic, from ``make benches`` (``signoff sim`` at tt) on 2026-12-24 unless a corner is named. The figures at every corner are in the results table of the README, from the sign-off run named there.
+The cases R1 to R12 were found in the architecture before any circuit was designed, by hand calculation and by reading the specification, the architecture and the locked limits. Nothing was simulated to find them. Cases S1 and S2 were found later in the same way. Cases R13 to R17 came from sign-off runs of the first drawn core. Cases R18 to R23 come from the second review, of the drawn core and the model (design review, section "Review of the drawn core and the model"), which read the decks, logs and data of a CI run and ran single benches on copies. The table gives each failing case, its severity, the fix, and the bench, test or run that shows it closed or open. Figures are from the schematic, from ``make benches`` (``signoff sim`` at tt) on 2026-12-24 unless a corner is named. The figures at every corner are in the results table of the README, from the sign-off run named there.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,33 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - minor
      - Gate capacitors on clkbm (MLOADP, MLOADN) with MDLY1P reshaped at the same gate area. The project row junction_peak bounds the transient forward bias at 170 mV, from the kit's junction model.
      - The delay inverters now peak at 90 to 111 mV. The drain of MP of boot_main at power-up (492 mV at ff_cold) and pg of boot_aux at the hold edges (244 mV at tt) followed. A wide low-threshold MPRE in boot_main, a 1/0.15 um MPU and a 2 um MBOT in boot_aux bring the row to 104 to 141 mV at the four corners in the CI run on commit 3d145c0, and to 141 mV or less at the crossings (design notes).
+   * - R18
+     - The stress bench integrated with 10 ps steps and no maximum step. With a 2 ps maximum step the drain of M26 of drivers reached 2.113 V at ff_cold at each track start, where phi_track kicks track_n above vdd through the gate-drain capacitance of the inverter that it drives.
+     - serious
+     - The stress bench now has a 2 ps maximum step (1 ps moves the figure by 0.9 mV at ff_cold). A 2 by 1 um gate capacitor (M39) loads track_n. clkbd of boot_main (about 104 mV above vdd) and every other logic node stay inside the 170 mV junction bound of the row junction_peak, so they were not loaded. The 2.0 V design aim is not reached (signoff/pending, stress_margin): at ff_cold every node that a fast edge drives overshoots the rails by 40 to 117 mV, so the aim needs slower edges throughout (design notes, converged stress).
+     - stress_voltage and junction_peak at every corner: CIRUN_R18
+   * - R19
+     - No bench measured hold-mode feed-through: the held differential moved by 0.38 to 0.48 % of the input's change over a hold, through 5.5 fF of wiring from in to out and the off capacitance of MS.
+     - serious
+     - MSR, an always-off replica of MS (20 um, gate on vss), from the other half's input (port inx) to each held node, drawn beside MS with its own inx track; th_top brings each input to the other half's replica. The feedthrough bench and the project row holdmode_feedthrough (0.08 % or less at every corner) read the largest drift over a hold as a share of the input's change. MD was widened from 10 to 13 um to keep the balance (design notes).
+     - holdmode_feedthrough: 0.4249 % at tt before the replica (``signoff sim`` on a copy, extracted th_half); CIRUN_R19
+   * - R20
+     - The remainder of stress_junction is a smooth tail on track_n, not numerical ringing.
+     - minor
+     - The row is measured on the converged bench and its pending reason gives the converged figures, the nodes and the cause. M39 did not move it (0.1154 to 0.1162 uV at ff_cold).
+     - Open, listed in signoff/pending with three recorded attempts: CIRUN_R20
+   * - R21
+     - The kT/C estimate read below kT/C on the held node (53.6 uV against 57.2 uV at tt).
+     - minor
+     - sigma_n is the larger of the .noise estimate and the square root of kT over the capacitance on the held node, and the model bench prints both (ktc_estimate_uv, ktc_floor_uv) beside the one used (ktc_rms_uv).
+     - model bench at tt (``signoff sim`` on a copy, extracted th_half): estimate 53.06 uV, floor 56.98 uV, used 56.98 uV. CIRUN_R21
+   * - R22
+     - The dummy's share of the held error is nearly constant over the corners while the main switch's error moves, so the compensation holds only where it was balanced.
+     - minor for the rows, serious for the technique
+     - Not done here. The balance over the corners waits until phase_gen and drivers are drawn, since their edges set the fall of g_main. Here the balance was only set again where MSR moved it, at tt.
+     - Open. compensation_levels at every corner: CIRUN_R22
+   * - R23
+     - The schematic of th_half, without the wiring of its layout, lost its linearity at ss_hot (51.7 dB SFDR, errors of plus and minus 5.6 mV near 0.5 V differential).
+     - serious as a margin
+     - Not done here: the mechanism is to be found with the balance over the corners, once phase_gen and drivers are drawn and the edges move again.
+     - Open. The extracted core, which every row judges, reads CIRUN_R23

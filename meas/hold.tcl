@@ -168,17 +168,14 @@ measure::run {
         set from [expr {$end - 1e-9}]
         lappend figures k_a_aux [gain $table gdummy aux $from $end "the auxiliary differential is zero in the hold"]
 
-        # order margin over both halves at both levels, the other figures at 0.5 V differential
+        # order margin over both halves, each at its own level of this record
         set edges [record_edges $table]
-        set full [record_edges [measure::read_table [file join $folder hold_full.dat] $columns]]
         set order Inf
-        foreach record [list $edges $full] {
-            foreach side {p n} {
-                set side_edges [dict get $record $side]
-                set order [expr {min($order, [dict get $side_edges order])}]
-                measure::note [format "order margin, %s half at %.3f V: %.2f ps to the rise of the boot_aux bottom plate, after a kick of %.1f mV below its level before the hold" \
-                    $side [dict get $side_edges level] [dict get $side_edges order] [dict get $side_edges kick]]
-            }
+        foreach side {p n} {
+            set side_edges [dict get $edges $side]
+            set order [expr {min($order, [dict get $side_edges order])}]
+            measure::note [format "order margin, %s half at %.3f V: %.2f ps to the rise of the boot_aux bottom plate, after a kick of %.1f mV below its level before the hold" \
+                $side [dict get $side_edges level] [dict get $side_edges order] [dict get $side_edges kick]]
         }
         set p [dict get $edges p]
         set n [dict get $edges n]

@@ -63,16 +63,9 @@ proc write_record {path level pedestal p n drop} {
     support::write_table $path [support::record_end $::cycles] $columns
 }
 
-# both records of the bench, the 1.0 V one with the 0.5 V timing unless given
-proc hold_record {folder pedestal p n {drop {}} {full_p {}} {full_n {}}} {
-    if {$full_p eq ""} {
-        set full_p $p
-    }
-    if {$full_n eq ""} {
-        set full_n $n
-    }
-    write_record [file join $folder hold.dat] 0.5 $pedestal $p $n $drop
-    write_record [file join $folder hold_full.dat] 1.0 $pedestal $full_p $full_n $drop
+# the record of the hold bench (0.5 V differential) or of the edges bench (1.0 V)
+proc hold_record {folder pedestal p n {drop {}} {level 0.5}} {
+    write_record [file join $folder hold.dat] $level $pedestal $p $n $drop
     return $folder
 }
 
@@ -158,7 +151,7 @@ test hold-3.4 {the margin of p is the plate rise at 251.9 ps less the cut-off at
 
 test hold-3.5 {order margin takes the smallest, here p} -body {
     support::figure $result order_ps
-} -match near -result [list [expr {min([order_ps p 0.5 $early], [order_ps n 0.5 $late], [order_ps p 1.0 $early], [order_ps n 1.0 $late])}] 0.01]
+} -match near -result [list [expr {min([order_ps p 0.5 $early], [order_ps n 0.5 $late])}] 0.01]
 
 test hold-3.6 {p is the smaller side here} -body {
     expr {[order_ps p 0.5 $early] < [order_ps n 0.5 $late]}
@@ -175,40 +168,33 @@ test hold-3.8 {track time takes the smaller side} -body {
 test hold-3.9 {order margin takes the smaller side, here n} -body {
     set result [support::run hold [hold_record [support::folder order_n] 0.0 $late $early]]
     support::figure $result order_ps
-} -match near -result [list [expr {min([order_ps n 0.5 $early], [order_ps n 1.0 $early])}] 0.01]
+} -match near -result [list [order_ps n 0.5 $early] 0.01]
 
 test hold-3.10 {n is the smaller side here} -body {
-    expr {min([order_ps n 0.5 $early], [order_ps n 1.0 $early]) < min([order_ps p 0.5 $late], [order_ps p 1.0 $late])}
+    expr {[order_ps n 0.5 $early] < [order_ps p 0.5 $late]}
 } -result 1
 
 test hold-3.11 {done time takes the larger side, here p} -body {
     support::figure $result done_ps
 } -match near -result [list [done_ps $late] 0.01]
 
-# levels: the smaller margin in the 1.0 V record, then in the 0.5 V one
+# the edges bench: the same reading of a record at 1.0 V differential
 
 set tight {cut 0.1 dummy 0.4 on 0.3 plate 0.11 rise 0.23}
 
-test hold-4.1 {the 1.0 V record holds the smallest margin} -body {
-    set result [support::run hold [hold_record [support::folder full_low] 0.0 $early $late {} $tight $late]]
+test hold-4.1 {a 1.0 V record gives the margin of its smaller side} -body {
+    set result [support::run hold [hold_record [support::folder ends] 0.0 $tight $late {} 1.0]]
     support::figure $result order_ps
-} -match near -result [list [order_ps p 1.0 $tight] 0.01]
+} -match near -result [list [expr {min([order_ps p 1.0 $tight], [order_ps n 1.0 $late])}] 0.01]
 
-test hold-4.2 {the 0.5 V record holds the smallest margin} -body {
-    set result [support::run hold [hold_record [support::folder half_low] 0.0 $tight $late {} $early $late]]
-    support::figure $result order_ps
-} -match near -result [list [order_ps p 0.5 $tight] 0.01]
-
-test hold-4.3 {the 1.0 V record is read at its own levels} -body {
-    list [expr {abs([lindex [order_note $result p 1.400] 0] - [order_ps p 1.0 $early]) < 0.01}] \
+test hold-4.2 {a 1.0 V record is read at its own levels, 1.4 and 0.4 V a side} -body {
+    list [expr {abs([lindex [order_note $result p 1.400] 0] - [order_ps p 1.0 $tight]) < 0.01}] \
         [lindex [order_note $result n 0.400] 1]
 } -result {1 140.0}
 
-test hold-4.4 {done and track times come from the 0.5 V record only} -body {
-    set result [support::run hold [hold_record [support::folder half_only] 0.0 $early $late {} \
-        {cut 0.1 dummy 0.9 on 0.7 plate 0.11 rise 0.25} $late]]
+test hold-4.3 {done and track times of a 1.0 V record come from that record} -body {
     list [expr {abs([support::figure $result done_ps] - [done_ps $late]) < 0.01}] \
-        [expr {abs([support::figure $result track_ns] - min([track_ns p 0.5 $early], [track_ns n 0.5 $late])) < 1e-5}]
+        [expr {abs([support::figure $result track_ns] - min([track_ns p 1.0 $tight], [track_ns n 1.0 $late])) < 1e-5}]
 } -result {1 1}
 
 # kick, rise and aux node
@@ -259,22 +245,16 @@ test hold-6.3 {a missing plate column is refused} -body {
     support::refused [support::run hold [hold_record [support::folder noplate] 0.0 $early $late botn]]
 } -result 1
 
-test hold-6.4 {a missing 1.0 V record is refused} -body {
-    set folder [hold_record [support::folder nofull] 0.0 $early $late]
-    file delete [file join $folder hold_full.dat]
-    support::refused [support::run hold $folder]
-} -result 1
-
-test hold-6.5 {a garbled line in the 1.0 V record is refused} -body {
+test hold-6.5 {a garbled line in the record is refused} -body {
     set folder [hold_record [support::folder garbled] 0.0 $early $late]
-    set path [file join $folder hold_full.dat]
+    set path [file join $folder hold.dat]
     set lines [split [support::read_file $path] \n]
     lset lines 30 [string map {e+00 e+0O} [lindex $lines 30]]
     set channel [open $path w]
     puts -nonewline $channel [join $lines \n]
     close $channel
     set result [support::run hold $folder]
-    list [support::refused $result] [string match "*hold_full.dat: line 31*" [dict get $result stderr]]
+    list [support::refused $result] [string match "*hold.dat: line 31*" [dict get $result stderr]]
 } -result {1 1}
 
 test hold-6.6 {a plate that never rises after its kick is refused} -body {

@@ -1,0 +1,38 @@
+* muntrackhold edge order at 1.0 V differential, 1.4 V and 0.4 V a side, the ends of the
+* input range; the hold bench, at 0.5 V, runs the same circuit and reading
+.include ../spice/th_top.spice
+.include ../build/netlist/phase_gen.spice
+.include ../build/netlist/drivers.spice
+.include fixture.spice
+.param vdiff=1.0
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
+vinp vinp 0 {vcm+vdiff/2}
+vinn vinn 0 {vcm-vdiff/2}
+
+* 2 ps steps, because the held error is a small difference of two pedestals and a
+* 10 ps step left up to 0.7 mV of integration error at ff_cold
+.tran 10p {5*tper+0.5n} 0 2p
+
+* the boot_aux bottom plate is probed by its th_half net name, aux_bot, which the schematic and the extracted th_half share
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(vinp) v(vinn) v(inp) v(inn) v(outp) v(outn) v(xth.xhalfp.g_main) v(xth.xhalfn.g_main) v(xth.xhalfp.g_dummy) v(xth.xhalfn.g_dummy) v(xth.xhalfp.aux) v(xth.xhalfn.aux) v(xth.xhalfp.aux_bot) v(xth.xhalfn.aux_bot)
+run
+let gmainp = v(xth.xhalfp.g_main)
+let gmainn = v(xth.xhalfn.g_main)
+let gdummyp = v(xth.xhalfp.g_dummy)
+let gdummyn = v(xth.xhalfn.g_dummy)
+let auxp = v(xth.xhalfp.aux)
+let auxn = v(xth.xhalfn.aux)
+let botp = v(xth.xhalfp.aux_bot)
+let botn = v(xth.xhalfn.aux_bot)
+wrdata hold.dat clk vinp vinn outp outn inp inn gmainp gmainn gdummyp gdummyn auxp auxn botp botn
+
+quit
+.endc
+.end
