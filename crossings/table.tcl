@@ -199,7 +199,7 @@ set source "the [string tolower $netlist] netlists of [join $schematic_cells { a
 if {[llength $extracted] > 0} {
     append source " and the extracted layout of [join $extracted {, }]"
 }
-puts $channel "Run on [dict get $run date] from commit [dict get $run commit] with $changes, on $source, [llength $corners] corners in about $minutes min with two runs at a time."
+puts $channel "Run on [dict get $run date] from commit [dict get $run commit] with $changes, on $source, [llength $corners] corners in about $minutes min with one lane of runs for each bench."
 puts $channel ""
 puts $channel "| [join $headings { | }] |"
 puts $channel "|[string repeat ---| [llength $headings]]"

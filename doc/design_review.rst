@@ -111,29 +111,29 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - The stress bench integrated with 10 ps steps and no maximum step. With a 2 ps maximum step the drain of M26 of drivers reached 2.113 V at ff_cold at each track start, where phi_track kicks track_n above vdd through the gate-drain capacitance of the inverter that it drives.
      - serious
      - The stress bench now has a 2 ps maximum step (1 ps moves the figure by 0.9 mV at ff_cold). A 2 by 1 um gate capacitor (M39) loads track_n. clkbd of boot_main (about 104 mV above vdd) and every other logic node stay inside the 170 mV junction bound of the row junction_peak, so they were not loaded. The 2.0 V design aim is not reached (signoff/pending, stress_margin): at ff_cold every node that a fast edge drives overshoots the rails by 40 to 117 mV, so the aim needs slower edges throughout (design notes, converged stress).
-     - stress_voltage and junction_peak at every corner: CIRUN_R18
+     - stress_voltage and junction_peak at every corner: CI run on commit ff69ae9, extracted th_half: stress_voltage 2.016, 2.002, 2.047 and 2.097 V and junction_peak 124, 125, 139 and 117 mV at tt, ss_hot, ss_cold and ff_cold, met. At the five crossings (make crossings on commit 5d4ac45): at most 2.079 V and 141 mV. Closed for the rows; the 2.0 V aim open.
    * - R19
      - No bench measured hold-mode feed-through: the held differential moved by 0.38 to 0.48 % of the input's change over a hold, through 5.5 fF of wiring from in to out and the off capacitance of MS.
      - serious
      - MSR, an always-off replica of MS (20 um, gate on vss), from the other half's input (port inx) to each held node, drawn beside MS with its own inx track; th_top brings each input to the other half's replica. The feedthrough bench and the project row holdmode_feedthrough (0.08 % or less at every corner) read the largest drift over a hold as a share of the input's change. MD was widened from 10 to 13 um to keep the balance (design notes).
-     - holdmode_feedthrough: 0.4249 % at tt before the replica (``signoff sim`` on a copy, extracted th_half); CIRUN_R19
+     - holdmode_feedthrough: 0.4249 % at tt before the replica (``signoff sim`` on a copy, extracted th_half); CI run on commit ff69ae9: 0.0022, 0.0125, 0.0063 and 0.0024 % at tt, ss_hot, ss_cold and ff_cold (at most 0.029 mV of drift within a hold), and at most 0.0094 % at the crossings. Closed.
    * - R20
      - The remainder of stress_junction is a smooth tail on track_n, not numerical ringing.
      - minor
      - The row is measured on the converged bench and its pending reason gives the converged figures, the nodes and the cause. M39 did not move it (0.1154 to 0.1162 uV at ff_cold).
-     - Open, listed in signoff/pending with three recorded attempts: CIRUN_R20
+     - Open, listed in signoff/pending with three recorded attempts: 0.155, 0.304, 0.201 and 0.116 uV at tt, ss_hot, ss_cold and ff_cold in the CI run on commit ff69ae9.
    * - R21
      - The kT/C estimate read below kT/C on the held node (53.6 uV against 57.2 uV at tt).
      - minor
      - sigma_n is the larger of the .noise estimate and the square root of kT over the capacitance on the held node, and the model bench prints both (ktc_estimate_uv, ktc_floor_uv) beside the one used (ktc_rms_uv).
-     - model bench at tt (``signoff sim`` on a copy, extracted th_half): estimate 53.06 uV, floor 56.98 uV, used 56.98 uV. CIRUN_R21
+     - model bench at tt (``signoff sim`` on a copy, extracted th_half): estimate 53.06 uV, floor 56.98 uV, used 56.98 uV. CI run on commit ff69ae9: estimate 53.1, 58.0, 44.2 and 49.1 uV against the floor of 57.0, 62.1, 47.5 and 53.2 uV at tt, ss_hot, ss_cold and ff_cold; the floor is used. Closed.
    * - R22
      - The dummy's share of the held error is nearly constant over the corners while the main switch's error moves, so the compensation holds only where it was balanced.
      - minor for the rows, serious for the technique
      - Not done here. The balance over the corners waits until phase_gen and drivers are drawn, since their edges set the fall of g_main. Here the balance was only set again where MSR moved it, at tt.
-     - Open. compensation_levels at every corner: CIRUN_R22
+     - Open. compensation_levels at every corner: 0.3, 24.9, 2.8 and 107.1 % on the slope at tt, ss_hot, ss_cold and ff_cold in the CI run on commit ff69ae9; hold error within 0.6 mV at every corner and level.
    * - R23
      - The schematic of th_half, without the wiring of its layout, lost its linearity at ss_hot (51.7 dB SFDR, errors of plus and minus 5.6 mV near 0.5 V differential).
      - serious as a margin
      - Not done here: the mechanism is to be found with the balance over the corners, once phase_gen and drivers are drawn and the edges move again.
-     - Open. The extracted core, which every row judges, reads CIRUN_R23
+     - Open. The extracted core, which every row judges, reads 98.0, 84.0, 83.0 and 92.3 dB SFDR at tt, ss_hot, ss_cold and ff_cold in the CI run on commit ff69ae9. The schematic of th_half also misses stress_voltage and junction_peak at tt (2.20 V and 190 mV, design notes, stress on the schematic of th_half).

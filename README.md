@@ -27,48 +27,51 @@ MSR is an always-off replica of MS from the other half's input to each held node
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-12-25 (commit 184874f, wall time 2355 s). The circuit is that of commit 3d145c0, whose own CI run gave the same transistor figures. In the configuration signoff/muntrackhold.toml th_half is its extracted layout (capacitance only), while phase_gen and drivers are their schematics with wire estimates, and sign-off prints those rows as met "on the schematic". signoff/th_half.toml judges the hold error on the extraction alone and ends SIGNOFF PASS. The model rows come from the model bench of the same run, which characterises the blocks at each corner and runs the model and the transistor record there. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
+Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit ff69ae9 (wall time 8635 s, 3 passed, 0 failed). In the configuration signoff/muntrackhold.toml th_half is its extracted layout (capacitance only), while phase_gen and drivers are their schematics with wire estimates, and sign-off prints those rows as met "on the schematic". signoff/th_half.toml judges the hold error on the extraction alone and ends SIGNOFF PASS; signoff/muntrackhold.toml ends SIGNOFF OPEN, with stress_junction its one open row. The model rows come from the model bench of the same run, which characterises the blocks at each corner and runs the model and the transistor record there. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typ (mV) | at most 4 | 0.19 | | | | met |
-| function (mV) | at most 4 | 0.19 | 0.43 | 0.14 | 0.57 | met |
-| startup (mV) | at most 0.5 | 0.00001 | 0.000005 | 0.00009 | 0.00001 | met |
-| hold_error (mV) | -1.5 to 1.5 | -0.034 | -0.185 | -0.049 | +0.256 | met |
-| hold_error of th_half.toml (mV) | -1.5 to 1.5 | -0.034 | -0.185 | -0.049 | +0.256 | met |
-| compensation (%) | at most 25 | 9.1 | | | | met |
-| compensation_stretch (%) | at most 10 | 9.1 | | | | met (stretch) |
-| mismatch, 30 samples, mean less and plus 3 sigma (mV) | -3 to 3 | -0.28 to +0.22 | | | | met |
-| sfdr (dB) | at least 60 | 97.3 | 84.8 | 83.5 | 91.5 | met |
-| sfdr_stretch (dB) | at least 66 | 97.3 | | | | met (stretch) |
-| settling (mV) | at most 1 | 0.000002 | 0.00004 | 0.000003 | 0.000002 | met |
-| stress_voltage (V) | at most 2.1 | 2.02 | 2.00 | 2.04 | 2.08 | met |
-| stress_junction (mV) | at most 0 | 0.010 | 0.0038 | 0.0085 | 0.025 | unmet, pending after three attempts |
-| power (mW) | at most 2.5 | 0.30 | | | | met |
-| model_sndr (dB) | at least 56 | 79.4 | 77.5 | 78.8 | 79.9 | met (model) |
-| model_agreement (dB) | -3 to 3 | +1.86 | -1.23 | -1.15 | +1.56 | met (model against extracted) |
-| area (um2) | reported | 6901.3 | | | | reported |
-| startup_tracks (mV) | at most 4 | 0.034 | 0.19 | 0.049 | 0.26 | met (project row) |
-| order_margin (ps) | at least 20 | 91 | 132 | 94 | 75 | met (project row) |
-| dummy_done (ps) | at most 1000 | 441 | 630 | 711 | 330 | met (project row) |
-| track_window (ns) | at least 8 | 9.10 | 8.73 | 8.64 | 9.36 | met (project row) |
-| aux_headroom (mV) | at least 100 | 294 | 301 | 307 | 283 | met (project row) |
-| junction_peak (mV) | at most 170 | 119 | 124 | 141 | 104 | met (project row) |
+| function_typ (mV) | at most 4 | 0.13 | | | | met |
+| function (mV) | at most 4 | 0.13 | 0.37 | 0.10 | 0.62 | met |
+| startup (mV) | at most 0.5 | 0.00001 | 0.0000002 | 0.00009 | 0.00002 | met |
+| hold_error (mV) | -1.5 to 1.5 | -0.007 | -0.163 | -0.027 | +0.291 | met |
+| hold_error of th_half.toml (mV) | -1.5 to 1.5 | -0.007 | -0.163 | -0.027 | +0.291 | met |
+| compensation (%) | at most 25 | 1.53 | | | | met |
+| compensation_stretch (%) | at most 10 | 1.53 | | | | met (stretch) |
+| mismatch, 30 samples, mean less and plus 3 sigma (mV) | -3 to 3 | -0.31 to +0.31 | | | | met |
+| sfdr (dB) | at least 60 | 98.0 | 84.0 | 83.0 | 92.3 | met |
+| sfdr_stretch (dB) | at least 66 | 98.0 | | | | met (stretch) |
+| settling (mV) | at most 1 | 0.000003 | 0.00005 | 0.000004 | 0.000002 | met |
+| stress_voltage (V) | at most 2.1 | 2.016 | 2.002 | 2.047 | 2.097 | met |
+| stress_junction (mV) | at most 0 | 0.00015 | 0.00030 | 0.00020 | 0.00012 | unmet, pending after three attempts |
+| power (mW) | at most 2.5 | 0.31 | | | | met |
+| model_sndr (dB) | at least 56 | 78.9 | 76.9 | 78.0 | 79.3 | met (model) |
+| model_agreement (dB) | -3 to 3 | +0.82 | -1.61 | -1.78 | +2.06 | met (model against extracted) |
+| area (um2) | reported | 7106.9 | | | | reported |
+| startup_tracks (mV) | at most 4 | 0.007 | 0.16 | 0.027 | 0.29 | met (project row) |
+| order_margin, 0.5 V differential (ps) | at least 20 | 92 | 133 | 95 | 77 | met (project row) |
+| order_margin_ends, 1.0 V differential (ps) | at least 20 | 90 | 131 | 93 | 75 | met (project row) |
+| dummy_done (ps) | at most 1000 | 449 | 641 | 725 | 337 | met (project row) |
+| track_window (ns) | at least 8 | 9.09 | 8.72 | 8.63 | 9.36 | met (project row) |
+| aux_headroom (mV) | at least 100 | 273 | 283 | 290 | 257 | met (project row) |
+| holdmode_feedthrough (%) | at most 0.08 | 0.0022 | 0.0125 | 0.0063 | 0.0024 | met (project row) |
+| junction_peak (mV) | at most 170 | 124 | 125 | 139 | 117 | met (project row) |
+| compensation_levels (%) | no bound | 0.27 | 24.9 | 2.8 | 107.1 | recorded (project row) |
 
-The comp bench of the same run gives the balance at each corner, as signed held errors at each differential level with the dummies enabled and disabled. The compensation row judges tt at 0.5 V only. The figure at ff_cold is large only because the error with the dummies disabled is small there.
+The comp bench of the same run gives the balance at each corner, as signed held errors at each differential level with the dummies enabled and disabled. The compensation row judges tt at 0.5 V only. The dummy's share is nearly the same at every corner while the main switch's error moves, so at ff_cold, where the error with the dummies disabled is smallest, the dummies over-compensate (design review, R22, open).
 
 | Corner | 0.25 V on / off (mV) | 0.5 V on / off (mV) | 1.0 V on / off (mV) | residual on the slope (%) |
 |---|---|---|---|---|
-| tt | -0.016 / -0.184 | -0.034 / -0.374 | -0.061 / -0.762 | 7.5 |
-| ss_hot | -0.094 / -0.253 | -0.185 / -0.504 | -0.346 / -0.998 | 33.6 |
-| ss_cold | -0.031 / -0.209 | -0.049 / -0.414 | -0.052 / -0.804 | 3.1 |
-| ff_cold | +0.129 / -0.050 | +0.256 / -0.111 | +0.481 / -0.273 | 154.8 |
+| tt | -0.003 / -0.229 | -0.007 / -0.464 | -0.002 / -0.943 | 0.3 |
+| ss_hot | -0.083 / -0.290 | -0.163 / -0.580 | -0.299 / -1.151 | 24.9 |
+| ss_cold | -0.019 / -0.252 | -0.027 / -0.499 | -0.002 / -0.977 | 2.8 |
+| ff_cold | +0.146 / -0.101 | +0.291 / -0.215 | +0.559 / -0.482 | 107.1 |
 
-The datasheet (doc/datasheet.md) carries the same figures with the model's kT/C estimate, and doc/long-records.md the static linearity and a 16384-point spectrum of the model (`make records`). The crossings of the specification's ranges are in doc/crossings.md, generated by `make crossings` (not part of CI), with th_half extracted. Everything not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
+The datasheet (doc/datasheet.md) carries the same figures with the model's kT/C estimate, and doc/long-records.md the static linearity and a 16384-point spectrum of the model (`make records`). The crossings of the specification's ranges are in doc/crossings.md, generated by `make crossings` (not part of CI) on commit 5d4ac45, whose circuit is that of the CI run above, with th_half extracted; its comp run at tt_hot stopped at its 30-minute time-out while CI shared the machine, and was run again alone by the same `signoff sim` command before the table was drawn. That run took the order margin from the hold bench at both levels, before the edges bench was split off. Everything not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 ![Sampling edge at tt](doc/plots/hold_edge.png)
 
-The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, written by doc/plots/hold_edge.gp through `make plots` from the hold bench at tt of the sign-off run on commit 184874f (extracted th_half).
+The plot shows the falling main gate, the rising dummy gate and the held differential error of the p half at the sampling edge, written by doc/plots/hold_edge.gp through `make plots` from the hold bench at tt of the sign-off run on commit ff69ae9 (extracted th_half).
 
 ## Ports
 
@@ -96,7 +99,7 @@ The reason for each size is written beside the device in its schematic. th_half 
 
 ![Layout of the pair](doc/plots/th_half_layout.png)
 
-The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 6901.3 um2.
+The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 7106.9 um2.
 
 ## Model
 
@@ -118,6 +121,6 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verila
 
 `.ci/run` installs the Debian packages that it needs, builds the netlists and the layout from source and runs the two parts of `make test`. It closes with a line `N passed, N failed` and the CI wall time.
 
-The configuration plants two faults; a third, for the model rows, is not planted yet (signoff/pending). tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more). `signoff run` applies each to a copy of the project and requires the compensation row to fail there.
+The configuration plants two faults; a third, for the model rows, is not planted yet (signoff/pending). tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more). `signoff run` applies each to a copy of the project and requires the compensation row to fail there: in the CI run on commit ff69ae9 it read 534.1 % and 42.9 % at tt against 25 % (1.53 % without a fault). The third fault, a slip in phase_gen or drivers that the model rows must catch, is not planted: no slip tried fails a model row at one corner and still gives the model bench a value at all four (signoff/pending, fault_track_window, and the design notes).
 
 One bench at one corner runs with `signoff sim signoff/muntrackhold.toml hold --corner tt`. The benches are plain ngspice decks in benches/, held to 2 ps steps where they measure a held value. Each writes a small table into its run folder, and a Tcl script in meas/ computes the figures from it. The test inputs written for those scripts are in tests/cases/.

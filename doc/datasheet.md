@@ -10,9 +10,10 @@ muntrackhold is a differential bootstrapped track-and-hold for the input of a 10
   inp --50 ohm--> in --MS--> outp: CH 1.2 pF, MD (source and drain on outp), comparator input
                    \--MSA--> aux: CA 0.22 pF, input of boot_aux
   inn: the mirror image, through drivers (n) and a second th_half
+  inn --MSR (off, gate on vss)--> outp, and inp --MSR--> outn: feed-through cancellation
 ```
 
-phase_gen turns the clock into non-overlapping track and hold phases. Each drivers block buffers them into ck_main and ck_dummy and holds the enable latch. th_half holds the main switch MS (20 um), the dummy MD (10 um), the auxiliary switch MSA (4 um), CH, CA and the two boosters. boot_main lifts g_main about 1.4 V above its input in the track phase (tt). When MS opens, boot_aux lifts g_dummy about 1.7 V above the held aux level, and MD takes back the channel charge that MS left on CH.
+phase_gen turns the clock into non-overlapping track and hold phases. Each drivers block buffers them into ck_main and ck_dummy and holds the enable latch. th_half holds the main switch MS (20 um), the dummy MD (13 um), the replica MSR (20 um, always off), the auxiliary switch MSA (4 um), CH, CA and the two boosters. boot_main lifts g_main about 1.4 V above its input in the track phase (tt). When MS opens, boot_aux lifts g_dummy about 1.7 V above the held aux level, and MD takes back the channel charge that MS left on CH. During the hold the off capacitance of MS and the wiring from in to out feed the input through to the held node; MSR, a replica of MS with its gate on vss, feeds the other input through to the same node, so that a differential input moves both held nodes alike and the held differential stays put while the comparator decides. th_half has a port inx for the other half's input, which th_top wires across.
 
 ## Ports
 
@@ -26,42 +27,47 @@ phase_gen turns the clock into non-overlapping track and hold phases. Each drive
 
 ## Use
 
-The clock runs at 49.9712 MHz with a 50 % duty cycle. Edges of 100 ps through 50 ohm are assumed in every figure below. The track window, from g_main at 90 % to the cut-off of MS, is at least 8.6 ns at every corner, and the held value has settled about 1.5 ns after the falling clock edge (the dummy gate is up within 0.72 ns of the main gate at every corner). The figures below take the held value as its average over the last nanosecond of the hold. Each input is driven from 50 ohm or less, and each output is loaded by the comparator input, about 2 fF. After power-up the held value is within 0.5 mV of its final value from the third hold.
+The clock runs at 49.9712 MHz with a 50 % duty cycle. Edges of 100 ps through 50 ohm are assumed in every figure below. The track window, from g_main at 90 % to the cut-off of MS, is at least 8.55 ns at every corner and level (8.56 ns at ss_cold at 1.0 V differential), and the held value has settled about 1.5 ns after the falling clock edge (the dummy gate is up within 0.79 ns of the main gate at every corner and level, 783 ps at ss_cold at 1.0 V). The figures below take the held value as its average over the last nanosecond of the hold. Each input is driven from 50 ohm or less, and each output is loaded by the comparator input, about 2 fF. After power-up the held value is within 0.5 mV of its final value from the third hold.
 
-en is latched inside drivers while phi_track is high, so a change of en never cuts into a hold that has started. With en low the dummies stay off and the held error is that of the main switch alone, about -0.37 mV at 0.5 V differential at tt.
+en is latched inside drivers while phi_track is high, so a change of en never cuts into a hold that has started. With en low the dummies stay off and the held error is that of the main switch alone, about -0.46 mV at 0.5 V differential at tt.
 
-The drawn core (th_half) measures 6901.3 um2, and the pair of mirrored halves about twice that. The area is reported, not binding.
+The drawn core (th_half) measures 7106.9 um2 (146.64 by 48.47 um), and the pair of mirrored halves about twice that. The area is reported, not binding.
 
 ## Figures
 
 Each row below gives the figure at every corner, its source (the extracted layout of th_half with phase_gen and drivers in schematic, or the model) and the run that made it. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
 
-All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-25 at commit 184874f (wall time 2355 s) (`signoff run signoff/muntrackhold.toml` and `signoff run signoff/th_half.toml`). "Extracted" means th_half as its extracted layout (capacitance only) with phase_gen and drivers as schematics with wire estimates; "model" means the real-number model with parameters characterised on that circuit at the same corner.
+All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit ff69ae9 (wall time 8635 s) (`signoff run signoff/muntrackhold.toml` and `signoff run signoff/th_half.toml`). "Extracted" means th_half as its extracted layout (capacitance only) with phase_gen and drivers as schematics with wire estimates; "model" means the real-number model with parameters characterised on that circuit at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| function, largest held error over 9 levels (mV) | at most 4 | 0.19 | 0.43 | 0.14 | 0.57 | extracted | met |
-| startup, third hold less tenth (mV) | at most 0.5 | 0.00001 | 0.000005 | 0.00009 | 0.00001 | extracted | met |
-| hold_error at 0.5 V differential (mV) | -1.5 to 1.5 | -0.034 | -0.185 | -0.049 | +0.256 | extracted | met |
-| compensation, residual at 0.5 V (%) | at most 25 | 9.1 | | | | extracted | met (stretch 10 % met) |
-| mismatch, 30 samples, mean less and plus 3 sigma (mV) | -3 to 3 | -0.28 to +0.22 | | | | extracted | met |
-| sfdr, 64-point record at 24.2048 MHz (dB) | at least 60 | 97.3 | 84.8 | 83.5 | 91.5 | extracted | met (stretch 66 dB met) |
-| settling after a 2 V step (mV) | at most 1 | 0.000002 | 0.00004 | 0.000003 | 0.000002 | extracted | met |
-| stress_voltage (V) | at most 2.1 | 2.02 | 2.00 | 2.04 | 2.08 | extracted | met |
-| stress_junction at the end of each phase (mV) | at most 0 | 0.010 | 0.0038 | 0.0085 | 0.025 | extracted | unmet, numerical (design notes) |
-| power at 49.9712 MHz (mW) | at most 2.5 | 0.30 | | | | extracted | met |
-| model_sndr, 4096 points at 23.3142 MHz (dB) | at least 56 | 79.4 | 77.5 | 78.8 | 79.9 | model | met |
-| model_agreement, model less transistor SFDR (dB) | -3 to 3 | +1.86 | -1.23 | -1.15 | +1.56 | model and extracted | met |
-| kT/C noise of one half, rms (uV) | estimate | 53.6 | 58.5 | 44.6 | 49.6 | .noise, extracted | reported |
-| area of th_half (um2) | reported | 6901.3 | | | | layout | not binding |
+| function, largest held error over 9 levels (mV) | at most 4 | 0.13 | 0.37 | 0.10 | 0.62 | extracted | met |
+| startup, third hold less tenth (mV) | at most 0.5 | 0.00001 | 0.0000002 | 0.00009 | 0.00002 | extracted | met |
+| hold_error at 0.5 V differential (mV) | -1.5 to 1.5 | -0.007 | -0.163 | -0.027 | +0.291 | extracted | met |
+| compensation, residual at 0.5 V (%) | at most 25 | 1.53 | | | | extracted | met (stretch 10 % met) |
+| mismatch, 30 samples, mean less and plus 3 sigma (mV) | -3 to 3 | -0.31 to +0.31 | | | | extracted | met |
+| sfdr, 64-point record at 24.2048 MHz (dB) | at least 60 | 98.0 | 84.0 | 83.0 | 92.3 | extracted | met (stretch 66 dB met) |
+| settling after a 2 V step (mV) | at most 1 | 0.000003 | 0.00005 | 0.000004 | 0.000002 | extracted | met |
+| stress_voltage (V) | at most 2.1 | 2.016 | 2.002 | 2.047 | 2.097 | extracted | met |
+| stress_junction at the end of each phase (mV) | at most 0 | 0.00015 | 0.00030 | 0.00020 | 0.00012 | extracted | unmet (design review, R20) |
+| power at 49.9712 MHz (mW) | at most 2.5 | 0.31 | | | | extracted | met |
+| model_sndr, 4096 points at 23.3142 MHz (dB) | at least 56 | 78.9 | 76.9 | 78.0 | 79.3 | model | met |
+| model_agreement, model less transistor SFDR (dB) | -3 to 3 | +0.82 | -1.61 | -1.78 | +2.06 | model and extracted | met |
+| kT/C noise of one half, rms, used by the model (uV) | estimate | 57.0 | 62.1 | 47.5 | 53.2 | kT/C on the held node, extracted | reported |
+| kT/C noise from .noise of the track-phase network (uV) | estimate | 53.1 | 58.0 | 44.2 | 49.1 | .noise, extracted | reported |
+| area of th_half (um2) | reported | 7106.9 | | | | layout | not binding |
 
-Project rows of the same run: order margin 91, 132, 94 and 75 ps; track window 9.10, 8.73, 8.64 and 9.36 ns; aux node at the end of a hold at 0.4 V a side 294, 301, 307 and 283 mV; largest transient forward bias 119, 124, 141 and 104 mV (tt, ss_hot, ss_cold, ff_cold). th_half.toml signs off the drawn core alone (DRC, LVS, extraction and the hold error at every corner): SIGNOFF PASS.
+Project rows of the same run: order margin 92, 133, 95 and 77 ps at 0.5 V differential and 90, 131, 93 and 75 ps at 1.0 V; dummy done 449, 641, 725 and 337 ps; track window 9.09, 8.72, 8.63 and 9.36 ns; aux node at the end of a hold at 0.4 V a side 273, 283, 290 and 257 mV; largest transient forward bias 124, 125, 139 and 117 mV; hold-mode feed-through 0.0022, 0.0125, 0.0063 and 0.0024 % of the input's change over a hold (at most 0.08 %), that is at most 0.029 mV of drift of the held differential within a hold at the full-scale tone near Nyquist (tt, ss_hot, ss_cold, ff_cold). th_half.toml signs off the drawn core alone (DRC, LVS, extraction and the hold error at every corner): SIGNOFF PASS.
 
-One row is not met. stress_junction reads microvolts of numerical ringing of the trapezoidal rule on nodes held at a rail; no node sits beyond a rail by a physical current. It is listed with three recorded attempts in the design notes. The model's SFDR on the 64-point record reads 99.2, 83.5, 82.3 and 93.1 dB against the transistors' 97.3, 84.8, 83.5 and 91.5 dB.
+The kT/C noise used is the larger of the .noise estimate and the square root of kT over the capacitance on the held node; the estimate reads below that floor at every corner, so the floor is used. ngspice has no periodic noise analysis, so both are estimates.
+
+One row is not met. stress_junction reads 0.12 to 0.30 uV beyond a rail at the ends of the phases, smooth tails on nodes held at that rail through a conducting device (the drain of M26 of drivers, on track_n), not numerical ringing; it is listed with three recorded attempts in the design notes. The model's SFDR on the 64-point record reads 98.9, 82.3, 81.2 and 94.4 dB against the transistors' 98.0, 84.0, 83.0 and 92.3 dB.
+
+The compensation holds at tt, where it was balanced. The dummy's share of the held error is nearly the same at every corner while the main switch's error moves, so the residual on the slope over 0.25 to 1.0 V reads 0.3, 24.9, 2.8 and 107.1 % (at ff_cold the dummies over-compensate, +0.291 mV against -0.215 mV with them disabled); the held error stays within 0.6 mV at every corner and level.
 
 ## Model
 
-The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, with the gate drive of the main switch set when the track phase starts (from the input then and the value held before) and following the input within the phase, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input and of the drive, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. The README describes the equations and the parameter file.
+The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, with the gate drive of the main switch set when the track phase starts (from the input then and the value held before) and following the input within the phase, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input and of the drive, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. model/README.md describes the equations and the parameter file.
 
 ## Curves
 
@@ -73,4 +79,4 @@ The real-number model (model/th_model.sv, Verilator) tracks through the signal-d
 
 ![Layout of the pair](plots/th_half_layout.png)
 
-The spectrum is the model's 4096-point record at tt with noise on, from the CI run on commit 184874f. The static held error is that of the model at the centre of each of the 1024 codes (`make records`, doc/long-records.md). The sampling edge is the hold bench at tt on the extracted core. `make plots` draws all four.
+The spectrum is the model's 4096-point record at tt with noise on, from the CI run on commit ff69ae9. The static held error is that of the model at the centre of each of the 1024 codes (`make records`, doc/long-records.md). The sampling edge is the hold bench at tt on the extracted core. `make plots` draws all four.

@@ -578,6 +578,23 @@ The stress bench integrated with 10 ps steps and no maximum step. With a 2 ps ma
 
 M39 is kept. Halving the step moves the figure by 0.9 mV. The third attempt shows what the next loads would buy: 7 mV, after which the nodes inside th_half set the figure. At ff_cold every logic node that a fast edge drives overshoots the rails, from 40 to 117 mV above vdd (dummy_0, main_0, the discharge node and clkbd of boot_main, clkb of boot_aux, ck_main, phi_hold, phi_track) and up to 105 mV below ground, so the 2.0 V that the design aims at (the 1.98 V supply plus 20 mV) needs slower edges throughout, not one more load. stress_voltage is met at every corner on the converged bench; the 2.0 V aim stays open in signoff/pending.
 
+## Stress on the schematic of th_half
+
+With the hold and stress decks probing nets that both views have, both run on the schematic again (`signoff sim signoff/muntrackhold.toml stress --corner tt --samples 0 --schematic` on a copy of the working tree at commit ff69ae9). Without the wiring of the drawn core the stress bench reads 2.2004 V at tt, on MCAS of boot_aux from drain to source at 60.72 ns, and a transient forward bias of 190.5 mV on the source of MLIFT of boot_main at 50.61 ns, against 2.02 V and 119 mV for the extracted core. The boost nodes of both cells lean on the capacitance of their wiring, so a schematic without it misses stress_voltage and junction_peak at tt; every row judges the extracted core. The hold bench on the schematic reads a held error of +0.521 mV at tt (order margin 87.2 ps). Like the loss of linearity of the schematic at ss_hot (design review, R23), this is a margin against the layout that is not taken apart here.
+
 ## kT/C estimate below kT/C
 
 The .noise estimate of the track-phase network read 53.6 uV at tt against 57.2 uV for kT/C on c_out: the test switch's channel at zero drain-source voltage and the finite band give less than any network of a resistor and c_out must. sigma_n is now the larger of the two, and the model bench prints both (ktc_estimate_uv, ktc_floor_uv) beside the one used (ktc_rms_uv).
+
+## Simulation time of CI
+
+The CI run of `.ci/run` on a clean clone at commit ff69ae9 took 8635 s of wall time and 50,335 CPU-s (user and system time of all its processes, from `time`), on 8 cores of a 2.0 GHz Xeon. For its first 100 minutes `make crossings` ran five lanes beside it on the same machine (load 12 to 16), so both figures are above what CI alone would take there; the 30 minutes that CI should stay within are not met on this machine. The sum of run times in each bench's folders (wall time under that load, not CPU time) shows where it goes: sfdr 18,700 s over its four corners (the longest 4,800 s), model 11,500 s (the longest 3,150 s), hold 8,600 s over 34 runs (the four corners and the 30 mismatch samples), stress 3,700 s, startup 3,600 s, func 3,500 s, power 1,100 s, comp 1,000 s at tt (and its other corners and the two faults beside it), settle 900 s, edges 350 s, with DRC, LVS, extraction and the tests a few minutes. One 68-period record at 2 ps steps takes about 33 minutes of one core here at tt with a few other runs beside it, and about 48 CPU-minutes under full load.
+
+What was cut, with no bench weakened:
+
+- The model bench runs its copy of the sfdr record beside the characterisation (two processes, one thread each) instead of after it: at tt on a copy it ended in 35 minutes, where the bench in turn did not end within its 45-minute time-out.
+- The hold bench held a second run at 1.0 V differential that only the order margin read, and the 30 mismatch samples and th_half.toml ran it too. It is now the edges bench, run once per corner, with its own row order_margin_ends: 34 runs of 5 periods fewer.
+- The two sign-off configurations run side by side: th_half.toml (DRC, LVS, extraction, the hold bench at four corners) ends within the first ten minutes of the other.
+- sfdr and model have 90-minute time-outs, since one record alone takes about 33 minutes of one core here.
+
+What more would cut it: the two 68-period records (sfdr and the model bench's copy, which benches may not share) started first, since sign-off starts them after the rows before them and they then set the end (sfdr began about 29 minutes and the model bench about 51 minutes into the run); each record split into pieces of a few periods with their own warm-up, run side by side (the startup row shows the held value settled to 10 nV within three holds), which cuts wall time but not CPU time; and a faster machine. Under full load the comp bench at the crossing tt_hot stopped at its 30-minute time-out during this run and was run again alone (445 s); a time-out of its own for comp would keep a loaded machine from stopping it.
