@@ -111,7 +111,7 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verila
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, draws th_half, runs every bench except the model bench at tt side by side with `signoff sim` (logs in build/benches) and ends with the table of their figures |
+| `make` | netlists every schematic, draws th_half, runs every bench except the model bench at tt side by side with `signoff sim` (logs in build/benches) and ends with the table of their figures and rows; it exits non-zero while a bench misses a row (today stress, on stress_junction). On a fresh clone at commit ff69ae9 it took 46 minutes on 8 cores of a 2.0 GHz Xeon, the sfdr bench setting the end |
 | `make layout` | draws th_half and the mirrored pair into build/layout with Magic |
 | `make model` | builds the real-number model into build/model/th_model with Verilator |
 | `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`), muntrackhold.toml and th_half.toml |
