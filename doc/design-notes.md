@@ -498,7 +498,7 @@ Three attempts on the slip of the next entry at tt set the rest of this placemen
 
 The third is the characterisation as it stands. A screen of a second slip (the source of M7 of the main chain of drivers on ck_main, ss_hot) then showed held values that have settled wandering by 30 to 380 uV from one period to the next as the other half steps, with ratios of -0.74 and -0.5, which are no memory. A half whose held values move by less than 0.5 mV in both periods is now taken as settled, and its on-resistance is the channel resistance of MS at its drive, 1/gds of a device run beside the threshold devices of the noise deck. The negative on-resistance that a level could still reach is refused with its figures.
 
-## Open: second planted circuit fault
+## Second planted circuit fault: slips that stop the bench
 
 With the characterisation of the entry above, the source of M6 of the track chain of phase_gen on track_2 (the label of M6's source changed from vdd to track_2) was planted in a scratch copy as a [[fault]] entry failing spec:model_sndr, and `signoff run signoff/muntrackhold.toml --only faults` was run there. The model bench of the patched copy read, with the characterisation as it stands:
 
@@ -519,7 +519,7 @@ Other slips screened with the window run of the characterisation (four periods a
 | gates of M1 and M3 of phase_gen (the hold_n input of the track NAND) on phi_hold, window run | g_main peaks at 1.65 V, 0.19 ns above the input plus 0.5 V | 1.49 V, 0.20 ns | not run | g_main rises 0.38 ns after the clock, with no place for a level step |
 | the same gates on hold_1, window run | 1.61 V, 0.14 ns | 1.34 V, 0.08 ns | not run | no place for a level step |
 
-A track window short enough to move the model's SNDR is a pulse of a few gate delays. Such a pulse is either too short for boot_main to reach its boost or, at ss_hot, a runt that never clocks drivers, and no slip tried gives a short but working window at every corner. The second planted circuit fault therefore stays open in signoff/pending. The patch is not in the project, and the slip is given above by its label.
+A track window short enough to move the model's SNDR is a pulse of a few gate delays. Such a pulse is either too short for boot_main to reach its boost or, at ss_hot, a runt that never clocks drivers, and no slip tried gives a short but working window at every corner. The second planted circuit fault therefore stayed open at this point. The patch is not in the project, and the slip is given above by its label.
 
 ### Screen of single-terminal slips
 
@@ -542,7 +542,27 @@ The three, with the window deck at ss_cold and ff_cold as well and the model ben
 
 The two slips at the foot of a NAND turn it into a relaxation: the NAND output falls, the chain output rises and pulls the NAND's foot up with it, and the phase ends when the foot has risen far enough. Its length therefore spreads 26 times over the corners (0.16 to 4.22 ns), far more than a gate delay does. Where it is long enough for boot_main to boost, the model takes the short window and fails model_sndr at tt and ss_hot, and model_agreement at all three corners, most at ss_cold, where the transistors lose far more than the model (17.5 dB against 59.7 dB; that difference was not taken apart); at ff_cold the pulse is too short for boot_main to boost at all, g_main stops near 1.75 V whatever the input, and the half never samples the top of the range. A characterisation cannot give the parameters of a switch that never closes, so the bench stops at ff_cold and the row has no value there.
 
-What the screen shows: a track window cut short by a gate delay or a chain of them (the track phase less a delay) disappears at the slow corner first, and one made by a pulse disappears at the fast corner first. A window short enough to fail a model row at one corner has, in each slip screened, no window or no conduction at another, because a delay spreads over the corners by more than the room between a window that moves the model and one that still samples. The second planted circuit fault therefore stays open in signoff/pending. This screen is the fourth recorded attempt, after the M6 slip, the M7 slip and the two NAND gate slips above.
+What the screen shows: a track window cut short by a gate delay or a chain of them (the track phase less a delay) disappears at the slow corner first, and one made by a pulse disappears at the fast corner first. A window short enough to fail a model row at one corner has, in each slip screened, no window or no conduction at another, because a delay spreads over the corners by more than the room between a window that moves the model and one that still samples. The second planted circuit fault therefore stayed open after this screen, the fourth recorded attempt, after the M6 slip, the M7 slip and the two NAND gate slips above.
+
+## Second planted circuit fault: a length typed 15 um
+
+The screen above moved terminals to other nets. A slip of another kind, a length typed 15 um instead of 0.15 um (the decimal point lost), turns one stage into a slow ramp of a few nanoseconds, a delay that is long but graded, on the one edge of the device. Such a slip was tried on each device that drives the start of the track phase (M3, M4, M6, M9 and M10 of phase_gen, M3, M4, M5 and M8 of the main chain of drivers), with 1.5 um and 15 um, in the window run of the characterisation with the inputs at the ends of the range (1.4 V on inp and 0.4 V on inn, so that the p half shows the shortest window), ngspice outside sign-off with 10 ps steps, on the cells netlist that signoff wrote for the model bench in the CI run on commit ff69ae9 (extracted th_half) with the one device line changed. Window from g_main through the input plus 0.5 V to the cut-off, p half at 1.4 V, in ns:
+
+| Slip | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| none | 9.21 | 8.86 | 8.78 | 9.49 |
+| any of the nine at 1.5 um | 8.60 to 9.15 | 7.99 to 8.76 | 7.75 to 8.69 | 9.11 to 9.45 |
+| M3 of phase_gen at 15 um | 4.95 | 2.67 | 3.60 | 6.54 |
+| M4 of phase_gen at 15 um | 7.03 | 4.66 | 6.50 | 8.36 |
+| M6 of phase_gen at 15 um | 3.88 | 1.26 | no window | 6.11 |
+| M9 of phase_gen at 15 um | 6.09 | 4.21 | 4.78 | 7.31 |
+| M10 of phase_gen at 15 um | 4.34 | 1.55 | 1.12 | 6.48 |
+| M3 of drivers at 15 um | 7.52 | 6.25 | 6.50 | 8.41 |
+| M4 of drivers at 15 um | 9.20 | 8.86 | 8.75 | 9.48 |
+| M5 of drivers at 15 um | 0.91 | 0.37 (g_main 1.13 V above the input) | 0.21 (0.87 V above) | 4.29 |
+| M8 of drivers at 15 um | 5.89 | 4.00 | 4.66 | 7.21 |
+
+With M10 at 15 um the window stays at every corner and is shortest at ss_cold, and g_main reaches its usual boost at all four. Its 15 um gate couples the edges of track_2 onto phi_track, which swings from -0.55 V to 2.17 V at tt, and the sampling edge comes 1.5 ns later than designed at tt, since the long device's gate charge slows the fall of phi_track too. The model bench on patched copies of the working tree (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0`, extracted th_half) placed its level steps in the hold at all four corners and read t_track 4.89, 2.29, 1.94 and 6.78 ns and an on-resistance over 0.4 to 1.4 V of 44 to 60, 76 to 292, 50 to 359 and 25 to 33 ohm at tt, ss_hot, ss_cold and ff_cold. The model's SNDR, from its 4096-point record by the bench's own measurement, is 78.28, 56.54, 44.15 and 78.80 dB there: at ss_cold the track window no longer settles the upper levels (the time constant on 359 ohm and 1.42 pF is 0.58 ns, a third of the window), so the held error grows with the level, and model_sndr fails by 12 dB. The slip is the [[fault]] phi_track_pullup_long (tests/faults/phi_track_pullup_long.patch), failing spec:model_sndr. It is the fifth recorded attempt, and the first that gives the model bench a value at every corner.
 
 ## Hold-mode feed-through, cancelled by a replica of MS
 
