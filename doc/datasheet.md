@@ -67,7 +67,7 @@ The compensation holds at tt, where it was balanced. The dummy's share of the he
 
 ## Model
 
-The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, with the gate drive of the main switch set when the track phase starts (from the input then and the value held before) and following the input within the phase, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input and of the drive, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. model/README.md describes the equations and the parameter file.
+The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, with the gate drive of the main switch set when the track phase starts (from the input then and the value held before) and following the input within the phase, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input and of the drive, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. model/README.md describes the equations and the parameter file. The model follows the product, whose track window settles every level. Where a window is so short that the held value does not settle (a slip that the model bench must catch, for example), the model keeps one window and overstates the distortion: under the planted fault phi_track_pullup_long its SFDR reads 7.3 to 16.0 dB below the transistors' at three corners (single-corner runs of the model bench on patched copies of the working tree at commit cd621dd, schematic phase_gen and drivers, extracted th_half).
 
 ## Curves
 

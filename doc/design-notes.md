@@ -564,6 +564,17 @@ The screen above moved terminals to other nets. A slip of another kind, a length
 
 With M10 at 15 um the window stays at every corner and is shortest at ss_cold, and g_main reaches its usual boost at all four. Its 15 um gate couples the edges of track_2 onto phi_track, which swings from -0.55 V to 2.17 V at tt, and the sampling edge comes 1.5 ns later than designed at tt, since the long device's gate charge slows the fall of phi_track too. The model bench on patched copies of the working tree (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0`, extracted th_half) placed its level steps in the hold at all four corners and read t_track 4.89, 2.29, 1.94 and 6.78 ns and an on-resistance over 0.4 to 1.4 V of 44 to 60, 76 to 292, 50 to 359 and 25 to 33 ohm at tt, ss_hot, ss_cold and ff_cold. The model's SNDR, from its 4096-point record by the bench's own measurement, is 78.28, 56.54, 44.15 and 78.80 dB there: at ss_cold the track window no longer settles the upper levels (the time constant on 359 ohm and 1.42 pF is 0.58 ns, a third of the window), so the held error grows with the level, and model_sndr fails by 12 dB. The slip is the [[fault]] phi_track_pullup_long (tests/faults/phi_track_pullup_long.patch), failing spec:model_sndr. It is the fifth recorded attempt, and the first that gives the model bench a value at every corner.
 
+The same runs simulated the 64-point record on the transistors beside the characterisation, as the bench does:
+
+| Corner | Model SNDR (dB) | Model SFDR (dB) | Transistor SFDR (dB) | model_agreement (dB) |
+|---|---|---|---|---|
+| tt | 78.28 | 86.96 | 94.29 | -7.33 |
+| ss_hot | 56.54 | 56.94 | 72.95 | -16.01 |
+| ss_cold | 44.15 | 44.67 | 58.35 | -13.68 |
+| ff_cold | 78.80 | 87.25 | 88.95 | -1.70 |
+
+The slip is a real defect: at ss_cold the transistors' SFDR falls to 58.35 dB, below the 60 dB of the sfdr row. The model, however, overstates it. On the 64-point record at ss_cold the error left after a fitted sine is about 7 mV at its peak in the model against 1.5 mV on the transistors, with the same fundamental (0.982 V against 0.985 V). The levels of the characterisation step by 0.25 V a side from one level to the next, so the memory that gives the on-resistance of each level is that of a small step, and the model has one window, the longest over the levels, with the on-resistance of each level carrying the rest. Near Nyquist the held value jumps by up to 1 V a side between samples; on the transistors the channel then forms between the input and a held value far below it, with the gate well above the lower terminal, earlier and with more overdrive than in a small step, which the one-window model does not have. This cause is probable, not shown. One variant was tried and rejected: the model with the on-resistance taken at the input level instead of at out (a copy of model/th_model.sv built outside the project, on the four parameter files of these runs) read 86.92, 56.20, 42.98 and 87.24 dB, no nearer the transistors. The product is characterised with its levels stepping within the track phase at every corner, and its model_agreement stays within 3 dB there; a model for circuits whose window is this short would need the window to follow the level, and is not built.
+
 ## Hold-mode feed-through, cancelled by a replica of MS
 
 While the comparator decides, the held differential moved with the input: 0.38 to 0.48 % of the input's change over a hold in the 64-point records of a CI run (design review, section "Review of the drawn core and the model", R19). The path was 5.51 fF from in to out in the extracted th_half (the interleaved source and drain stripes of MS, their stubs and the tracks), against 1.27 pF on out.

@@ -4,7 +4,7 @@ model/th_model.sv models the pair in real-number SystemVerilog, and `make model`
 
 The model bench (model/bench.tcl, the command of the bench named model) runs at each corner on the circuit that signoff hands it. model/characterise.tcl first simulates the blocks there: four periods at the common mode, which give the track window of each half, then a staircase of five differential levels with the dummies enabled and disabled, which gives the held error of each half, a_m, k a_aux, the cut-off, the track window, the order margin, the settling time constant and the drive under which it settles at each level, and k_track from the drive across each level step; in the run with the dummies disabled the input changes in the hold instead, and the drive of the first track phase at each level gives k_prev, a device run for the threshold of MS, and .noise of the track-phase network for the kT/C estimate, which is never taken below kT/C on c_out. It fits the charge coefficients by least squares, keeps what the fits leave at each level, takes each half's on-resistance to the drive a_m vdd in proportion to the overdrive, and writes the parameter file. The bench then builds the model with Verilator in its run folder, runs the 64-point record without noise and the 4096-point record with noise, and simulates the 64-point record of the sfdr bench on the transistors for model_agreement.
 
-The level steps come 4 ns after the clock rises, within the track phase, where the window holds them: g_main has stood at 90 % of its peak for 1 ns by then, and the phase runs on for another 3.1 ns. The circuit as designed does so at every corner. A circuit whose window is shorter (a slip in phase_gen or drivers, say) has its levels step in the hold instead, before g_main rises, and is read from what its held values do. Out then does not settle within one window, so the held values of a half at a level approach their limit by a share m of the distance each period. m and the limit come from the last three holds at the level. The error is the share of the limit that one period adds, and the time constant is t_track / ln(1/m), which the on-resistance then carries. t_track is the longest time over the levels that g_main stands above the input plus vth_cut, because the window moves with the level and the model has one. A half whose held values move by less than 0.5 mV from one period to the next has settled. It takes the channel resistance of MS at its drive from a device run, since it has no memory to read. k_track is not read in this placement, and is written as 0. The notes printed by the bench say which placement was taken.
+The level steps come 4 ns after the clock rises, within the track phase, where the window holds them: g_main has stood at 90 % of its peak for 1 ns by then, and the phase runs on for another 3.1 ns. The circuit as designed does so at every corner. A circuit whose window is shorter (a slip in phase_gen or drivers, say) has its levels step in the hold instead, before g_main rises, and is read from what its held values do. Out then does not settle within one window, so the held values of a half at a level approach their limit by a share m of the distance each period. m and the limit come from the last three holds at the level. The error is the share of the limit that one period adds, and the time constant is t_track / ln(1/m), which the on-resistance then carries. t_track is the longest time over the levels that g_main stands above the input plus vth_cut, because the window moves with the level and the model has one. A half whose held values move by less than 0.5 mV from one period to the next has settled. It takes the channel resistance of MS at its drive from a device run, since it has no memory to read. k_track is not read in this placement, and is written as 0. The notes printed by the bench say which placement was taken. In that placement the model is pessimistic for large steps between samples: under the planted fault phi_track_pullup_long its SFDR on the 64-point record reads 7.3 to 16.0 dB below the transistors' at tt, ss_hot and ss_cold (design notes, second planted circuit fault), since its one window and the on-resistance of each level come from small level steps.
 
 A parameter that is given at five levels is taken as the quartic through them, held at its end value outside the range. The dummy's charge is measured at the order margin of the circuit, so the model does not apply the margin again (an earlier rule that scaled the charge by the margin counted it twice; see the design notes). The noise comes from a splitmix64 generator of each half through the Box-Muller transform, so a seed always gives the same record.
 
