@@ -573,7 +573,7 @@ The same runs simulated the 64-point record on the transistors beside the charac
 | ss_cold | 44.15 | 44.67 | 58.35 | -13.68 |
 | ff_cold | 78.80 | 87.25 | 88.95 | -1.70 |
 
-The slip is a real defect: at ss_cold the transistors' SFDR falls to 58.35 dB, below the 60 dB of the sfdr row. The model, however, overstates it. On the 64-point record at ss_cold the error left after a fitted sine is about 7 mV at its peak in the model against 1.5 mV on the transistors, with the same fundamental (0.982 V against 0.985 V). The levels of the characterisation step by 0.25 V a side from one level to the next, so the memory that gives the on-resistance of each level is that of a small step, and the model has one window, the longest over the levels, with the on-resistance of each level carrying the rest. Near Nyquist the held value jumps by up to 1 V a side between samples; on the transistors the channel then forms between the input and a held value far below it, with the gate well above the lower terminal, earlier and with more overdrive than in a small step, which the one-window model does not have. This cause is probable, not shown. One variant was tried and rejected: the model with the on-resistance taken at the input level instead of at out (a copy of model/th_model.sv built outside the project, on the four parameter files of these runs) read 86.92, 56.20, 42.98 and 87.24 dB, no nearer the transistors. The product is characterised with its levels stepping within the track phase at every corner, and its model_agreement stays within 3 dB there; a model for circuits whose window is this short would need the window to follow the level, and is not built.
+The slip is a real defect: at ss_cold the transistors' SFDR falls to 58.35 dB, below the 60 dB of the sfdr row. The model, however, overstates it. On the 64-point record at ss_cold the error left after a fitted sine is about 7 mV at its peak in the model against 1.5 mV on the transistors, with the same fundamental (0.982 V against 0.985 V). The levels of the characterisation step by 0.25 V a side from one level to the next, so the memory that gives the on-resistance of each level is that of a small step, and the model has one window, the longest over the levels, with the on-resistance of each level carrying the rest. Near Nyquist the held value jumps by up to 1 V a side between samples; on the transistors the channel then forms between the input and a held value far below it, with the gate well above the lower terminal, earlier and with more overdrive than in a small step, which the one-window model does not have. This cause is probable, not shown. Two variants of the model's track equation were tried on copies of model/th_model.sv built outside the project, on the four parameter files of these runs, and rejected: the on-resistance taken at the input level instead of at out read a model SFDR of 86.92, 56.20, 42.98 and 87.24 dB, and the overdrive raised by the input's height above out (the gate over the lower terminal) 86.41, 57.47, 45.57 and 87.30 dB, no nearer the transistors; the second also took the product's model SFDR from 98.87 to 89.38 dB at tt and from 81.18 to 77.40 dB at ss_cold on the parameter files of the CI run on commit ff69ae9, away from its transistors. What is left is the window itself, which on the transistors opens earlier for a held value far below the input (g_main passes the held value plus the threshold first), and which the model, with one window, cannot follow. The product is characterised with its levels stepping within the track phase at every corner, and its model_agreement stays within 3 dB there; a model for circuits whose window is this short would need the window to follow the level, and is not built.
 
 ## Hold-mode feed-through, cancelled by a replica of MS
 
