@@ -46,7 +46,7 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - A circuit fault planted in boot_aux cannot reach the rows once th_half is drawn.
      - serious
      - Circuit faults go in drivers or phase_gen. The layout fault goes in the script of th_half.
-     - The fault dummy_chain_on_track (a patch to drivers) fails compensation at tt, 189 % in a trial run on a patched copy. The layout fault g_dummy_long_way fails compensation too, and both are [[fault]] entries that CI runs. The circuit fault that moves the model, phi_track_pullup_long (M10 of phase_gen typed 15 um long), fails model_sndr at ss_cold (44.15 dB in a single-corner run of the model bench on a patched copy) and is a [[fault]] entry that CI runs; the slips tried before it are in the design notes.
+     - The fault dummy_chain_on_track (a patch to drivers) fails compensation at tt, 189 % in a trial run on a patched copy. The layout fault g_dummy_long_way fails compensation too, and both are [[fault]] entries that CI runs. The circuit fault that moves the model, phi_track_pullup_long (M10 of phase_gen typed 15 um long), fails model_sndr at ss_cold (44.15 dB in a single-corner run of the model bench on a patched copy), but its [[fault]] run stopped at the 60-minute fault time-out in CI, so it is not in the configuration and is listed in signoff/pending; the slips tried before it are in the design notes.
    * - R8
      - The en-low run of comp was not pinned down.
      - minor

@@ -121,6 +121,6 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verila
 
 `.ci/run` installs the Debian packages that it needs, builds the netlists and the layout from source and runs the two parts of `make test`. It closes with a line `N passed, N failed` and the CI wall time.
 
-The configuration plants three faults, each a patch that `signoff run` applies to a copy of the project. tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more); the compensation row must fail under each, and in the CI run on commit ff69ae9 it read 534.1 % and 42.9 % at tt against 25 % (1.53 % without a fault). tests/faults/phi_track_pullup_long.patch types the length of M10 of phase_gen, the pull-up of phi_track, as 15 um instead of 0.15 um, so the track window starts late and is cut short; the model bench takes the short window from its block runs, and model_sndr must fail. On patched copies (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0`, extracted th_half) the model read 78.28, 56.54, 44.15 and 78.80 dB at tt, ss_hot, ss_cold and ff_cold, against 56 dB (design notes, second planted circuit fault).
+The configuration plants two faults, each a patch that `signoff run` applies to a copy of the project: tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more). The compensation row must fail under each; in the CI runs on commits ff69ae9 and f8f8504 it read 534.1 % and 42.9 % at tt against 25 % (1.53 % without a fault). A third, for the model rows, is written but not in the configuration (signoff/pending, fault_track_window): tests/faults/phi_track_pullup_long.patch types the length of M10 of phase_gen, the pull-up of phi_track, as 15 um instead of 0.15 um, so the track window starts late and is cut short. On patched copies (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0`, extracted th_half) the model bench read model_sndr 78.28, 56.54, 44.15 and 78.80 dB at tt, ss_hot, ss_cold and ff_cold, against 56 dB, but as a [[fault]] entry its run stopped at signoff's 60-minute fault time-out in the CI run on commit f8f8504, since the model bench's transistor record takes about 40 minutes a corner there (design notes, second planted circuit fault).
 
 One bench at one corner runs with `signoff sim signoff/muntrackhold.toml hold --corner tt`. The benches are plain ngspice decks in benches/, held to 2 ps steps where they measure a held value. Each writes a small table into its run folder, and a Tcl script in meas/ computes the figures from it. The test inputs written for those scripts are in tests/cases/.

@@ -562,7 +562,7 @@ The screen above moved terminals to other nets. A slip of another kind, a length
 | M5 of drivers at 15 um | 0.91 | 0.37 (g_main 1.13 V above the input) | 0.21 (0.87 V above) | 4.29 |
 | M8 of drivers at 15 um | 5.89 | 4.00 | 4.66 | 7.21 |
 
-With M10 at 15 um the window stays at every corner and is shortest at ss_cold, and g_main reaches its usual boost at all four. Its 15 um gate couples the edges of track_2 onto phi_track, which swings from -0.55 V to 2.17 V at tt, and the sampling edge comes 1.5 ns later than designed at tt, since the long device's gate charge slows the fall of phi_track too. The model bench on patched copies of the working tree (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0`, extracted th_half) placed its level steps in the hold at all four corners and read t_track 4.89, 2.29, 1.94 and 6.78 ns and an on-resistance over 0.4 to 1.4 V of 44 to 60, 76 to 292, 50 to 359 and 25 to 33 ohm at tt, ss_hot, ss_cold and ff_cold. The model's SNDR, from its 4096-point record by the bench's own measurement, is 78.28, 56.54, 44.15 and 78.80 dB there: at ss_cold the track window no longer settles the upper levels (the time constant on 359 ohm and 1.42 pF is 0.58 ns, a third of the window), so the held error grows with the level, and model_sndr fails by 12 dB. The slip is the [[fault]] phi_track_pullup_long (tests/faults/phi_track_pullup_long.patch), failing spec:model_sndr. It is the fifth recorded attempt, and the first that gives the model bench a value at every corner.
+With M10 at 15 um the window stays at every corner and is shortest at ss_cold, and g_main reaches its usual boost at all four. Its 15 um gate couples the edges of track_2 onto phi_track, which swings from -0.55 V to 2.17 V at tt, and the sampling edge comes 1.5 ns later than designed at tt, since the long device's gate charge slows the fall of phi_track too. The model bench on patched copies of the working tree (`signoff sim signoff/muntrackhold.toml model --corner C --samples 0`, extracted th_half) placed its level steps in the hold at all four corners and read t_track 4.89, 2.29, 1.94 and 6.78 ns and an on-resistance over 0.4 to 1.4 V of 44 to 60, 76 to 292, 50 to 359 and 25 to 33 ohm at tt, ss_hot, ss_cold and ff_cold. The model's SNDR, from its 4096-point record by the bench's own measurement, is 78.28, 56.54, 44.15 and 78.80 dB there: at ss_cold the track window no longer settles the upper levels (the time constant on 359 ohm and 1.42 pF is 0.58 ns, a third of the window), so the held error grows with the level, and model_sndr fails by 12 dB. The slip is written as tests/faults/phi_track_pullup_long.patch, for a [[fault]] entry failing spec:model_sndr. It is the fifth recorded attempt, and the first that gives the model bench a value at every corner.
 
 The same runs simulated the 64-point record on the transistors beside the characterisation, as the bench does:
 
@@ -574,6 +574,12 @@ The same runs simulated the 64-point record on the transistors beside the charac
 | ff_cold | 78.80 | 87.25 | 88.95 | -1.70 |
 
 The slip is a real defect: at ss_cold the transistors' SFDR falls to 58.35 dB, below the 60 dB of the sfdr row. The model, however, overstates it. On the 64-point record at ss_cold the error left after a fitted sine is about 7 mV at its peak in the model against 1.5 mV on the transistors, with the same fundamental (0.982 V against 0.985 V). The levels of the characterisation step by 0.25 V a side from one level to the next, so the memory that gives the on-resistance of each level is that of a small step, and the model has one window, the longest over the levels, with the on-resistance of each level carrying the rest. Near Nyquist the held value jumps by up to 1 V a side between samples; on the transistors the channel then forms between the input and a held value far below it, with the gate well above the lower terminal, earlier and with more overdrive than in a small step, which the one-window model does not have. This cause is probable, not shown. Two variants of the model's track equation were tried on copies of model/th_model.sv built outside the project, on the four parameter files of these runs, and rejected: the on-resistance taken at the input level instead of at out read a model SFDR of 86.92, 56.20, 42.98 and 87.24 dB, and the overdrive raised by the input's height above out (the gate over the lower terminal) 86.41, 57.47, 45.57 and 87.30 dB, no nearer the transistors; the second also took the product's model SFDR from 98.87 to 89.38 dB at tt and from 81.18 to 77.40 dB at ss_cold on the parameter files of the CI run on commit ff69ae9, away from its transistors. What is left is the window itself, which on the transistors opens earlier for a held value far below the input (g_main passes the held value plus the threshold first), and which the model, with one window, cannot follow. The product is characterised with its levels stepping within the track phase at every corner, and its model_agreement stays within 3 dB there; a model for circuits whose window is this short would need the window to follow the level, and is not built.
+
+### The fault pass in CI
+
+With the entry in signoff/muntrackhold.toml, `.ci/run` on a clean clone of commit f8f8504 with an empty HOME ran the specification as before (20 of 21 items, stress_junction the open one, 5834 s; its spec/values.csv equal, line for line, to that of the CI run on commit ff69ae9) and caught the two compensation faults (534.139 % and 42.9171 % at tt). signoff ran the fault's copy with two jobs (`--only =spec --items=model_sndr -j 2`), so the model bench ran two corners at a time, each about 40 minutes, set by the 68-period transistor record at 2 ps steps beside the 20-minute characterisation. After 60 minutes, with tt and ss_hot done (model_sndr 78.2826 and 56.5392 dB, as in the single-corner runs) and ss_cold and ff_cold still running, signoff stopped it: "signoff had not finished after 60 minutes (patience = 3 triples every time-out)". The faults check then read ERROR (2 of 3 items passed, 3601 s), the verdict SIGNOFF FAIL, and CI failed after 9482 s of wall time (847 CPU-minutes of user time).
+
+A larger patience would let the run finish, but CI would then take the clean pass (about 97 minutes here) plus some 80 minutes of fault pass, beyond the 120 minutes that CI is given, so the entry was taken out again and the fault is listed in signoff/pending. What would bring it in: the model bench's transistor record split into pieces with their own warm-up, run side by side (the startup row shows the held values settling to 10 nV within three holds, so a piece after a few warm-up periods holds the same samples), which would take each corner of the fault pass to about the 20 minutes of the characterisation; and a CI whose clean pass is shorter, as signoff/pending, ci_time, says.
 
 ## Hold-mode feed-through, cancelled by a replica of MS
 
