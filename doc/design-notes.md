@@ -581,7 +581,7 @@ With the entry in signoff/muntrackhold.toml, `.ci/run` on a clean clone of commi
 
 A larger patience would let the run finish, but CI would then take the clean pass (about 97 minutes here) plus some 80 minutes of fault pass, beyond the 120 minutes that CI is given, so the entry was taken out again and the fault is listed in signoff/pending. What would bring it in: the model bench's transistor record split into pieces with their own warm-up, run side by side (the startup row shows the held values settling to 10 nV within three holds, so a piece after a few warm-up periods holds the same samples), which would take each corner of the fault pass to about the 20 minutes of the characterisation; and a CI whose clean pass is shorter, as signoff/pending, ci_time, says.
 
-What the pieces may rely on was read from the four transistor records of the model bench in that CI run (68 periods from a cold start, extracted th_half), with measure::hold_samples of meas/measure.tcl. Over the 64 held values of each record, a value and the one 32 periods later (half the record, where the tone of 31 cycles in 64 periods has turned its sign) add to at most 0.13, 0.07, 0.24 and 0.08 uV at tt, ss_hot, ss_cold and ff_cold: the record repeats with the opposite sign to a fraction of a microvolt. Of the four warm-up holds, the third is still 3.7 uV, 0.24 mV, 3.0 mV and 6.0 uV away from its partner and the fourth 0.16, 0.13, 0.10 and 0.13 uV, so a piece from a cold start needs the four warm-up periods that the record has, no fewer. Two pieces of 36 periods, the second with the tone's sign turned, would therefore give the record that one run of 68 gives, to under a microvolt, in about half its time on two cores.
+What the pieces may rely on was read from the four transistor records of the model bench in that CI run (68 periods from a cold start, extracted th_half), with measure::hold_samples of meas/measure.tcl. Over the 64 held values of each record, a value and the one 32 periods later (half the record, where the tone of 31 cycles in 64 periods has turned its sign) add to at most 0.13, 0.07, 0.24 and 0.08 uV at tt, ss_hot, ss_cold and ff_cold: the record repeats with the opposite sign to a fraction of a microvolt. Of the four warm-up holds, the third is still 3.7 uV, 0.24 mV, 3.0 mV and 6.0 uV away from its partner and the fourth 0.16, 0.13, 0.10 and 0.13 uV, so a piece from a cold start needs three warm-up periods, and the record's four leave one in hand. Two pieces of 36 periods, the second with the tone's sign turned, would therefore give the record that one run of 68 gives, to under a microvolt, in about half its time on two cores.
 
 ## Hold-mode feed-through, cancelled by a replica of MS
 
