@@ -14,7 +14,7 @@ vinn vinn 0 {vcm-vdiff/2}
 
 * 2 ps steps, because the held error is a small difference of two pedestals and a
 * 10 ps step left up to 0.7 mV of integration error at ff_cold
-.tran 10p {5*tper+0.5n} 0 2p
+.tran 10p {4*tper+0.5n} 0 2p
 
 * the boot_aux bottom plate is probed by its th_half net name, aux_bot, which the schematic and the extracted th_half share
 .control

@@ -9,12 +9,12 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 sin({vcm} 0.5 {fin})
 vinn vinn 0 sin({vcm} -0.5 {fin})
 
-.tran 10p {12*tper} 0 2p
+.tran 10p {11*tper} 0 2p
 
 .control
 save v(vdd) i(vdd)
 run
-meas tran supply avg i(vdd) from=80.046n to=240.138n
+meas tran supply avg i(vdd) from={3*tper} to={11*tper}
 let supply_mw = -supply*v(vdd)[0]*1000
 echo "supply_mw = $&supply_mw"
 quit

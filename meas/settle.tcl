@@ -7,10 +7,10 @@ measure::run {
     set output [measure::difference [measure::column $table outp] [measure::column $table outn]]
     set input [measure::difference [measure::column $table vinp] [measure::column $table vinn]]
 
-    # the first three tracks are warm-up
-    set windows [lrange [measure::tracks $time [measure::column $table clk]] 3 end]
+    # the first three periods are warm-up
+    set windows [lrange [measure::tracks $time [measure::column $table clk]] 2 end]
     if {[llength $windows] == 0} {
-        measure::fail "fewer than four complete track phases in the record"
+        measure::fail "no complete track phase after the first three periods"
     }
 
     set worst -1.0

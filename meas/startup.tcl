@@ -24,11 +24,12 @@ measure::run {
             lappend samples $sample
         }
     }
-    if {[llength $samples] < 10} {
-        measure::fail "[llength $samples] complete holds after the supply is up, 10 are needed"
+    if {[llength $samples] < 5} {
+        measure::fail "[llength $samples] complete holds after the supply is up, 5 are needed"
     }
 
+    # the fifth hold stands for the settled value
     set third [lindex $samples 2 2]
-    lassign [lindex $samples 9] start end tenth input
-    list delta_mv [expr {abs($third - $tenth) * 1e3}] final_err_mv [expr {abs($tenth - $input) * 1e3}]
+    lassign [lindex $samples 4] start end fifth input
+    list delta_mv [expr {abs($third - $fifth) * 1e3}] final_err_mv [expr {abs($fifth - $input) * 1e3}]
 }

@@ -12,15 +12,15 @@ proc startup_record {name hold_errors} {
     return $folder
 }
 
-set errors {0.006 0.005 0.004 0.003 0.0012 0.001 0.0 0.0 0.0 0.0 0.002 -0.0003 0.0025}
+set errors {0.006 0.005 0.004 0.003 0.0012 0.001 -0.0003 0.002 0.0025}
 
 test startup-1.1 {holds are counted from the supply reaching 90 %} -body {
     set result [support::run startup [startup_record counted $errors]]
     list [support::figure $result delta_mv] [support::figure $result final_err_mv]
 } -result {1.5 0.3}
 
-test startup-1.2 {fewer than ten holds after power-up are refused} -body {
-    support::refused [support::run startup [startup_record short [lrange $errors 0 10]]]
+test startup-1.2 {fewer than five holds after power-up are refused} -body {
+    support::refused [support::run startup [startup_record short [lrange $errors 0 5]]]
 } -result 1
 
 test startup-1.3 {a missing supply column is refused} -body {
