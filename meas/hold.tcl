@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] measure.tcl]
 # a rise of the boot_aux bottom plate larger than this draws charge from CA
 set draw_step 0.01
 
+# a quarter of an LSB of 10 bits over 2 V differential
+set settle_band 0.49e-3
+
 # First rise of a node by a step above its running minimum, as {time
 # minimum}, or "" if it does not rise that far by the end. The minimum runs
 # from the lowest sample between the start and the reference time.
@@ -118,6 +121,47 @@ proc record_edges {table} {
     return $edges
 }
 
+# Time after start from which values stay within band of final up to end,
+# where the last band crossing is interpolated. It must come before the
+# final nanosecond, which sets the final value.
+proc settle_time {time values start end final band} {
+    set first [expr {[lsearch -sorted -real -bisect $time $start] + 1}]
+    set last [lsearch -sorted -real -bisect $time $end]
+    if {[lindex $time $last] == $end} {
+        incr last -1
+    }
+    set times [concat $start [lrange $time $first $last] $end]
+    set points [concat [measure::value_at $time $values $start] [lrange $values $first $last] \
+        [measure::value_at $time $values $end]]
+
+    set outside -1
+    set k 0
+    foreach value $points {
+        if {abs($value - $final) > $band} {
+            set outside $k
+        }
+        incr k
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+    if {$outside == [llength $points] - 1} {
+        set settled $end
+    } else {
+        set t0 [lindex $times $outside]
+        set t1 [lindex $times $outside+1]
+        set v0 [lindex $points $outside]
+        set v1 [lindex $points $outside+1]
+        set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+        set settled [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    }
+    if {$settled >= $end - 1e-9} {
+        measure::fail [format "the held differential does not stay within %.2f mV of its final value before the last nanosecond of the hold" \
+            [expr {$band * 1e3}]]
+    }
+    expr {$settled - $start}
+}
+
 # differential gain from one pair of columns to another, averaged over a window
 proc gain {table output input from to zero_message} {
     set time [measure::column $table time]
@@ -167,6 +211,12 @@ measure::run {
     if {$dummies} {
         set from [expr {$end - 1e-9}]
         lappend figures k_a_aux [gain $table gdummy aux $from $end "the auxiliary differential is zero in the hold"]
+        lappend figures k_a_out [gain $table gdummy out $from $end "the held differential is zero in the hold"]
+
+        # settling of the held differential from the sampling edge
+        set time [measure::column $table time]
+        set output [measure::difference [measure::column $table outp] [measure::column $table outn]]
+        lappend figures settle_ns [expr {[settle_time $time $output $start $end $held $settle_band] * 1e9}]
 
         # order margin over both halves, each at its own level of this record
         set edges [record_edges $table]

@@ -110,6 +110,37 @@ proc order_note {result side level} {
 set early {cut 0.1 dummy 0.4 on 0.3 plate 0.11 rise 0.25}
 set late {cut 0.15 dummy 0.6 on 0.5 plate 0.17 kick 0.14 rise 0.5 node 0.3}
 
+tcltest::customMatch near3 {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach pair $expected value $actual {
+        lassign $pair wanted tolerance
+        if {![string is double -strict $value] || abs($value - $wanted) > $tolerance} { return 0 }
+    }
+    return 1
+}}}
+
+# A 0.5 V record whose held differential follows shape (times in ns after the
+# clock's fall, values in V from the input) in the last hold and a quick
+# settle in the holds before it.
+proc settle_record {name shape} {
+    set columns [support::clocked $::cycles [lrepeat $::cycles 0.5] [support::zeros $::cycles] [support::zeros $::cycles]]
+    set columns [dict merge $columns [side p 0.5 $::early] [side n 0.5 $::late]]
+    set offset {}
+    for {set k 0} {$k < $::cycles} {incr k} {
+        set transitions [expr {$k == $::cycles - 1 ? $shape : {0.0 0.1 0.001 0.1 0.2 0.0}}]
+        foreach {t duration value} $transitions {
+            lappend offset [expr {[support::fall $k] + $t}] $duration $value
+        }
+        lappend offset [support::rise [expr {$k + 1}]] 0.1 0.0
+    }
+    set offset [support::steps 0.0 $offset]
+    dict set columns outp [support::sum 1.0 [dict get $columns vinp] 0.5 $offset]
+    dict set columns outn [support::sum 1.0 [dict get $columns vinn] -0.5 $offset]
+    set folder [support::folder $name]
+    support::write_table [file join $folder hold.dat] [support::record_end $::cycles] $columns
+    return $folder
+}
+
 # pedestal
 
 test hold-1.1 {a held offset of +0.7 mV reads back} -body {
@@ -130,6 +161,15 @@ test hold-2.1 {gate tracking ratio} -body {
 test hold-2.2 {dummy to auxiliary ratio} -body {
     support::figure $result k_a_aux
 } -match near -result {1.25 1e-6}
+
+test hold-2.3 {dummy to held output ratio} -body {
+    support::figure $result k_a_out
+} -match near -result {0.2 1e-6}
+
+test hold-2.4 {the output ratio is taken over the held differential, pedestal included} -body {
+    set result [support::run hold [hold_record [support::folder ratio_plus] 0.0007 $early $late]]
+    list [support::figure $result k_a_out] [support::figure $result k_a_aux]
+} -match near3 -result [list [list [expr {0.1 / 0.5007}] 1e-5] {1.25 1e-6}]
 
 # order margin: p rises first, and on n the aux node moves well ahead of the plate
 
@@ -228,6 +268,38 @@ test hold-5.4 {a plate that rises without a kick notes a kick of 0 mV} -body {
         [lindex [order_note $result p 1.150] 1]
 } -result {1 0.0}
 
+# settling from the sampling edge
+
+test hold-7.1 {a tail from +3 mV down to +0.5 mV over 4 ns enters the band at +0.99 mV} -body {
+    set result [support::run hold [settle_record settle_down {0.0 0.1 0.003 0.1 4.0 0.0005}]]
+    support::figure $result settle_ns
+} -match near -result [list [expr {0.1 + 4.0 * (3.0 - 0.99) / 2.5}] 1e-4]
+
+test hold-7.2 {a tail from -3 mV up to +0.5 mV enters the band from below, at +0.01 mV} -body {
+    set result [support::run hold [settle_record settle_up {0.0 0.1 -0.003 0.1 4.0 0.0005}]]
+    support::figure $result settle_ns
+} -match near -result [list [expr {0.1 + 4.0 * 3.01 / 3.5}] 1e-4]
+
+test hold-7.3 {a bump that leaves the band again sets the time, not the first entry} -body {
+    set result [support::run hold [settle_record settle_bump {0.0 0.1 0.002 0.1 1.0 0.0 5.0 0.1 0.001 5.1 0.1 0.0}]]
+    support::figure $result settle_ns
+} -match near -result {5.151 1e-4}
+
+test hold-7.4 {a pedestal inside the band settles at the sampling edge} -body {
+    set result [support::run hold [settle_record settle_inside {0.0 0.1 0.0003}]]
+    support::figure $result settle_ns
+} -match near -result {0.0 1e-9}
+
+test hold-7.5 {a tail that enters the band only in the last nanosecond is refused} -body {
+    set result [support::run hold [settle_record settle_late {0.0 0.1 0.003 0.1 8.9 0.001 9.0 0.2 0.0}]]
+    list [support::refused $result] [string match "*does not stay within 0.49 mV*" [dict get $result stderr]]
+} -result {1 1}
+
+test hold-7.6 {a step within the last nanosecond is refused} -body {
+    set result [support::run hold [settle_record settle_step {0.0 0.1 0.003 9.8 0.05 0.0}]]
+    list [support::refused $result] [string match "*does not stay within 0.49 mV*" [dict get $result stderr]]
+} -result {1 1}
+
 # options and refusals
 
 test hold-6.1 {without dummies only the error and the ratio are printed} -body {
@@ -291,5 +363,15 @@ test hold-6.10 {a record with no complete hold is refused} -body {
         inn [support::constant 0.65] gmainp [support::constant 2.9] gmainn [support::constant 2.4]]
     support::refused [support::run hold --no-dummy $folder]
 } -result 1
+
+test hold-6.11 {a missing held output column is refused} -body {
+    set result [support::run hold [hold_record [support::folder noout] 0.0 $early $late outn]]
+    list [support::refused $result] [string match "*has no column outn*" [dict get $result stderr]]
+} -result {1 1}
+
+test hold-6.12 {a held differential of zero gives no output ratio} -body {
+    set result [support::run hold [hold_record [support::folder zero] 0.0 $early $late {} 0.0]]
+    list [support::refused $result] [string match "*held differential is zero*" [dict get $result stderr]]
+} -result {1 1}
 
 support::finish
