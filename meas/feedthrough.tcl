@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval feedthrough {
     # read from this long after the clock's fall (the sampling edge), to this
     # long before its rise, each end averaged over this span
-    variable after 2e-9
+    variable after 3e-9
     variable before 0.5e-9
     variable span 0.2e-9
     # holds before this time warm up

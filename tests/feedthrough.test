@@ -13,11 +13,17 @@ tcltest::customMatch near3 {apply {{expected actual} {
 # A record in which the input differential ramps by changes(k) within hold k
 # and the held differential drifts by shares(k) (in %) of that, both from
 # 1 ns after the clock's fall over 8 ns, so that the read part of the hold
-# (2 ns after the fall to 0.5 ns before the rise) sees the same share.
-proc feedthrough_record {name changes shares} {
+# (3 ns after the fall to 0.5 ns before the rise) sees the same share. A
+# settling tail of tail V ends 2.5 ns after the fall of every hold.
+proc feedthrough_record {name changes shares {tail 0.0}} {
     set cycles [expr {[llength $changes] + 3}]
     set input {}
     set drift {}
+    set settling {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend settling [support::fall $k] 0.1 $tail
+        lappend settling [expr {[support::fall $k] + 2.0}] 0.5 0.0
+    }
     set level 0.0
     set held 0.0
     for {set k 3} {$k < $cycles} {incr k} {
@@ -29,7 +35,7 @@ proc feedthrough_record {name changes shares} {
         lappend drift [expr {[support::fall $k] + 1.0}] 8.0 $held
     }
     set differential [support::steps 0.0 $input]
-    set offset [support::steps 0.0 $drift]
+    set offset [support::sum 1.0 [support::steps 0.0 $drift] 1.0 [support::steps 0.0 $settling]]
     set vinp [support::sum 1.0 [support::constant 0.9] 0.5 $differential]
     set vinn [support::sum 1.0 [support::constant 0.9] -0.5 $differential]
     set columns [dict create \
@@ -46,7 +52,7 @@ proc feedthrough_record {name changes shares} {
 test feedthrough-1.1 {a known drift reads as its share of the input's change} -body {
     set result [support::run feedthrough [feedthrough_record known {0.8 -0.6 0.4} {0.3 0.3 0.3}]]
     list [support::figure $result share_pct] [support::figure $result signed_pct] [support::figure $result drift_mv]
-} -match near3 -result {{0.3 1e-6} {0.3 1e-6} {2.07 1e-6}}
+} -match near3 -result {{0.3 1e-6} {0.3 1e-6} {1.77 1e-6}}
 
 test feedthrough-1.2 {a drift of the other sign reads as its size, the sign kept apart} -body {
     set result [support::run feedthrough [feedthrough_record other {0.8 -0.6 0.4} {-0.2 -0.1 -0.05}]]
@@ -62,6 +68,11 @@ test feedthrough-1.4 {a hold whose input barely moves gives no share} -body {
     set result [support::run feedthrough [feedthrough_record still {0.8 -0.6 0.05} {0.3 0.3 5.0}]]
     support::figure $result share_pct
 } -match near3 -result {{0.3 1e-6}}
+
+test feedthrough-1.5 {a settling tail that ends 2.5 ns after the clock's fall is not read} -body {
+    set result [support::run feedthrough [feedthrough_record tail {0.8 -0.6 0.4} {0.3 0.3 0.3} 0.002]]
+    list [support::figure $result share_pct] [support::figure $result drift_mv]
+} -match near3 -result {{0.3 1e-6} {1.77 1e-6}}
 
 test feedthrough-2.1 {a missing file is refused} -body {
     support::refused [support::run feedthrough [support::folder empty]]
