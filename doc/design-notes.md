@@ -637,3 +637,27 @@ What was cut, with no bench weakened:
 - sfdr and model have 90-minute time-outs, since one record alone takes about 33 minutes of one core here.
 
 What more would cut it: the two 68-period records (sfdr and the model bench's copy, which benches may not share) started first, since sign-off starts them after the rows before them and they then set the end (sfdr began about 29 minutes and the model bench about 51 minutes into the run); each record split into pieces of a few periods with their own warm-up, run side by side (the startup row shows the held value settled to 10 nV within three holds), which cuts wall time but not CPU time; and a faster machine. Under full load the comp bench at the crossing tt_hot stopped at its 30-minute time-out during this run and was run again alone (445 s); a time-out of its own for comp would keep a loaded machine from stopping it.
+
+## Settling of the held value and the feed-through window
+
+The held differential reached its final value late in the hold at the slow corners, and the feedthrough bench read part of that tail as drift (design review, R26). The hold bench now prints settle_ns, the time from the clock's fall (clk through its mid level) to the moment after which the held differential stays within 0.49 mV, a quarter LSB, of its average over the last nanosecond of the hold. The project row hold_settling bounds it at 2 ns. The bench also prints k_a_out, the differential gain of g_dummy over out, beside k_a_aux, its gain over the aux node (design review, R28). Boot_aux pulls the aux node down during the hold, so k_a_aux overstates how closely g_dummy follows the held voltage. The hold bench at 0.5 V differential (`signoff sim signoff/muntrackhold.toml hold --corner C --samples 0`, extracted th_half, circuit of commit 43cf8b6) reads:
+
+| Corner | settle_ns | k_a_out | k_a_aux | a_m |
+|---|---|---|---|---|
+| tt | 1.165 | 0.7671 | 0.9630 | 0.8947 |
+| ss_hot | 1.632 | 0.7839 | 0.9658 | 0.9040 |
+| ss_cold | 1.798 | 0.7885 | 0.9653 | 0.9041 |
+| ff_cold | 0.867 | 0.7485 | 0.9598 | 0.8837 |
+
+The edges bench, at 1.0 V differential, reads settle_ns of 1.70 ns at ss_hot and 1.88 ns at ss_cold.
+
+The start of the feedthrough bench's window was taken from the same records. The table gives, for each start after the clock's fall, how far the held differential moves from that start to 0.5 ns before the clock's rise, first with each end averaged over 0.2 ns as the feedthrough bench reads it, then as the largest move of any sample in the window from the value at its end.
+
+| Start (ns) | tt (uV) | ss_hot (uV) | ss_cold (uV) | ff_cold (uV) |
+|---|---|---|---|---|
+| 2.0 | -1.30 / 2.41 | -16.56 / 19.80 | -2.72 / 25.34 | +0.18 / 0.19 |
+| 2.6 | +0.35 / 0.38 | -5.30 / 10.33 | -2.13 / 5.51 | +0.06 / 0.08 |
+| 2.8 | +0.38 / 0.38 | -1.61 / 2.67 | +0.52 / 1.57 | +0.03 / 0.08 |
+| 3.0 | +0.37 / 0.38 | -0.40 / 0.83 | +1.28 / 1.57 | +0.00 / 0.08 |
+
+The bench now reads from 3 ns after the clock's fall, where the held value moves by 1.6 uV or less at every corner, against 5 uV allowed. The read part of a hold is then 6.5 ns, over which the full-scale tone moves the input by up to about 0.95 V differential. At tt the bench reads 0.0015 % (0.0080 mV for an input change of 0.53 V).
