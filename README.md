@@ -2,7 +2,7 @@
 
 muntrackhold is a differential bootstrapped track-and-hold on SKY130 for a 10-bit SAR converter. It samples at 49.9712 MHz onto the top plates of two 1.2 pF MIM capacitors whose bottom plates are grounded, and it compensates the clock feed-through of its sampling switches with delay-path-matched dummy switches.
 
-Each half tracks its input through a bootstrapped NMOS switch (MS). When MS opens, a half-width dummy switch (MD) on the held node is turned on by a second booster, whose input is the held voltage of a small auxiliary track-and-hold (MSA onto 0.22 pF). The dummy takes back the channel charge that MS leaves on the capacitor. The two boosters are the same Abo-Gray charge-pumped cell at two sizes, so the rising edge of the dummy gate follows the falling edge of the main gate. A transistor phase generator makes non-overlapping track and hold phases, and matched inverter chains drive the boosters. A static pin disables the dummies.
+Each half tracks its input through a bootstrapped NMOS switch (MS). When MS opens, a dummy switch (MD, 13 um against the 20 um of MS) on the held node is turned on by a second booster, whose input is the held voltage of a small auxiliary track-and-hold (MSA onto 0.22 pF). The dummy takes back the channel charge that MS leaves on the capacitor. The two boosters are the same Abo-Gray charge-pumped cell at two sizes, so the rising edge of the dummy gate follows the falling edge of the main gate. A transistor phase generator makes non-overlapping track and hold phases, and matched inverter chains drive the boosters. A static pin disables the dummies.
 
 ```
   clk ----> phase_gen ---- phi_track ----+------------------------+

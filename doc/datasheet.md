@@ -1,6 +1,6 @@
 # muntrackhold datasheet
 
-muntrackhold is a differential bootstrapped track-and-hold for the input of a 10-bit SAR converter on SKY130. It samples at 49.9712 MHz onto two 1.2 pF MIM capacitors (cap_mim_m3_1, bottom plates grounded) and cancels the channel charge of its sampling switches with half-width dummy switches, whose gate edge is timed by a second booster with a matched delay path. Every device is a 1.8 V device of the kit.
+muntrackhold is a differential bootstrapped track-and-hold for the input of a 10-bit SAR converter on SKY130. It samples at 49.9712 MHz onto two 1.2 pF MIM capacitors (cap_mim_m3_1, bottom plates grounded) and cancels the channel charge of its sampling switches with dummy switches (13 um against the 20 um of the main switch), whose gate edge is timed by a second booster with a matched delay path. Every device is a 1.8 V device of the kit.
 
 ## Block diagram
 
