@@ -14,7 +14,7 @@ vinn vinn 0 sin({vcm} -0.5 {fin})
 .control
 save v(vdd) i(vdd)
 run
-meas tran supply avg i(vdd) from={3*tper} to={11*tper}
+meas tran supply avg i(vdd) from=60.0345n to=220.1265n
 let supply_mw = -supply*v(vdd)[0]*1000
 echo "supply_mw = $&supply_mw"
 quit
