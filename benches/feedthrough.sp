@@ -2,7 +2,7 @@
 .include ../spice/th_top.spice
 .include fixture.spice
 
-* 31 cycles in 64 periods, 1 Vpp a side, as in the sfdr bench: the input
+* 31 cycles in 64 periods, 1 Vpp a side: the input
 * moves by up to 1.9 V differential within one hold. Three periods warm up
 * the boost capacitors, and the five holds after them are read.
 .param fin={31/(64*tper)}

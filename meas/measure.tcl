@@ -290,6 +290,16 @@ proc measure::hold_samples {table} {
     }
 }
 
+# held differential values of the points holds after the first skipped ones
+proc measure::held_record {table skipped points} {
+    set samples [hold_samples $table]
+    set needed [expr {$skipped + $points}]
+    if {[llength $samples] < $needed} {
+        fail "[llength $samples] complete holds, $needed are needed ($skipped to warm up and $points to read)"
+    }
+    lmap sample [lrange $samples $skipped $needed-1] {lindex $sample 2}
+}
+
 # spectra
 
 proc measure::spectrum {samples} {

@@ -2,6 +2,11 @@ source [file join [file dirname [file normalize [info script]]] .. meas measure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# the record of benches/record.sp
+set points 32
+set cycles 15
+set warmup_holds 3
+
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         measure::fail "$name is not set; the model bench runs under signoff"
@@ -16,11 +21,11 @@ proc run_logged {log args} {
     }
 }
 
-# the sfdr bench's deck, on the circuit of this run, started in the background:
+# the transistor record, on the circuit of this run, started in the background:
 # it shares nothing with the characterisation, so the two run side by side on
 # two cores, one thread each, and the bench waits for it once the model has run
 proc transistor_start {folder header netlist} {
-    set channel [open [file join $::root benches sfdr.sp] r]
+    set channel [open [file join $::root benches record.sp] r]
     set lines [split [read $channel] \n]
     close $channel
 
@@ -108,11 +113,11 @@ proc model_figures {folder} {
         -Mdir $build -o th_model {*}[lsort [glob [file join $root model *.sv]]]
     set model [file join $build th_model]
 
-    # 64-point record, 31 cycles, 1 Vpp a side, noise off
-    set short [file join $folder model_64.txt]
-    run_logged [file join $folder model_64.log] $model +verilator+quiet +params=$params +out=$short \
-        +points=64 +cycles=31 +amplitude=0.5 +noise=0 +seed=1 +warmup=8
-    lassign [measure::spur [samples_of $short] 31] model_sfdr model_spur
+    # the transistors' record, 32 points and 15 cycles, 1 Vpp a side, noise off
+    set short [file join $folder model_32.txt]
+    run_logged [file join $folder model_32.log] $model +verilator+quiet +params=$params +out=$short \
+        +points=$::points +cycles=$::cycles +amplitude=0.5 +noise=0 +seed=1 +warmup=8
+    lassign [measure::spur [samples_of $short] $::cycles] model_sfdr model_spur
 
     # 4096-point record at bin 1911 (23.3142 MHz), kT/C noise on
     set long [file join $folder model_4096.txt]
@@ -128,7 +133,7 @@ measure::run {
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
 
-    # the same 64-point record on the transistors, beside the characterisation
+    # the same record on the transistors, beside the characterisation
     set transistors [file join $folder transistors]
     set pipe [transistor_start $transistors $header $netlist]
     if {[catch {model_figures $folder} figures options]} {
@@ -136,12 +141,9 @@ measure::run {
         return -options $options $figures
     }
     transistor_wait $pipe $transistors
-    set table [measure::read_table [file join $transistors sfdr.dat] [measure::common_columns]]
-    set held [lmap sample [measure::hold_samples $table] {lindex $sample 2}]
-    if {[llength $held] < 64} {
-        measure::fail "[llength $held] complete holds on the transistors, 64 are needed"
-    }
-    lassign [measure::spur [lrange $held end-63 end] 31] transistor_sfdr transistor_spur
+    set table [measure::read_table [file join $transistors record.dat] [measure::common_columns]]
+    set held [measure::held_record $table $warmup_holds $points]
+    lassign [measure::spur $held $cycles] transistor_sfdr transistor_spur
     dict with figures {}
 
     list sndr_db $sndr ktc_rms_uv [expr {$sigma * 1e6}] \

@@ -309,6 +309,16 @@ test model-5.1 {a cubic charge term gives the expected third harmonic} -body {
     list $bin [expr {abs($sfdr - $expected) < 0.1}] [format %.1f $expected]
 } -result {29 1 70.0}
 
+# the model bench's record: 15 cycles in 32 points put the third harmonic, at
+# 45 cycles, on bin 13 with the same level below the tone
+test model-5.2 {the third harmonic on the 32-point record of 15 cycles} -body {
+    set record [model::record [model::case cubic] points 32 cycles 15 warmup 8]
+    set k [expr {-1.25e-14 * 1.8 * -0.28 / 1.25e-12}]
+    set expected [expr {20.0 * log10((1.0 + 1.5 * $k * 0.125) / (0.5 * $k * 0.125))}]
+    lassign [measure::spur $record 15] sfdr bin
+    list [llength $record] $bin [expr {abs($sfdr - $expected) < 0.1}]
+} -result {32 13 1}
+
 # noise
 
 test model-6.1 {the same seed gives the same noisy record} -body {

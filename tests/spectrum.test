@@ -81,70 +81,32 @@ test spectrum-2.7 {noise spread over every other bin} -body {
     measure::sndr [tones 64 {*}$spec] 31
 } -match near -result {60.0 0.1}
 
-# script
+# held record
 
-test sfdr-1.1 {a sample file gives SFDR and SNDR} -body {
-    set folder [support::folder samples]
-    set path [write_samples $folder [tones 64 31 0.5 0.3 9 [down 60] 1.1]]
-    set result [support::run sfdr --samples $path]
-    list [support::figure $result sfdr_db] [support::figure $result sndr_db]
-} -result {60 60}
-
-test sfdr-1.2 {a sample file of the wrong length is refused} -body {
-    set folder [support::folder wrong]
-    support::refused [support::run sfdr --samples [write_samples $folder [tones 63 31 0.5 0.3]]]
-} -result 1
-
-test sfdr-1.3 {a sample file shorter than the points asked for is refused} -body {
-    set folder [support::folder fewer]
-    support::refused [support::run sfdr --points 64 --samples [write_samples $folder [tones 32 15 0.5 0.3]]]
-} -result 1
-
-test sfdr-1.4 {a garbled sample is refused} -body {
-    set folder [support::folder garbled]
-    set path [write_samples $folder [tones 64 31 0.5 0.3]]
-    set channel [open $path a]
-    puts $channel "0.1 0.2"
-    close $channel
-    support::refused [support::run sfdr --samples $path]
-} -result 1
-
-test sfdr-1.5 {a missing sample file is refused} -body {
-    set folder [support::folder missing]
-    support::refused [support::run sfdr --samples [file join $folder none.txt]]
-} -result 1
-
-test sfdr-1.6 {a 4096-point record with its tone at bin 1911} -body {
-    set folder [support::folder long]
-    set path [write_samples $folder [tones 4096 1911 0.5 0.3 1500 [down 70] 0.4]]
-    set result [support::run sfdr --points 4096 --bin 1911 --samples $path]
-    list [support::figure $result sfdr_db] [support::figure $result sndr_db]
-} -result {70 70}
-
-# The held values of the last 64 holds carry the tone and a spur at bin 7,
-# while the three holds ahead of them are far off to show they are left out.
-set record [tones 64 31 0.5 0.3 7 [down 60] 1.1]
-set held [concat {0.9 -0.9 0.9} $record]
+# The 32 holds after three warm-up holds carry 15 cycles and a spur at bin 7,
+# while the warm-up holds and two holds after the record are far off, to show
+# that they are left out.
+set record [tones 32 15 0.5 0.3 7 [down 60] 1.1]
+set held [concat {0.9 -0.9 0.9} $record {0.9 -0.9}]
 set folder [support::folder holds]
-set columns [support::clocked 67 $held [support::zeros 67] [support::zeros 67]]
-support::write_table [file join $folder sfdr.dat] [support::record_end 67] $columns 2.0
+set columns [support::clocked 37 $held [support::zeros 37] [support::zeros 37]]
+set table [measure::read_table [support::write_table [file join $folder record.dat] [support::record_end 37] $columns 2.0]]
 
-test sfdr-2.1 {the last 64 held values give the SFDR and the spur} -body {
-    set result [support::run sfdr $folder]
-    list [support::figure $result sfdr_db] [support::figure $result spur_bin]
-} -result {60 7}
+test record-1.1 {the 32 holds after the warm-up give the SFDR and the spur} -body {
+    lassign [measure::spur [measure::held_record $table 3 32] 15] db bin
+    list [format %.2f $db] $bin
+} -result {60.00 7}
 
-test sfdr-2.2 {a shorter record and another bin} -body {
-    set short [tones 32 13 0.5 0.3 3 [down 50] 0.0]
-    set columns [support::clocked 35 [concat {0 0 0} $short] [support::zeros 35] [support::zeros 35]]
-    set other [support::folder short]
-    support::write_table [file join $other sfdr.dat] [support::record_end 35] $columns 2.0
-    set result [support::run sfdr --points 32 --bin 13 $other]
-    list [support::figure $result sfdr_db] [support::figure $result spur_bin]
-} -result {50 3}
-
-test sfdr-2.3 {fewer holds than points are refused} -body {
-    support::refused [support::run sfdr --points 128 $folder]
+test record-1.2 {the record is read from the fourth hold} -body {
+    set largest 0.0
+    foreach value [measure::held_record $table 3 32] expected $record {
+        set largest [expr {max($largest, abs($value - $expected))}]
+    }
+    expr {$largest < 1e-9}
 } -result 1
+
+test record-1.3 {fewer holds than the warm-up and the record need are refused} -body {
+    list [catch {measure::held_record $table 6 32} message] $message
+} -result {1 {37 complete holds, 38 are needed (6 to warm up and 32 to read)}}
 
 support::finish
