@@ -3,7 +3,7 @@ package require math::linearalgebra
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable differentials {-1.0 -0.5 0.0 0.5 1.0}
-    variable warmup 4
+    variable warmup 3
     variable repeats 3
     variable vth_cut 0.5
 
@@ -116,7 +116,7 @@ proc characterise::disabled_count {} {
 # Warm-up at the common mode, then the differential levels from the lowest.
 # The two halves are the same circuit, so the run with the dummies disabled
 # stops after the middle level, once each single-ended level has been held
-# by one half or the other, which saves 6 of 38 simulated periods.
+# by one half or the other, which saves 6 of 36 simulated periods.
 proc characterise::staircase_body {step} {
     variable differentials
     variable warmup

@@ -118,7 +118,7 @@ test characterise-3.1 {the third hold at each level is read on both halves} -bod
         }
     }
     set found
-} -result {0.400/+0.30 1.400/-0.30 0.650/+0.45 1.150/-0.45 0.900/+0.60 0.900/-0.60 1.150/+0.75 0.650/-0.75 1.400/+0.90 0.400/-0.90}
+} -result {0.400/+0.25 1.400/-0.25 0.650/+0.40 1.150/-0.40 0.900/+0.55 0.900/-0.55 1.150/+0.70 0.650/-0.70 1.400/+0.85 0.400/-0.85}
 
 test characterise-3.2 {the run with the dummies disabled is read up to the middle level} -body {
     set found {}
@@ -131,12 +131,19 @@ test characterise-3.2 {the run with the dummies disabled is read up to the middl
 test characterise-3.3 {a record whose levels come in another order is refused} -body {
     set table [measure::read_table [staircase_record [file join $folder swapped.dat] {-0.5 -1.0 0.0 0.5 1.0}]]
     failure {characterise::level_holds $table 5}
-} -result {failed: hold 5 holds -0.5000 V differential, not -1.0 V}
+} -result {failed: hold 4 holds -0.5000 V differential, not -1.0 V}
 
 test characterise-3.4 {a record that ends early is refused} -body {
     set table [measure::read_table [staircase_record [file join $folder short.dat] {-1.0 -0.5 0.0}]]
     failure {characterise::level_holds $table 5}
-} -result {failed: the record ends before hold 16}
+} -result {failed: the record ends before hold 15}
+
+test characterise-3.5 {three periods warm up ahead of the first level, three holds a level} -body {
+    set body [characterise::staircase_body 4e-9]
+    regexp {vinp vinp 0 pwl\(0 \S+\n\+ .(\d+)\*tper} $body -> first
+    regexp {\.tran 10p .(\d+)\*tper} [characterise::window_body] -> window
+    list $first $window {*}[regexp -all -inline {periods=\d+} $body]
+} -result {3 3 periods=18 periods=12}
 
 # netlist
 
