@@ -637,3 +637,57 @@ What was cut, with no bench weakened:
 - sfdr and model have 90-minute time-outs, since one record alone takes about 33 minutes of one core here.
 
 What more would cut it: the two 68-period records (sfdr and the model bench's copy, which benches may not share) started first, since sign-off starts them after the rows before them and they then set the end (sfdr began about 29 minutes and the model bench about 51 minutes into the run); each record split into pieces of a few periods with their own warm-up, run side by side (the startup row shows the held value settled to 10 nV within three holds), which cuts wall time but not CPU time; and a faster machine. Under full load the comp bench at the crossing tt_hot stopped at its 30-minute time-out during this run and was run again alone (445 s); a time-out of its own for comp would keep a loaded machine from stopping it.
+
+## 32-point transistor record and three warm-up periods
+
+The model bench simulates one transistor record (benches/record.sp), 15 cycles in 32 periods at 1 Vpp a side, read from the fourth hold after three warm-up periods, 35 periods in all. Every harmonic up to the 16th falls on a bin of its own, the third on bin 13. Before, the sfdr bench and the model bench each simulated a 64-point record of 31 cycles over 68 periods. The model runs the same 32-point record, so sfdr_delta_db compares the two on one record, and the sfdr rows read transistor_sfdr_db from the same run. The characterisation now warms up for three periods instead of four, and still holds each level for three periods, so it simulates 33 periods instead of 36.
+
+Both changes were compared with the model bench before them by `signoff sim signoff/muntrackhold.toml model --corner C --samples 0` (extracted th_half, schematic phase_gen and drivers), run once at each corner on commit f6a5172 and once before it, on commit afd4c58 at tt and ff_cold and on commit 43cf8b6 at ss_cold, whose model benches are the same. The SFDR of the two records, with the bin of the largest spur (the third harmonic in every case):
+
+| Corner | Transistors, 64 points (dB) | Transistors, 32 points (dB) | Model, 64 points (dB) | Model, 32 points (dB) |
+|---|---|---|---|---|
+| tt | 98.05 (bin 29) | 97.84 (bin 13) | 98.87 (bin 29) | 98.64 (bin 13) |
+| ss_cold | 82.96 (bin 29) | 83.02 (bin 13) | 81.18 (bin 29) | 81.36 (bin 13) |
+| ff_cold | 92.35 (bin 29) | 92.32 (bin 13) | 94.41 (bin 29) | 94.29 (bin 13) |
+
+The records differ by at most 0.21 dB on the transistors and 0.23 dB on the model, within the 0.3 dB resolution of an SFDR, and sfdr_delta_db moves from 0.82 to 0.80 dB at tt, from -1.78 to -1.66 dB at ss_cold and from 2.06 to 1.97 dB at ff_cold. The three warm-up periods suffice for the record: the fourth hold and the one 16 periods later, where the tone has turned its sign, add to 0.28, 0.20 and 0.20 uV at tt, ss_cold and ff_cold, while the third hold is still 7.9 uV, 6.1 mV and 8.6 uV away from its partner.
+
+The characterisation with three warm-up periods against four, from the same runs at tt and ff_cold. A parameter given at five levels is shown at 0.4 and 1.4 V, and the difference is the largest over the levels. The charges are judged as held error on c_h (1 aC is 0.78 uV there at tt), and the held errors are those printed by the characterisation for one half at each level. The model's SFDR on the 32-point record for the four-period parameters comes from the model at the same sources, run with the bench's arguments on the parameter file of that run.
+
+| Figure | tt, four periods | tt, three periods | ff_cold, four periods | ff_cold, three periods | Largest difference | Resolution |
+|---|---|---|---|---|---|---|
+| vdd, vcm, tper, rs, levels, vth_cut (settings of the corner and the bench) | equal | equal | equal | equal | 0 | none given |
+| ron (ohm) | 66.555 to 81.497 | 66.556 to 81.497 | 47.661 to 54.961 | 47.661 to 54.961 | 0.0002 ohm | none given |
+| t_cut (ps) | 623.180 to 618.083 | 623.180 to 618.083 | 470.572 to 465.395 | 470.572 to 465.395 | 0.0001 ps | 1 ps |
+| t_track (ns) | 9.0585 | 9.0585 | 9.3370 | 9.3370 | 0.0000004 ns | 0.01 ns |
+| a_m | 0.82145 to 0.76281 | 0.82145 to 0.76281 | 0.80505 to 0.74606 | 0.80505 to 0.74606 | 0.000000002 | 0.001 |
+| k_a_aux | 0.94625 to 0.92948 | 0.94625 to 0.92948 | 0.94174 to 0.92563 | 0.94174 to 0.92563 | 0 | 0.001 |
+| vth (V) | 0.7781 to 0.8870 | 0.7781 to 0.8870 | 0.8033 to 0.8932 | 0.8033 to 0.8932 | 0 | none given |
+| k_track | 0.080825 | 0.080825 | 0.088069 | 0.088069 | 0.000000005 | 0.001 |
+| k_prev | 0.010583 | 0.010584 | 0.012321 | 0.012321 | 0.0000001 | 0.001 |
+| order_margin (ps) | 90.226 | 90.225 | 74.967 | 74.967 | 0.0002 ps | 1 ps |
+| c_out and c_h (fF) | 1276.28 | 1276.28 | 1135.81 | 1135.81 | 0 | none given |
+| q_main, A and B (fC/V) | -23.2448, -5.5679 | -23.2448, -5.5679 | -26.3679, -5.4816 | -26.3679, -5.4816 | under 0.001 uV on c_h | 2 uV |
+| q_dummy, C and D (fC/V) | 18.5103, 3.8756 | 18.5103, 3.8756 | 19.1594, 3.6163 | 19.1594, 3.6163 | under 0.001 uV on c_h | 2 uV |
+| q_main_residual (aC) | -20.560 to -33.837 | -20.560 to -33.837 | -7.526 to -30.754 | -7.526 to -30.754 | under 0.001 uV on c_h | 2 uV |
+| q_dummy_residual (aC) | -33.687 to -18.332 | -33.687 to -18.332 | -42.001 to -27.650 | -42.001 to -27.650 | under 0.001 uV on c_h | 2 uV |
+| main and dummy charge at the levels, as held error on c_h (mV) | -17.913 to -18.856, +19.777 to +20.718 | -17.913 to -18.856, +19.777 to +20.718 | -24.170 to -24.652, +25.077 to +26.117 | -24.170 to -24.652, +25.077 to +26.117 | 0.0001 uV | 2 uV |
+| held error, dummies enabled (mV) | +1.8642 to +1.8618 | +1.8642 to +1.8618 | +0.9067 to +1.4653 | +0.9067 to +1.4653 | under 0.1 uV | 2 uV |
+| held error, dummies disabled (mV) | -17.9132 to -18.8564 | -17.9132 to -18.8564 | -24.1701 to -24.6521 | -24.1701 to -24.6521 | under 0.1 uV | 2 uV |
+| sigma_n, ktc_rms_uv (uV) | 56.982 | 56.982 | 53.236 | 53.236 | 0 | none given |
+| ktc_estimate_uv, ktc_floor_uv (uV) | 53.057, 56.982 | 53.057, 56.982 | 49.136, 53.236 | 49.136, 53.236 | 0 | none given |
+| skew_pn (ps) | -0.000004 | -0.000005 | 0.000001 | 0.000002 | 0.000001 ps | 1 ps |
+| sndr_db (dB) | 78.871 | 78.871 | 79.334 | 79.334 | 0 | 0.3 dB |
+| model_sfdr_db, 32-point record (dB) | 98.645 | 98.643 | 94.288 | 94.288 | 0.002 dB | 0.3 dB |
+
+Every figure moves by far less than its resolution. The warm-up runs at the common mode, and each level is read at its third hold.
+
+The time of each run is the user and system time of signoff and all its processes, from /usr/bin/time, on this machine while other runs shared it (a load average of 10 to 80 on 8 cores, which raises the wall times most). The run at ff_cold on f6a5172 was made twice with the same figures, and the second was timed.
+
+| Corner | Before, 68-period record and 36-period characterisation | f6a5172, 35-period record and 33-period characterisation |
+|---|---|---|
+| tt | 1,758 CPU-s, 3,014 s of wall time | 910 CPU-s, 567 s |
+| ss_cold | 1,387 CPU-s, 975 s | 817 CPU-s, 422 s |
+| ff_cold | 1,724 CPU-s, 2,995 s | 1,020 CPU-s, 521 s |
+
+On f6a5172 the record and the characterisation run side by side and end within about a minute of each other (9.4 and 8.1 minutes at tt, 7.0 and 6.4 at ss_cold), where the 68-period record ran 6.6 minutes longer than the characterisation at ss_cold on 43cf8b6.
