@@ -15,9 +15,10 @@ vinn vinn 0 pwl(0 0.65
 + {4*tper+1n} 0.65 {4*tper+1.1n} 0.775
 + {7*tper+1n} 0.775 {7*tper+1.1n} 0.4)
 
-* 2 ps steps, because the held error is a small difference of two pedestals and a
-* 10 ps step left up to 0.7 mV of integration error at ff_cold
-.tran 10p {10*tper+0.5n} 0 2p
+* reltol 1e-6 with a 20 ps maximum step reads the held error within 2 uV of a 1 ps
+* reference; the error is set by the Newton tolerance more than by the step
+.options reltol=1e-6
+.tran 10p {10*tper+0.5n} 0 20p
 
 .control
 set wr_singlescale

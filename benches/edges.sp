@@ -12,9 +12,10 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 {vcm+vdiff/2}
 vinn vinn 0 {vcm-vdiff/2}
 
-* 2 ps steps, because the held error is a small difference of two pedestals and a
-* 10 ps step left up to 0.7 mV of integration error at ff_cold
-.tran 10p {4*tper+0.5n} 0 2p
+* reltol 1e-6 with a 20 ps maximum step reads the held error within 2 uV of a 1 ps
+* reference; the error is set by the Newton tolerance more than by the step
+.options reltol=1e-6
+.tran 10p {4*tper+0.5n} 0 20p
 
 * the boot_aux bottom plate is probed by its th_half net name, aux_bot, which the schematic and the extracted th_half share
 .control

@@ -13,8 +13,9 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 sin({vcm} 0.5 {fin})
 vinn vinn 0 sin({vcm} -0.5 {fin})
 
-* 2 ps steps, as in the other benches that read a held value
-.tran 10p {8*tper+0.5n} 0 2p
+* the time step of the other benches that read a held value
+.options reltol=1e-6
+.tran 10p {8*tper+0.5n} 0 20p
 
 .control
 set wr_singlescale

@@ -26,7 +26,8 @@ vinn vinn 0 pwl(0 1.4
 + {10*tper+1n} 0.65 {10*tper+1.1n} 0.525
 + {11*tper+1n} 0.525 {11*tper+1.1n} 0.4)
 
-.tran 10p {12*tper+0.5n} 0 2p
+.options reltol=1e-6
+.tran 10p {12*tper+0.5n} 0 20p
 
 .control
 set wr_singlescale

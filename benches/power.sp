@@ -9,7 +9,8 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 sin({vcm} 0.5 {fin})
 vinn vinn 0 sin({vcm} -0.5 {fin})
 
-.tran 10p {11*tper} 0 2p
+.options reltol=1e-6
+.tran 10p {11*tper} 0 20p
 
 .control
 save v(vdd) i(vdd)

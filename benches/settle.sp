@@ -10,7 +10,8 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 pwl(0 0.4 {3*tper+0.1n} 0.4 {3*tper+0.2n} 1.4 {5*tper+0.1n} 1.4 {5*tper+0.2n} 0.4)
 vinn vinn 0 pwl(0 1.4 {3*tper+0.1n} 1.4 {3*tper+0.2n} 0.4 {5*tper+0.1n} 0.4 {5*tper+0.2n} 1.4)
 
-.tran 10p {5.5*tper+0.5n} 0 2p
+.options reltol=1e-6
+.tran 10p {5.5*tper+0.5n} 0 20p
 
 .control
 set wr_singlescale

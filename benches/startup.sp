@@ -10,7 +10,8 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 {vcm+vdiff/2}
 vinn vinn 0 {vcm-vdiff/2}
 
-.tran 10p {6*tper+0.5n} 0 2p
+.options reltol=1e-6
+.tran 10p {6*tper+0.5n} 0 20p
 
 .control
 set wr_singlescale

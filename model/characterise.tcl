@@ -102,7 +102,7 @@ proc characterise::deck {folder name title body} {
         ".include \"[setting NETLIST]\"" \
         ".include \"[file join $root spice th_top.spice]\"" \
         ".include \"[file join $root benches fixture.spice]\"" \
-        ".options num_threads=1" \
+        ".options num_threads=1 reltol=1e-6" \
         "" $body ".end"]
     write_text [file join $folder $name.sp] [join $lines \n]\n
 }
@@ -157,9 +157,9 @@ proc characterise::staircase_body {step} {
         "vdd vdd 0 {vdd}" \
         "ven en 0 {vdd*enable}" \
         "vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})"] \n] \n [join $sources \n] \n\n \
-        "* 2 ps steps, as in the other benches that read a held value\n" \
+        "* the time step of the benches that read a held value\n" \
         ".param periods=$periods\n" \
-        ".tran 10p {periods*tper+0.5n} 0 2p\n\n" \
+        ".tran 10p {periods*tper+0.5n} 0 20p\n\n" \
         [join [list \
             ".control" \
             "set wr_singlescale" \
@@ -194,7 +194,7 @@ proc characterise::window_body {} {
         "vinp vinp 0 {vcm}" \
         "vinn vinn 0 {vcm}" \
         "" \
-        ".tran 10p {$warmup*tper+0.5n} 0 2p" \
+        ".tran 10p {$warmup*tper+0.5n} 0 20p" \
         "" \
         ".control" \
         "set wr_singlescale" \
