@@ -12,7 +12,8 @@ vclk vclk 0 pulse({vdd} 0 {tper/2} 100p 100p {tper/2-100p} {tper})
 vinp vinp 0 sin({vcm} 0.5 {fin})
 vinn vinn 0 sin({vcm} -0.5 {fin})
 
-.options reltol=1e-6
+* reltol 1e-7: at 1e-6 the third harmonic at tt read 0.7 dB off a 1 ps reference
+.options reltol=1e-7
 .tran 10p {35*tper+0.5n} 0 20p
 
 .control

@@ -102,7 +102,7 @@ proc characterise::deck {folder name title body} {
         ".include \"[setting NETLIST]\"" \
         ".include \"[file join $root spice th_top.spice]\"" \
         ".include \"[file join $root benches fixture.spice]\"" \
-        ".options num_threads=1 reltol=1e-6" \
+        ".options num_threads=1 reltol=1e-7" \
         "" $body ".end"]
     write_text [file join $folder $name.sp] [join $lines \n]\n
 }
