@@ -2,6 +2,8 @@ clocking: phase generator and switch drivers
 
 .param tclk=20.0115n
 
+.options reltol=1e-6
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 venable en 0 {vdd}
@@ -26,7 +28,7 @@ cload_dummy_n ck_dummy_n vss 60f
 .control
 set num_threads=1
 save v(clk) v(phi_track) v(phi_hold) v(ck_main_p) v(ck_dummy_p) v(vdd) vsupply#branch
-tran 2p 120n
+tran 2p 120n 0 20p
 
 let half = supply_v/2
 let low = supply_v*0.1
@@ -81,7 +83,7 @@ echo "supply_uw = $&supply_uw"
 
 * enable low
 alter venable dc=0
-tran 2p 120n
+tran 2p 120n 0 20p
 meas tran dummy_max max v(ck_dummy_p)
 let dummy_low_mv = dummy_max*1e3
 echo "dummy_low_mv = $&dummy_low_mv"
