@@ -715,3 +715,95 @@ The time of each run is the user and system time of signoff and all its processe
 | ff_cold | 1,724 CPU-s, 2,995 s | 1,020 CPU-s, 521 s |
 
 On f6a5172 the record and the characterisation run side by side and end within about a minute of each other (9.4 and 8.1 minutes at tt, 7.0 and 6.4 at ss_cold), where the 68-period record ran 6.6 minutes longer than the characterisation at ss_cold on 43cf8b6.
+
+## Time step of the benches
+
+Every transient of the project ran with the trapezoidal rule, the default reltol (1e-3) and a 2 ps maximum step, about 10,000 time points a period. The held errors turned out to be set by the Newton tolerance more than by the step, so a tighter reltol buys a much larger step. Each bench was run at tt and ff_cold at that setting, at a reference (trapezoidal, 1 ps maximum step, reltol 1e-6) and at cheaper settings, by `signoff sim signoff/muntrackhold.toml BENCH --corner C --samples 0` on copies of commit 43cf8b6 (the benches with three warm-up periods) whose time-step lines alone were changed, the model bench on copies with the 32-point record and three warm-up periods (extracted th_half, schematic phase_gen and drivers). The figures of the hold, edges and feedthrough benches were read again from the same records with the measurement scripts of commit 9e413e7, which print settle_ns and k_a_out and read the feedthrough window from 3 ns. The time points are the "No. of Data Rows" that ngspice prints for each transient run.
+
+The settings kept:
+
+| Benches | Method | reltol | Maximum step |
+|---|---|---|---|
+| clocking, func, startup, hold, edges, comp, settle, feedthrough, power | trapezoidal | 1e-6 | 20 ps |
+| stress | gear | 1e-6 | 20 ps |
+| model (transistor record and characterisation) | trapezoidal | 1e-7 | 20 ps |
+
+Each figure at the old setting, at the reference and at the setting kept:
+
+| Bench | Figure | tt, 2 ps | tt, 1 ps ref. | tt, chosen | ff_cold, 2 ps | ff_cold, 1 ps ref. | ff_cold, chosen |
+|---|---|---|---|---|---|---|---|
+| clocking | nonoverlap_ps (ps) | 86.76 | 86.75 | 86.76 | 71.35 | 71.33 | 71.33 |
+| clocking | order_ps (ps) | 111.83 | 111.82 | 111.83 | 90.30 | 90.29 | 90.29 |
+| clocking | main_delay_ps (ps) | 527.74 | 527.72 | 527.71 | 403.74 | 403.71 | 403.71 |
+| clocking | dummy_delay_ps (ps) | 639.57 | 639.54 | 639.54 | 494.04 | 494.00 | 494.00 |
+| clocking | edge_ps (ps) | 81.88 | 81.85 | 81.88 | 65.39 | 65.37 | 65.43 |
+| func | err_mv (mV) | 0.1282 | 0.1299 | 0.1312 | 0.6177 | 0.6188 | 0.6186 |
+| startup | delta_mv (mV) | 0.000014 | 0.000014 | 0.000053 | 0.000015 | 0.000003 | 0.000001 |
+| startup | final_err_mv (mV) | 0.0071 | 0.0076 | 0.0087 | 0.2907 | 0.2888 | 0.2898 |
+| hold | err_mv (mV) | -0.0071 | -0.0076 | -0.0087 | 0.2907 | 0.2891 | 0.2898 |
+| hold | a_m | 0.89473 | 0.89473 | 0.89473 | 0.88373 | 0.88373 | 0.88373 |
+| hold | k_a_aux | 0.96296 | 0.96296 | 0.96297 | 0.95982 | 0.95982 | 0.95982 |
+| hold | k_a_out | 0.76708 | 0.76708 | 0.76709 | 0.74853 | 0.74853 | 0.74853 |
+| hold | order_ps (ps) | 91.75 | 91.72 | 91.72 | 76.57 | 76.56 | 76.55 |
+| hold | done_ps (ps) | 448.91 | 448.91 | 448.94 | 337.14 | 337.13 | 337.19 |
+| hold | track_ns (ns) | 9.0924 | 9.0926 | 9.0926 | 9.3583 | 9.3583 | 9.3583 |
+| hold | settle_ns (ns) | 1.1651 | 1.1651 | 1.1652 | 0.8666 | 0.8665 | 0.8666 |
+| edges | err_mv (mV) | -0.0023 | -0.0032 | -0.0022 | 0.5587 | 0.5570 | 0.5579 |
+| edges | order_ps (ps) | 90.23 | 90.21 | 90.24 | 74.97 | 74.95 | 74.97 |
+| edges | done_ps (ps) | 471.04 | 471.03 | 471.19 | 347.46 | 347.45 | 347.50 |
+| edges | track_ns (ns) | 9.0585 | 9.0587 | 9.0586 | 9.3369 | 9.3370 | 9.3369 |
+| edges | settle_ns (ns) | 1.2201 | 1.2200 | 1.2202 | 0.9046 | 0.9045 | 0.9046 |
+| comp | err_on_250_mv (mV) | -0.0034 | -0.0036 | -0.0046 | 0.1461 | 0.1444 | 0.1455 |
+| comp | err_off_250_mv (mV) | -0.2291 | -0.2293 | -0.2306 | -0.1011 | -0.1032 | -0.1021 |
+| comp | err_on_500_mv (mV) | -0.0071 | -0.0076 | -0.0087 | 0.2907 | 0.2891 | 0.2898 |
+| comp | err_off_500_mv (mV) | -0.4642 | -0.4645 | -0.4657 | -0.2146 | -0.2183 | -0.2178 |
+| comp | err_on_1000_mv (mV) | -0.0024 | -0.0032 | -0.0035 | 0.5586 | 0.5571 | 0.5578 |
+| comp | err_off_1000_mv (mV) | -0.9432 | -0.9439 | -0.9441 | -0.4820 | -0.4836 | -0.4826 |
+| settle | err_mv (mV) | 0.000003 | 0.000003 | 0.000003 | 0.000002 | 0.000002 | 0.000003 |
+| stress | vmax_v (V) | 2.0156 | 2.0158 | 2.0158 | 2.0966 | 2.0974 | 2.0968 |
+| stress | forward_mv (mV) | 0.000155 | 0.000155 | 0.000155 | 0.000116 | 0.000116 | 0.000116 |
+| stress | peak_forward_mv (mV) | 124.12 | 124.20 | 124.04 | 116.55 | 117.44 | 116.82 |
+| stress | aux_mv (mV) | 273.17 | 273.18 | 273.08 | 257.15 | 257.15 | 257.04 |
+| feedthrough | share_pct (%) | 0.00151 | 0.00151 | 0.00151 | 0.00252 | 0.00252 | 0.00252 |
+| feedthrough | drift_mv (mV) | 0.00802 | 0.00802 | 0.00802 | 0.01339 | 0.01339 | 0.01339 |
+| power | supply_mw (mW) | 0.3083 | 0.3083 | 0.3083 |  |  |  |
+| model | transistor_sfdr_db (dB) | 97.84 | 97.96 | 97.96 | 92.32 | 92.69 | 92.63 |
+| model | model_sfdr_db (dB) | 98.64 | 98.74 | 98.78 | 94.29 | 94.77 | 94.48 |
+| model | sfdr_delta_db (dB) | 0.80 | 0.78 | 0.81 | 1.97 | 2.08 | 1.85 |
+| model | sndr_db (dB) | 78.87 | 78.87 | 78.87 | 79.33 | 79.35 | 79.34 |
+
+Every figure of the setting kept lies within its resolution of the reference: held errors within 1.35 uV (2 uV allowed), edge times within 0.16 ps, the track window and settle_ns within 0.0002 ns, a_m and the gains of g_dummy within 0.00002, stress_voltage within 0.6 mV and the SFDR and SNDR within 0.29 dB. stress_junction keeps its sign and reads the reference's value to 0.1 % at both corners under gear, so the stress bench takes gear. The old setting was itself off at ff_cold by 0.37 dB on the transistors' SFDR and 0.48 dB on the model's.
+
+The per-half held errors that the characterisation prints at each level, against the reference, reach 0.4 uV at tt and 2.1 uV at ff_cold with reltol 1e-7 (1.5 and 4.0 uV with reltol 1e-6). The reference itself was checked once at half its step and a tenfold tighter reltol (trapezoidal, 0.5 ps, reltol 1e-7): the hold bench moved by 0.10 uV at tt and 1.4 uV at ff_cold, and the transistor record at tt read 97.90 dB against 97.96 dB. At ff_cold the reference therefore carries about 1.4 uV of its own error, the size of the 2.1 uV difference above.
+
+Settings tried and not kept:
+
+| Setting | Bench and corner | Figure against the reference | Points a period |
+|---|---|---|---|
+| gear, reltol 1e-6, 20 ps | comp, tt | held errors up to 2.3 uV off | 2,230 |
+| gear, reltol 1e-6, 10 ps | comp, tt | up to 2.9 uV off | 3,070 |
+| gear, reltol 1e-7, 20 ps | comp, tt | within 0.53 uV | 3,960 |
+| gear, reltol 1e-6, trtol 1, 20 ps | comp, tt | within 0.62 uV | 3,600 |
+| trapezoidal, reltol 1e-6, 20 ps | stress, tt and ff_cold | stress_junction 0.392 and 0.241 uV against 0.155 and 0.116 uV | 1,820 |
+| trapezoidal, reltol 1e-6, 20 ps | transistor record, tt | 98.74 dB against 97.96 dB | 1,880 |
+| trapezoidal, reltol 1e-6, 10 ps and 5 ps | transistor record, tt | 98.68 and 98.61 dB | |
+| gear, reltol 1e-7, 20 ps | transistor record, tt | 98.04 dB | |
+| trapezoidal, reltol 1e-6, 20 ps | characterisation, tt and ff_cold | model SFDR 99.21 dB against 98.74 dB at tt, per-half held errors 4.0 uV off at ff_cold | |
+
+Time points a period (tt / ff_cold), from the same runs:
+
+| Bench | Periods a run | Points a period, 2 ps (tt / ff_cold) | Points a period, 1 ps ref. | Points a period, chosen |
+|---|---|---|---|---|
+| clocking | 12.0 | 10,018 / 10,018 | 20,054 / 20,071 | 1,591 / 1,621 |
+| func | 12.0 | 10,022 / 10,022 | 20,083 / 20,120 | 1,899 / 1,995 |
+| startup | 6.0 | 10,019 / 10,019 | 20,074 / 20,107 | 1,818 / 1,927 |
+| hold | 4.0 | 10,019 / 10,019 | 20,074 / 20,113 | 1,831 / 1,939 |
+| edges | 4.0 | 10,019 / 10,019 | 20,078 / 20,111 | 1,839 / 1,945 |
+| comp | 20.0 | 10,020 / 10,020 | 20,074 / 20,107 | 1,830 / 1,923 |
+| settle | 5.5 | 10,020 / 10,020 | 20,077 / 20,114 | 1,871 / 1,973 |
+| stress | 12.0 | 10,018 / 10,018 | 20,072 / 20,106 | 2,217 / 2,314 |
+| feedthrough | 8.0 | 10,019 / 10,019 | 20,078 / 20,117 | 1,881 / 1,984 |
+| power | 11.0 | 10,018 /  | 20,078 /  | 1,877 /  |
+| model | 68.1 | 10,022 / 10,022 | 20,079 / 20,115 | 3,208 / 3,351 |
+
+The CPU times of these runs are not given, since up to 70 simulations shared the machine's eight cores while they ran and the CPU time of a run rose by up to 2.5 times with the load; the cost per period of the settings kept is taken from the CI run (section "Simulation time of CI").
