@@ -774,7 +774,7 @@ Each figure at the old setting, at the reference and at the setting kept:
 
 Every figure of the setting kept lies within its resolution of the reference: held errors within 1.35 uV (2 uV allowed), edge times within 0.16 ps, the track window and settle_ns within 0.0002 ns, a_m and the gains of g_dummy within 0.00002, stress_voltage within 0.6 mV and the SFDR and SNDR within 0.29 dB. stress_junction keeps its sign and reads the reference's value to 0.1 % at both corners under gear, so the stress bench takes gear. The old setting was itself off at ff_cold by 0.37 dB on the transistors' SFDR and 0.48 dB on the model's.
 
-The per-half held errors that the characterisation prints at each level, against the reference, reach 0.4 uV at tt and 2.1 uV at ff_cold with reltol 1e-7 (1.5 and 4.0 uV with reltol 1e-6). The reference itself was checked once at half its step and a tenfold tighter reltol (trapezoidal, 0.5 ps, reltol 1e-7): the hold bench moved by 0.10 uV at tt and 1.4 uV at ff_cold, and the transistor record at tt read 97.90 dB against 97.96 dB. At ff_cold the reference therefore carries about 1.4 uV of its own error, the size of the 2.1 uV difference above.
+The per-half held errors that the characterisation prints at each level, against the reference, reach 0.4 uV at tt and 2.1 uV at ff_cold with reltol 1e-7 (1.5 and 4.0 uV with reltol 1e-6). The reference itself was checked once at half its step and a tenfold tighter reltol (trapezoidal, 0.5 ps, reltol 1e-7): the hold bench moved by 0.10 uV at tt and 1.4 uV at ff_cold, and the transistor record at tt read 97.90 dB against 97.96 dB. At ff_cold the reference therefore carries about 1.4 uV of its own error. The characterisation at ff_cold was run once more at that tighter setting (model bench, characterisation at 0.5 ps and reltol 1e-7, the record at the setting kept): the setting kept reads the per-half held errors within 0.6 uV of it and the model's SFDR within 0.03 dB (94.48 against 94.45 dB), while the 1 ps reference lies 2.4 uV and 0.32 dB away, so the 2.1 uV above is the reference's error.
 
 Settings tried and not kept:
 
