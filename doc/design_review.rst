@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases R1 to R12 were found in the architecture before any circuit was designed, by hand calculation and by reading the specification, the architecture and the locked limits. Nothing was simulated to find them. Cases S1 and S2 were found later in the same way. Cases R13 to R17 came from sign-off runs of the first drawn core. Cases R18 to R23 come from the second review, of the drawn core and the model (design review, section "Review of the drawn core and the model"), which read the decks, logs and data of a CI run and ran single benches on copies. The table gives each failing case, its severity, the fix, and the bench, test or run that shows it closed or open. Figures are from the schematic, from ``make benches`` (``signoff sim`` at tt) on 2026-12-24 unless a corner is named. The figures at every corner are in the results table of the README, from the sign-off run named there.
+The cases R1 to R12 were found in the architecture before any circuit was designed, by hand calculation and by reading the specification, the architecture and the locked limits. Nothing was simulated to find them. Cases S1 and S2 were found later in the same way. Cases R13 to R17 came from sign-off runs of the first drawn core. Cases R18 to R23 come from the second review, of the drawn core and the model (design review, section "Review of the drawn core and the model"), which read the decks, logs and data of a CI run and ran single benches on copies. Cases R24 to R30 come from the third review, after the feed-through repair, and R31 to R35 from the review of the simulation budget and the drawn macro (design review, sections "Review after the feed-through repair" and "Review of the simulation budget and the drawn macro"). The table gives each failing case, its severity, the fix, and the bench, test or run that shows it closed or open. Figures are from the schematic, from ``make benches`` (``signoff sim`` at tt) on 2026-12-24 unless a corner is named. The figures at every corner are in the results table of the README, from the sign-off run named there.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,63 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - serious as a margin
      - Not done here: the mechanism is to be found with the balance over the corners, once phase_gen and drivers are drawn and the edges move again.
      - Open. The extracted core, which every row judges, reads 98.0, 84.0, 83.0 and 92.3 dB SFDR at tt, ss_hot, ss_cold and ff_cold in the CI run on commit ff69ae9. The schematic of th_half also misses stress_voltage and junction_peak at tt (2.20 V and 190 mV, design notes, stress on the schematic of th_half).
+   * - R24
+     - MD is 13 um against the 20 um of MS, not half its width, and the balance is a null at tt only: at 0.5 V differential the residual runs from 1.5 % at tt to 129 % at ff_cold, where the dummies reverse the sign of the error.
+     - serious for the technique
+     - Not done here. MD goes back to half the width of MS in its own finger, with the missing share recovered through the boosters and the balance centred between ff_cold and ss_hot. The README and the datasheet no longer call MD half-width, and signoff/pending lists the departure (dummy_width).
+     - Open, listed in signoff/pending. compensation_levels at every corner in the CI run on commit 3fed62c: 0.29, 24.8, 2.9 and 107.3 % on the slope at tt, ss_hot, ss_cold and ff_cold.
+   * - R25
+     - The locked compensation row, which the specification states on the schematic, is met on the extraction only.
+     - serious
+     - Not done here. th_half's schematic is to carry wire estimates taken from its extraction, and the balance is to be set on both views. signoff/pending lists the row on the schematic (compensation_schematic), and the README and the datasheet say which view each compensation figure comes from.
+     - Open. ``signoff sim signoff/muntrackhold.toml comp --corner tt --schematic --samples 0`` on commit 9e413e7: +0.520 mV with the dummies on, -0.528 mV off, 98.4 % (81.0 % on the slope); the extraction reads 1.86 % at tt in the CI run.
+   * - R26
+     - The hold settled late at the slow corners, and the feedthrough bench read part of that tail as drift.
+     - minor
+     - The hold bench prints settle_ns, the time from the clock's fall after which the held differential stays within 0.49 mV (a quarter LSB) of its final value, held by the project row hold_settling at 2 ns or less. The feedthrough bench reads from 3 ns after the clock's fall, where the held value moves by 1.6 uV or less with a steady input at every corner (design notes, settling of the held value).
+     - Closed. CI run on commit 3fed62c: settle_ns 1.17, 1.63, 1.80 and 0.87 ns and holdmode_feedthrough 0.0015, 0.0014, 0.0005 and 0.0025 % at tt, ss_hot, ss_cold and ff_cold.
+   * - R27
+     - The stress margin at ff_cold is 3 mV, set by Miller kicks on logic nodes that carry no wire estimate.
+     - minor
+     - Not done here: the drawn phase_gen and drivers replace the estimates with extraction, and the phase edges are to be slowed where they kick a small stage.
+     - Open, listed in signoff/pending (stress_margin). stress_voltage 2.016, 2.001, 2.047 and 2.097 V at tt, ss_hot, ss_cold and ff_cold in the CI run on commit 3fed62c.
+   * - R28
+     - The printed k a_aux is the gain of g_dummy over the aux node, not over the held voltage.
+     - minor
+     - The hold bench also prints k_a_out, the gain of g_dummy over out.
+     - Closed. CI run on commit 3fed62c: k_a_out 0.767, 0.784, 0.789 and 0.749 against k_a_aux 0.963, 0.966, 0.965 and 0.960 at tt, ss_hot, ss_cold and ff_cold.
+   * - R29
+     - The reason of junction_peak quoted MD's junction before the widening.
+     - minor
+     - The reason quotes the merged source and drain of MD as extracted now (15.9 um2 and 104 um), 34 nA at 170 mV forward and 125 C in the kit's model (a single operating-point run, the same at every process corner), about 0.14 LSB over a whole phase.
+     - Closed. The reason of the row in signoff/muntrackhold.toml.
+   * - R30
+     - CI no longer fitted its time, and the fault that moves the model could not run in it.
+     - serious for the project
+     - The sfdr rows read the model bench's transistor record, a 32-point record of 35 periods; warm-ups of three periods; the time step of each bench set against a converged reference (design notes, time step of the benches); the model fault is a [[fault]] entry.
+     - Closed. CI run of ``.ci/run`` on a clean clone at commit 3fed62c on eight cores: 1308 s of wall time and 7773 CPU-s, 1,017 simulated periods of the pair and 2.72 million time points in all, every planted fault caught (model_sndr 44.13 dB at ss_cold under the model fault). Closed on this machine.
+   * - R31
+     - The budget held on the faster host only, and the model fault would time out on two cores of the slower one.
+     - serious
+     - The time step is the main lever: 1,800 to 3,400 time points a period instead of 10,000. The model fault is listed first among the faults.
+     - Open for the slower host. Pinned to two CPUs of different cores the same code took 3682 s, and the model fault's run 1223 s (commit 9e413e7). The cost is 7.6 CPU-s a period against the 4 CPU-s aimed at, since a time point at the tighter reltol costs about 2.5 times one at the 2 ps rule, so a two-core machine of the 2.0 GHz Xeon would take about three hours and its model fault about an hour (signoff/pending, ci_time).
+   * - R32
+     - A characterisation of one period a level on one half contradicts the project's own data.
+     - serious
+     - The characterisation keeps the pair and three holds a level; only its warm-up shrinks to three periods (33 periods).
+     - Closed. The characterisation with three warm-up periods reads every parameter within its resolution of that with four at tt and ff_cold (design notes, 32-point transistor record and three warm-up periods).
+   * - R33
+     - The macro's top-level wiring would be judged by no row that can see it.
+     - serious
+     - The macro's configuration is to carry the feed-through, the order margin, dummy_done and the compensation at tt as project rows, with a layout fault in the top script.
+     - Open, waits for the drawn macro (signoff/pending, drawn_macro).
+   * - R34
+     - A top cell named muntrackhold cannot sign off under a locked file that names the cell th_top.
+     - serious
+     - The locked file muntrackhold_macro.limits.toml names the cell muntrackhold, and is copied into signoff/ with the files of phase_gen and drivers.
+     - Open, waits for the drawn macro (signoff/pending, drawn_macro). ``signoff lock``: LOCK PASS.
+   * - R35
+     - Wire estimates sent to vss lose the couplings that set the balance, and the schematic configuration was not costed.
+     - serious
+     - Not done here: two-terminal Cw_ for every coupling of 0.1 fF or more between signal nets, and a schematic configuration with a tt corner and one project compensation row, come with the balance of R24 and R25.
+     - Open, with R25 (signoff/pending, compensation_schematic).

@@ -27,7 +27,7 @@ phase_gen turns the clock into non-overlapping track and hold phases. Each drive
 
 ## Use
 
-The clock runs at 49.9712 MHz with a 50 % duty cycle. Edges of 100 ps through 50 ohm are assumed in every figure below. The track window, from g_main at 90 % to the cut-off of MS, is at least 8.55 ns at every corner and level (8.56 ns at ss_cold at 1.0 V differential), and the held value has settled about 1.5 ns after the falling clock edge (the dummy gate is up within 0.79 ns of the main gate at every corner and level, 783 ps at ss_cold at 1.0 V). The figures below take the held value as its average over the last nanosecond of the hold. Each input is driven from 50 ohm or less, and each output is loaded by the comparator input, about 2 fF. After power-up the held value is within 0.5 mV of its final value from the third hold.
+The clock runs at 49.9712 MHz with a 50 % duty cycle. Edges of 100 ps through 50 ohm are assumed in every figure below. The track window, from g_main at 90 % to the cut-off of MS, is at least 8.55 ns at every corner and level (8.56 ns at ss_cold at 1.0 V differential), and the held differential stays within 0.49 mV (a quarter LSB) of its final value from at most 1.80 ns after the falling clock edge (ss_cold, 0.5 V differential; the dummy gate is up within 0.79 ns of the main gate at every corner and level, 783 ps at ss_cold at 1.0 V). The figures below take the held value as its average over the last nanosecond of the hold. Each input is driven from 50 ohm or less, and each output is loaded by the comparator input, about 2 fF. After power-up the held value is within 0.5 mV of its final value from the third hold.
 
 en is latched inside drivers while phi_track is high, so a change of en never cuts into a hold that has started. With en low the dummies stay off and the held error is that of the main switch alone, about -0.46 mV at 0.5 V differential at tt.
 
@@ -37,37 +37,38 @@ The drawn core (th_half) measures 7106.9 um2 (146.64 by 48.47 um), and the pair 
 
 Each row below gives the figure at every corner, its source (the extracted layout of th_half with phase_gen and drivers in schematic, or the model) and the run that made it. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C).
 
-All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit ff69ae9 (wall time 8635 s) (`signoff run signoff/muntrackhold.toml` and `signoff run signoff/th_half.toml`). "Extracted" means th_half as its extracted layout (capacitance only) with phase_gen and drivers as schematics with wire estimates; "model" means the real-number model with parameters characterised on that circuit at the same corner.
+All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit 3fed62c (`signoff run signoff/muntrackhold.toml` and `signoff run signoff/th_half.toml`). "Extracted" means th_half as its extracted layout (capacitance only) with phase_gen and drivers as schematics with wire estimates; "schematic" means th_half as its schematic, which carries no wire estimates; "model" means the real-number model with parameters characterised on the extracted circuit at the same corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function, largest held error over 9 levels (mV) | at most 4 | 0.13 | 0.37 | 0.10 | 0.62 | extracted | met |
-| startup, third hold less tenth (mV) | at most 0.5 | 0.00001 | 0.0000002 | 0.00009 | 0.00002 | extracted | met |
-| hold_error at 0.5 V differential (mV) | -1.5 to 1.5 | -0.007 | -0.163 | -0.027 | +0.291 | extracted | met |
-| compensation, residual at 0.5 V (%) | at most 25 | 1.53 | | | | extracted | met (stretch 10 % met) |
+| startup, third hold less fifth (mV) | at most 0.5 | 0.00005 | 0.00005 | 0.0008 | 0.000001 | extracted | met |
+| hold_error at 0.5 V differential (mV) | -1.5 to 1.5 | -0.009 | -0.163 | -0.026 | +0.290 | extracted | met |
+| compensation, residual at 0.5 V (%) | at most 25 | 1.86 | | | | extracted | met (stretch 10 % met) |
+| compensation, residual at 0.5 V (%) | at most 25 | 98.4 | | | | schematic, `signoff sim ... comp --corner tt --schematic` on commit 9e413e7 | not met, pending |
 | mismatch, 30 samples, mean less and plus 3 sigma (mV) | -3 to 3 | -0.31 to +0.31 | | | | extracted | met |
-| sfdr, 64-point record at 24.2048 MHz (dB) | at least 60 | 98.0 | 84.0 | 83.0 | 92.3 | extracted | met (stretch 66 dB met) |
-| settling after a 2 V step (mV) | at most 1 | 0.000003 | 0.00005 | 0.000004 | 0.000002 | extracted | met |
-| stress_voltage (V) | at most 2.1 | 2.016 | 2.002 | 2.047 | 2.097 | extracted | met |
+| sfdr, 32-point record at 23.4240 MHz (dB) | at least 60 | 97.96 | 83.98 | 82.98 | 92.63 | extracted | met (stretch 66 dB met) |
+| settling after a 2 V step (mV) | at most 1 | 0.000003 | 0.00005 | 0.000004 | 0.000003 | extracted | met |
+| stress_voltage (V) | at most 2.1 | 2.016 | 2.001 | 2.047 | 2.097 | extracted | met |
 | stress_junction at the end of each phase (mV) | at most 0 | 0.00015 | 0.00030 | 0.00020 | 0.00012 | extracted | unmet (design review, R20) |
 | power at 49.9712 MHz (mW) | at most 2.5 | 0.31 | | | | extracted | met |
 | model_sndr, 4096 points at 23.3142 MHz (dB) | at least 56 | 78.9 | 76.9 | 78.0 | 79.3 | model | met |
-| model_agreement, model less transistor SFDR (dB) | -3 to 3 | +0.82 | -1.61 | -1.78 | +2.06 | model and extracted | met |
+| model_agreement, model less transistor SFDR (dB) | -3 to 3 | +0.81 | -1.43 | -1.61 | +1.85 | model and extracted | met |
 | kT/C noise of one half, rms, used by the model (uV) | estimate | 57.0 | 62.1 | 47.5 | 53.2 | kT/C on the held node, extracted | reported |
 | kT/C noise from .noise of the track-phase network (uV) | estimate | 53.1 | 58.0 | 44.2 | 49.1 | .noise, extracted | reported |
 | area of th_half (um2) | reported | 7106.9 | | | | layout | not binding |
 
-Project rows of the same run: order margin 92, 133, 95 and 77 ps at 0.5 V differential and 90, 131, 93 and 75 ps at 1.0 V; dummy done 449, 641, 725 and 337 ps; track window 9.09, 8.72, 8.63 and 9.36 ns; aux node at the end of a hold at 0.4 V a side 273, 283, 290 and 257 mV; largest transient forward bias 124, 125, 139 and 117 mV; hold-mode feed-through 0.0022, 0.0125, 0.0063 and 0.0024 % of the input's change over a hold (at most 0.08 %), that is at most 0.029 mV of drift of the held differential within a hold at the full-scale tone near Nyquist (tt, ss_hot, ss_cold, ff_cold). th_half.toml signs off the drawn core alone (DRC, LVS, extraction and the hold error at every corner): SIGNOFF PASS.
+Project rows of the same run (tt, ss_hot, ss_cold, ff_cold): order margin 92, 133, 95 and 77 ps at 0.5 V differential and 90, 131, 93 and 75 ps at 1.0 V; dummy done 449, 641, 725 and 337 ps; track window 9.09, 8.72, 8.63 and 9.36 ns; hold settling 1.17, 1.63, 1.80 and 0.87 ns (at most 2 ns); aux node at the end of a hold at 0.4 V a side 273, 283, 290 and 257 mV; largest transient forward bias 124, 125, 139 and 117 mV; hold-mode feed-through from 3 ns after the clock's fall 0.0015, 0.0014, 0.0005 and 0.0025 % of the input's change over a hold (at most 0.08 %). The gain of g_dummy over the held differential is 0.767, 0.784, 0.789 and 0.749, against 0.963, 0.966, 0.965 and 0.960 over the aux node, and a_m is 0.895, 0.904, 0.904 and 0.884. th_half.toml signs off the drawn core alone (DRC, LVS, extraction and the hold error at every corner): SIGNOFF PASS.
 
 The kT/C noise used is the larger of the .noise estimate and the square root of kT over the capacitance on the held node; the estimate reads below that floor at every corner, so the floor is used. ngspice has no periodic noise analysis, so both are estimates.
 
-One row is not met. stress_junction reads 0.12 to 0.30 uV beyond a rail at the ends of the phases, smooth tails on nodes held at that rail through a conducting device (the drain of M26 of drivers, on track_n), not numerical ringing; it is listed with three recorded attempts in the design notes. The model's SFDR on the 64-point record reads 98.9, 82.3, 81.2 and 94.4 dB against the transistors' 98.0, 84.0, 83.0 and 92.3 dB.
+One row is not met on the extraction. stress_junction reads 0.12 to 0.30 uV beyond a rail at the ends of the phases, smooth tails on nodes held at that rail through a conducting device (the drain of M26 of drivers, on track_n), not numerical ringing; it is listed with three recorded attempts in the design notes. The model's SFDR on the 32-point record reads 98.78, 82.55, 81.37 and 94.48 dB against the transistors' 97.96, 83.98, 82.98 and 92.63 dB.
 
-The compensation holds at tt, where it was balanced. The dummy's share of the held error is nearly the same at every corner while the main switch's error moves, so the residual on the slope over 0.25 to 1.0 V reads 0.3, 24.9, 2.8 and 107.1 % (at ff_cold the dummies over-compensate, +0.291 mV against -0.215 mV with them disabled); the held error stays within 0.6 mV at every corner and level.
+The compensation holds at tt on the extraction, where it was balanced. The dummy's share of the held error is nearly the same at every corner while the main switch's error moves, so the residual on the slope over 0.25 to 1.0 V reads 0.3, 24.8, 2.9 and 107.3 % (at ff_cold the dummies over-compensate, +0.290 mV against -0.218 mV with them disabled); the held error stays within 0.6 mV at every corner and level. On the schematic of th_half the dummy returns about twice its extracted share, so the compensation as the specification states it (on the schematic) reads 98.4 % and is not met. MD is 13 um, 0.65 of the width of MS rather than half of it, and the balance rests on it and on the wiring of the layout (design review, R24 and R25).
 
 ## Model
 
-The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, with the gate drive of the main switch set when the track phase starts (from the input then and the value held before) and following the input within the phase, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input and of the drive, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. model/README.md describes the equations and the parameter file. The model follows the product, whose track window settles every level. Where a window is so short that the held value does not settle (a slip that the model bench must catch, for example), the model keeps one window and overstates the distortion: under the planted fault phi_track_pullup_long its SFDR reads 7.3 to 16.0 dB below the transistors' at three corners (single-corner runs of the model bench on patched copies of the working tree at commit cd621dd, schematic phase_gen and drivers, extracted th_half).
+The real-number model (model/th_model.sv, Verilator) tracks through the signal-dependent on-resistance with the 50 ohm source, with the gate drive of the main switch set when the track phase starts (from the input then and the value held before) and following the input within the phase, samples where g_main falls through the input plus a threshold, and adds the charge of the main switch and of the dummy as functions of the input and of the drive, and kT/C noise. Its parameters come from block runs at the same corner inside the model bench (model/characterise.tcl), on the same extracted core. The kT/C noise is an estimate from .noise of the track-phase network, since ngspice has no periodic noise analysis and its devices are silent in transient. model/README.md describes the equations and the parameter file. The model follows the product, whose track window settles every level. Where a window is so short that the held value does not settle (a slip that the model bench must catch, for example), the model keeps one window and overstates the distortion: under the planted fault phi_track_pullup_long its SFDR on the 32-point record reads 87.2, 57.0, 44.5 and 87.3 dB against the transistors' 94.2, 73.0, 57.8 and 89.0 dB at tt, ss_hot, ss_cold and ff_cold, and its SNDR 78.3, 56.5, 44.1 and 78.8 dB, so model_sndr fails at ss_cold as the fault must (the fault's run in the CI run on commit 3fed62c, schematic phase_gen and drivers, extracted th_half).
 
 ## Curves
 
@@ -79,4 +80,4 @@ The real-number model (model/th_model.sv, Verilator) tracks through the signal-d
 
 ![Layout of the pair](plots/th_half_layout.png)
 
-The spectrum is the model's 4096-point record at tt with noise on, from the CI run on commit ff69ae9. The static held error is that of the model at the centre of each of the 1024 codes (`make records`, doc/long-records.md). The sampling edge is the hold bench at tt on the extracted core. `make plots` draws all four.
+The spectrum is the model's 4096-point record at tt with noise on, and the sampling edge the hold bench at tt, both from the CI run on commit ff69ae9, before the benches' warm-up and time step changed. The static held error is that of the model at the centre of each of the 1024 codes (`make records`, doc/long-records.md). `make plots` draws all four.

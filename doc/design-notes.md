@@ -807,3 +807,30 @@ Time points a period (tt / ff_cold), from the same runs:
 | model | 68.1 | 10,022 / 10,022 | 20,079 / 20,115 | 3,208 / 3,351 |
 
 The CPU times of these runs are not given, since up to 70 simulations shared the machine's eight cores while they ran and the CPU time of a run rose by up to 2.5 times with the load; the cost per period of the settings kept is taken from the CI run (section "Simulation time of CI").
+
+## Simulation budget of CI
+
+CI's cost is the count of simulated clock periods of the pair times the cost of each. Both were cut with no bench weakened: the sfdr rows read the model bench's transistor record, which is now a 32-point record, every bench warms up for three periods, startup reads its fifth hold as the settled value, and each bench integrates at the setting of the section above. The clocking bench, which simulates phase_gen and drivers alone, is not run by sign-off, since no row reads it.
+
+| Part | Periods before | Periods now | How |
+|---|---|---|---|
+| func, startup, hold, edges, settle, stress, feedthrough, comp at four corners | 330 | 286 | three warm-up periods; startup reads its fifth hold |
+| sfdr bench at four corners | 272 | 0 | the sfdr rows read the model bench |
+| model bench at four corners | 416 | 272 | 32-point record (35 periods), characterisation with three warm-up periods (33) |
+| power at tt, 30 mismatch samples, th_half's own hold row | 182 | 147 | three warm-up periods |
+| compensation faults at tt | 44 | 40 | three warm-up periods |
+| model fault at four corners | 416, not in CI | 272 | the model bench above |
+| sum | 1,244 (1,660 with the model fault) | 1,017 | |
+
+The CI run of `.ci/run` on a clean clone at commit 3fed62c, with an empty HOME, on this machine (Intel Xeon at 2.8 GHz, eight cores of one thread each, as `lscpu` reports it), took 1308 s of wall time and 7773 CPU-s (user and system time of all its children): 742 s for the rows and 547 s for the faults of muntrackhold.toml, with th_half.toml beside them. Its transient runs took 2.72 million time points in all, counted from the "No. of Data Rows" of every log that sign-off kept:
+
+| Part | Transient runs | Time points |
+|---|---|---|
+| rows of muntrackhold.toml other than the model bench | 67 | 788,282 |
+| model bench at four corners | 28 | 863,401 |
+| hold row of th_half.toml | 4 | 29,091 |
+| model fault at four corners | 28 | 965,202 |
+| the two compensation faults | 4 | 73,480 |
+| sum | 131 | 2,719,456 |
+
+That is about 2,670 time points and 7.6 CPU-s a period, against about 10,000 time points and 10.7 CPU-s a period before (13,330 CPU-s for about 1,240 periods). The time points fell by 3.7 times, but a time point at reltol 1e-6 and 20 ps costs about 2.5 times one at the 2 ps rule (more Newton iterations a step), so the CPU time a period fell by 1.4 times only, short of the 4 CPU-s a period aimed at. The same code pinned to two CPUs of different cores (`taskset -c 0,1 bash .ci/run` on commit 9e413e7, whose .ci/run printed its CPU time wrongly as 0) took 3682 s of wall time and 118 CPU-minutes by `time`, and the model fault's whole run, its four corners under one time-out, took 1223 s there (from 17:31:34 to 17:51:57 in its run folder). A two-core machine of the 2.0 GHz Xeon of earlier landings, about three times slower, would need about three hours for CI and about an hour for the model fault, so a cheaper period is still needed there (signoff/pending, ci_time).

@@ -6,7 +6,7 @@ The model bench (model/bench.tcl, the command of the bench named model) runs at 
 
 The transistor record (benches/record.sp) is a coherent record of 15 cycles in 32 periods, 1 Vpp a side, in which every harmonic up to the 16th falls on a bin of its own. It runs 35 periods, and the 32 holds after the three warm-up periods are the record. The sfdr rows read its SFDR (transistor_sfdr_db), and model_agreement reads the model's SFDR on the same record less it (sfdr_delta_db). The staircase warms up for three periods too and then holds each level for three periods, 18 periods with the dummies enabled and 12 with them disabled (that run stops after the middle level), so that the characterisation simulates 33 periods in all.
 
-The level steps come 4 ns after the clock rises, within the track phase, where the window holds them: g_main has stood at 90 % of its peak for 1 ns by then, and the phase runs on for another 3.1 ns. The circuit as designed does so at every corner. A circuit whose window is shorter (a slip in phase_gen or drivers, say) has its levels step in the hold instead, before g_main rises, and is read from what its held values do. Out then does not settle within one window, so the held values of a half at a level approach their limit by a share m of the distance each period. m and the limit come from the last three holds at the level. The error is the share of the limit that one period adds, and the time constant is t_track / ln(1/m), which the on-resistance then carries. t_track is the longest time over the levels that g_main stands above the input plus vth_cut, because the window moves with the level and the model has one. A half whose held values move by less than 0.5 mV from one period to the next has settled. It takes the channel resistance of MS at its drive from a device run, since it has no memory to read. k_track is not read in this placement, and is written as 0. The notes printed by the bench say which placement was taken. In that placement the model is pessimistic for large steps between samples: under the planted fault phi_track_pullup_long its SFDR on the 64-point record of the former sfdr bench read 7.3 to 16.0 dB below the transistors' at tt, ss_hot and ss_cold (design notes, second planted circuit fault), since its one window and the on-resistance of each level come from small level steps.
+The level steps come 4 ns after the clock rises, within the track phase, where the window holds them: g_main has stood at 90 % of its peak for 1 ns by then, and the phase runs on for another 3.1 ns. The circuit as designed does so at every corner. A circuit whose window is shorter (a slip in phase_gen or drivers, say) has its levels step in the hold instead, before g_main rises, and is read from what its held values do. Out then does not settle within one window, so the held values of a half at a level approach their limit by a share m of the distance each period. m and the limit come from the last three holds at the level. The error is the share of the limit that one period adds, and the time constant is t_track / ln(1/m), which the on-resistance then carries. t_track is the longest time over the levels that g_main stands above the input plus vth_cut, because the window moves with the level and the model has one. A half whose held values move by less than 0.5 mV from one period to the next has settled. It takes the channel resistance of MS at its drive from a device run, since it has no memory to read. k_track is not read in this placement, and is written as 0. The notes printed by the bench say which placement was taken. In that placement the model is pessimistic for large steps between samples: under the planted fault phi_track_pullup_long its SFDR on the 32-point record reads 7.0 to 16.0 dB below the transistors' at tt, ss_hot and ss_cold in the fault's run of CI (7.3 to 16.0 dB on the former 64-point record, design notes, second planted circuit fault), since its one window and the on-resistance of each level come from small level steps.
 
 A parameter that is given at five levels is taken as the quartic through them, held at its end value outside the range. The dummy's charge is measured at the order margin of the circuit, so the model does not apply the margin again (an earlier rule that scaled the charge by the margin counted it twice; see the design notes). The noise comes from a splitmix64 generator of each half through the Box-Muller transform, so a seed always gives the same record.
 
