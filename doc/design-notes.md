@@ -834,3 +834,24 @@ The CI run of `.ci/run` on a clean clone at commit 3fed62c, with an empty HOME, 
 | sum | 131 | 2,719,456 |
 
 That is about 2,670 time points and 7.6 CPU-s a period, against about 10,000 time points and 10.7 CPU-s a period before (13,330 CPU-s for about 1,240 periods). The time points fell by 3.7 times, but a time point at reltol 1e-6 and 20 ps costs about 2.5 times one at the 2 ps rule (more Newton iterations a step), so the CPU time a period fell by 1.4 times only, short of the 4 CPU-s a period aimed at. The same code pinned to two CPUs of different cores (`taskset -c 0,1 bash .ci/run` on commit 9e413e7, whose .ci/run printed its CPU time wrongly as 0) took 3682 s of wall time and 118 CPU-minutes by `time`, and the model fault's whole run, its four corners under one time-out, took 1223 s there (from 17:31:34 to 17:51:57 in its run folder). A two-core machine of the 2.0 GHz Xeon of earlier landings, about three times slower, would need about three hours for CI and about an hour for the model fault, so a cheaper period is still needed there (signoff/pending, ci_time).
+
+## Three warm-up periods in the benches
+
+The benches other than the model bench now warm up for three periods and read from the fourth hold (comp holds 0.5 V for four holds, then 0.25 V and 1.0 V for three each), and startup takes its fifth hold after power-up as the settled value instead of the tenth. Each bench was run at tt and ff_cold before and after the cut, both at the 2 ps rule (`signoff sim signoff/muntrackhold.toml BENCH --corner C --samples 0` on commits afd4c58 and 43cf8b6, the newer measurement scripts read on both records); stress and feedthrough did not change.
+
+| Figure | tt, before | tt, after | ff_cold, before | ff_cold, after | Resolution |
+|---|---|---|---|---|---|
+| func err_mv (mV) | 0.12822 | 0.12822 | 0.61765 | 0.61765 | 0.002 |
+| startup delta_mv (mV) | 0.0000143 | 0.0000144 | 0.0000157 | 0.0000147 | 0.002 |
+| startup final_err_mv (mV) | 0.0071210 | 0.0071211 | 0.29068 | 0.29068 | 0.002 |
+| hold err_mv (mV) | -0.0071209 | -0.0071084 | 0.290681 | 0.290697 | 0.002 |
+| hold order_ps, done_ps (ps) | 91.746, 448.914 | 91.747, 448.913 | 76.565, 337.138 | 76.566, 337.137 | 1 |
+| hold track_ns, settle_ns (ns) | 9.09245, 1.16513 | 9.09243, 1.16513 | 9.35827, 0.86655 | 9.35827, 0.86655 | 0.01 |
+| hold a_m, k_a_aux, k_a_out | 0.894735, 0.962965, 0.767081 | equal | 0.883735, 0.959821, 0.748529 | 0.883734, 0.959821, 0.748528 | 0.001 |
+| edges err_mv (mV) | -0.0023607 | -0.0023365 | 0.558630 | 0.558661 | 0.002 |
+| edges order_ps, done_ps (ps) | 90.225, 471.036 | 90.226, 471.035 | 74.967, 347.462 | 74.968, 347.462 | 1 |
+| comp, six held errors (mV) | | within 0.000013 | | within 0.00002 | 0.002 |
+| settle err_mv (mV) | 0.000003 | 0.000003 | 0.0000024 | 0.0000024 | 0.002 |
+| power supply_mw (mW) | 0.30831 | 0.30831 | | | |
+
+Every figure moves by 0.03 uV or less, far inside its resolution.
