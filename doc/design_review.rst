@@ -176,7 +176,7 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - The budget held on the faster host only, and the model fault would time out on two cores of the slower one.
      - serious
      - The time step is the main lever: 1,800 to 3,400 time points a period instead of 10,000. The model fault is listed first among the faults.
-     - Open for the slower host. Pinned to two CPUs of different cores the same code took 3682 s, and the model fault's run 1223 s (commit 9e413e7). The cost is 7.6 CPU-s a period against the 4 CPU-s aimed at, since a time point at the tighter reltol costs about 2.5 times one at the 2 ps rule, so a two-core machine of the 2.0 GHz Xeon would take about three hours and its model fault about an hour (signoff/pending, ci_time).
+     - Open for the slower host. Pinned to two CPUs of different cores the same code took 3982 s and 7594 CPU-s, and the model fault's whole run 1439 s (commit 97b987b). The cost is 7.6 CPU-s a period against the 4 CPU-s aimed at, since a time point at the tighter reltol costs about 2.5 times one at the 2 ps rule, so a two-core machine of the 2.0 GHz Xeon would take about three hours and its model fault about an hour (signoff/pending, ci_time).
    * - R32
      - A characterisation of one period a level on one half contradicts the project's own data.
      - serious

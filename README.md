@@ -120,7 +120,7 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verila
 | `make plots` | the sampling-edge plot, the model's spectrum and static error and the layout picture, from the sign-off run in build/signoff and from `make records` |
 | `make records` | the static linearity over the 1024 codes and a 16384-point spectrum on the model, with the parameters of the sign-off run, into doc/long-records.md |
 
-`.ci/run` installs the Debian packages that it needs, builds the netlists and the layout from source and runs the two parts of `make test`. It prints signoff/pending, its wall time and the CPU time (user and system) of all its children, and closes with a line `N passed, N failed`. On this machine (eight cores of a 2.8 GHz Xeon) the CI run on commit 3fed62c took 1308 s of wall time and 7773 CPU-s; pinned to two CPUs of different cores (`taskset -c 0,1`) the same code took 3682 s on commit 9e413e7, whose .ci/run did not yet print its CPU time correctly (118 CPU-minutes from `time`). The design notes give the periods and time points by part (section "Simulation budget of CI").
+`.ci/run` installs the Debian packages that it needs, builds the netlists and the layout from source and runs the two parts of `make test`. It prints signoff/pending, its wall time and the CPU time (user and system) of all its children, and closes with a line `N passed, N failed`. On this machine (eight cores of a 2.8 GHz Xeon) the CI run on commit 3fed62c took 1308 s of wall time and 7773 CPU-s; pinned to two CPUs of different cores (`taskset -c 0,1`) the same code took 3982 s and 7594 CPU-s on commit 97b987b, with the same figures. The design notes give the periods and time points by part (section "Simulation budget of CI").
 
 The configuration plants three faults, each a patch that `signoff run` applies to a copy of the project. tests/faults/phi_track_pullup_long.patch types the length of M10 of phase_gen, the pull-up of phi_track, as 15 um instead of 0.15 um, so the track window starts late and is cut short, and model_sndr must fail. tests/faults/dummy_chain_on_track.patch feeds the dummy chain of drivers from the track phase, and tests/faults/g_dummy_long_way.patch routes the g_dummy strap of the layout the long way round (about 10 fF more), and the compensation row must fail under each. The model fault is listed first, since signoff runs the faults last with the cores divided among them and its four corners of the model bench make the longest fault run. In the CI run on commit 3fed62c model_sndr read 44.13 dB at ss_cold under the model fault (78.28, 56.55 and 78.79 dB at tt, ss_hot and ff_cold) against 56 dB, and the compensation 532.2 % and 43.0 % at tt under the other two (1.86 % without a fault).
 

@@ -833,7 +833,7 @@ The CI run of `.ci/run` on a clean clone at commit 3fed62c, with an empty HOME, 
 | the two compensation faults | 4 | 73,480 |
 | sum | 131 | 2,719,456 |
 
-That is about 2,670 time points and 7.6 CPU-s a period, against about 10,000 time points and 10.7 CPU-s a period before (13,330 CPU-s for about 1,240 periods). The time points fell by 3.7 times, but a time point at reltol 1e-6 and 20 ps costs about 2.5 times one at the 2 ps rule (more Newton iterations a step), so the CPU time a period fell by 1.4 times only, short of the 4 CPU-s a period aimed at. The same code pinned to two CPUs of different cores (`taskset -c 0,1 bash .ci/run` on commit 9e413e7, whose .ci/run printed its CPU time wrongly as 0) took 3682 s of wall time and 118 CPU-minutes by `time`, and the model fault's whole run, its four corners under one time-out, took 1223 s there (from 17:31:34 to 17:51:57 in its run folder). A two-core machine of the 2.0 GHz Xeon of earlier landings, about three times slower, would need about three hours for CI and about an hour for the model fault, so a cheaper period is still needed there (signoff/pending, ci_time).
+That is about 2,670 time points and 7.6 CPU-s a period, against about 10,000 time points and 10.7 CPU-s a period before (13,330 CPU-s for about 1,240 periods). The time points fell by 3.7 times, but a time point at reltol 1e-6 and 20 ps costs about 2.5 times one at the 2 ps rule (more Newton iterations a step), so the CPU time a period fell by 1.4 times only, short of the 4 CPU-s a period aimed at. The same code pinned to two CPUs of different cores (`taskset -c 0,1 bash .ci/run` on commit 97b987b) took 3982 s of wall time and 7594 CPU-s, with values.csv equal line for line, and the model fault's whole run, its four corners under one time-out, took 1439 s there (from 19:04:34 to 19:28:34 in its run folder; 1223 s in an earlier two-core run of the same code on commit 9e413e7, 3682 s in all). A two-core machine of the 2.0 GHz Xeon of earlier landings, about three times slower, would need about three hours for CI and about an hour for the model fault, so a cheaper period is still needed there (signoff/pending, ci_time).
 
 ## Three warm-up periods in the benches
 
