@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CELLS := phase_gen drivers th_half
 CONFIG := signoff/muntrackhold.toml
-BENCHES := clocking func startup hold edges comp settle stress feedthrough power model
+BENCHES := clocking func startup hold edges comp settle stress restart feedthrough power model
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'

@@ -314,17 +314,113 @@ proc junctions {device} {
     list $name drain-body $d $b $name source-body $s $b
 }
 
+# worst voltage, junction peak and phase-end bias of one record; each place
+# is {device pair seconds}
+proc stress_record {path devices nodes settled_before peaks_only} {
+    set table [measure::read_table $path [concat clk $nodes]]
+    set time [measure::column $table time]
+    set clk [measure::column $table clk]
+    set columns [dict create 0 [lrepeat [llength $time] 0.0]]
+    foreach node $nodes {
+        dict set columns $node [measure::column $table $node]
+    }
+    pairs::load $columns
+
+    # phase ends after the first complete cycle
+    set phase_ends {}
+    if {!$peaks_only} {
+        set level [measure::mid_level $clk]
+        set edges [lsort -real [concat \
+            [measure::crossings $time $clk $level rise] [measure::crossings $time $clk $level fall]]]
+        foreach edge [lrange $edges 3 end] {
+            set t [expr {$edge - 0.2e-9}]
+            if {$t >= $settled_before} {
+                break
+            }
+            set i [expr {min([lsearch -sorted -real -bisect $time $t], [llength $time] - 2)}]
+            set fraction [expr {($t - [lindex $time $i]) / ([lindex $time $i+1] - [lindex $time $i])}]
+            lappend phase_ends [list $t $i $fraction]
+        }
+        if {[llength $phase_ends] == 0} {
+            measure::fail "$path: no settled phase ends after the first complete clock cycle"
+        }
+    }
+
+    # voltage across each device
+    set candidates {}
+    foreach device $devices {
+        lassign $device name type d g s b
+        foreach {pair x y} [list vgs $g $s vgd $g $d vds $d $s] {
+            lappend candidates [list $name $pair $x $y] [list $name $pair $y $x]
+        }
+    }
+    lassign [pairs::worst $candidates 0.0] vmax vmax_where
+    At $time vmax_where
+
+    # body junctions
+    set candidates {}
+    foreach device $devices {
+        foreach {name pair x y} [junctions $device] {
+            lappend candidates [list $name $pair $x $y]
+        }
+    }
+    lassign [pairs::worst $candidates 0.0] peak peak_where
+    At $time peak_where
+    set forward 0.0
+    set forward_where {}
+    if {!$peaks_only} {
+        foreach {name pair x y} [concat {*}$candidates] {
+            lassign [pairs::sampled $x $y $phase_ends] value at
+            if {$value > $forward} {
+                set forward $value
+                set forward_where [list $name $pair $at]
+            }
+        }
+    }
+    list $vmax $vmax_where $peak $peak_where $forward $forward_where
+}
+
+# a place found by row number, given in seconds
+proc At {time name} {
+    upvar $name where
+    if {[llength $where] > 0} {
+        lset where 2 [lindex $time [lindex $where 2]]
+    }
+}
+
 measure::run {
     # phase ends during a moving input are not settled, so the bench can bound them
     set settled_before Inf
+    set records {}
+    set peaks_only 0
     set arguments $argv
-    if {[lindex $arguments 0] eq "--settled-before"} {
-        set settled_before [lindex $arguments 1]
-        if {![string is double -strict $settled_before] || $settled_before <= 0} {
-            measure::fail "--settled-before takes a time in ns"
+    while {[string match --* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --settled-before {
+                set arguments [lassign $arguments settled_before]
+                if {![string is double -strict $settled_before] || $settled_before <= 0} {
+                    measure::fail "--settled-before takes a time in ns"
+                }
+                set settled_before [expr {$settled_before * 1e-9}]
+            }
+            --record {
+                set arguments [lassign $arguments record]
+                if {$record eq "" || [file tail $record] ne $record} {
+                    measure::fail "--record takes a file name in the run folder"
+                }
+                lappend records $record
+            }
+            --peaks-only {
+                set peaks_only 1
+            }
+            default {
+                measure::fail "unknown option $option"
+            }
         }
-        set settled_before [expr {$settled_before * 1e-9}]
-        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $records] == 0} {
+        set records stress.dat
     }
     set folder [measure::folder $arguments]
     set devices [netlist::devices [file join $folder run.sp]]
@@ -337,79 +433,63 @@ measure::run {
             }
         }
     }
-    set table [measure::read_table [file join $folder stress.dat] [concat clk $nodes]]
-    set time [measure::column $table time]
-    set clk [measure::column $table clk]
-    set columns [dict create 0 [lrepeat [llength $time] 0.0]]
-    foreach node $nodes {
-        dict set columns $node [measure::column $table $node]
-    }
-    pairs::load $columns
 
-    # phase ends after the first complete cycle
-    set level [measure::mid_level $clk]
-    set edges [lsort -real [concat \
-        [measure::crossings $time $clk $level rise] [measure::crossings $time $clk $level fall]]]
-    set phase_ends {}
-    foreach edge [lrange $edges 3 end] {
-        set t [expr {$edge - 0.2e-9}]
-        if {$t >= $settled_before} {
-            break
-        }
-        set i [expr {min([lsearch -sorted -real -bisect $time $t], [llength $time] - 2)}]
-        set fraction [expr {($t - [lindex $time $i]) / ([lindex $time $i+1] - [lindex $time $i])}]
-        lappend phase_ends [list $t $i $fraction]
-    }
-    if {[llength $phase_ends] == 0} {
-        measure::fail "no settled phase ends after the first complete clock cycle"
-    }
-
-    # voltage across each device
-    set candidates {}
-    foreach device $devices {
-        lassign $device name type d g s b
-        foreach {pair x y} [list vgs $g $s vgd $g $d vds $d $s] {
-            lappend candidates [list $name $pair $x $y] [list $name $pair $y $x]
-        }
-    }
-    lassign [pairs::worst $candidates 0.0] vmax vmax_where
-
-    # body junctions
-    set candidates {}
-    foreach device $devices {
-        foreach {name pair x y} [junctions $device] {
-            lappend candidates [list $name $pair $x $y]
-        }
-    }
-    lassign [pairs::worst $candidates 0.0] peak peak_where
+    # worst of the records, each scanned alone
+    set vmax 0.0
+    set vmax_where {}
+    set peak 0.0
+    set peak_where {}
     set forward 0.0
     set forward_where {}
-    foreach {name pair x y} [concat {*}$candidates] {
-        lassign [pairs::sampled $x $y $phase_ends] value at
-        if {$value > $forward} {
-            set forward $value
-            set forward_where [list $name $pair $at]
+    foreach record $records {
+        set result [stress_record [file join $folder $record] $devices $nodes $settled_before $peaks_only]
+        lassign $result record_vmax where record_peak peak_at record_forward forward_at
+        if {[llength $where] > 0 && $record_vmax > $vmax} {
+            set vmax $record_vmax
+            set vmax_where [list $record {*}$where]
+        }
+        if {[llength $peak_at] > 0 && $record_peak > $peak} {
+            set peak $record_peak
+            set peak_where [list $record {*}$peak_at]
+        }
+        if {[llength $forward_at] > 0 && $record_forward > $forward} {
+            set forward $record_forward
+            set forward_where [list $record {*}$forward_at]
         }
     }
 
+    # the record is named where there are several
+    foreach name {vmax_where forward_where peak_where} {
+        set prefix($name) ""
+        if {[llength [set $name]] > 0} {
+            set $name [lassign [set $name] record]
+            if {[llength $records] > 1} {
+                set prefix($name) "$record: "
+            }
+        }
+    }
     if {[llength $vmax_where] > 0} {
         lassign $vmax_where name pair at
-        measure::note [format "worst voltage: %s |%s|, %.4g V at %.6g ns" \
-            $name $pair $vmax [expr {[lindex $time $at] * 1e9}]]
+        measure::note [format "worst voltage: %s%s |%s|, %.4g V at %.6g ns" \
+            $prefix(vmax_where) $name $pair $vmax [expr {$at * 1e9}]]
     }
-    if {[llength $forward_where] > 0} {
+    if {!$peaks_only && [llength $forward_where] > 0} {
         lassign $forward_where name pair at
-        measure::note [format "worst forward bias at a phase end: %s %s, %.4g mV at %.6g ns" \
-            $name $pair [expr {$forward * 1e3}] [expr {$at * 1e9}]]
-    } else {
+        measure::note [format "worst forward bias at a phase end: %s%s %s, %.4g mV at %.6g ns" \
+            $prefix(forward_where) $name $pair [expr {$forward * 1e3}] [expr {$at * 1e9}]]
+    } elseif {!$peaks_only} {
         measure::note "worst forward bias at a phase end: none, every junction is reversed"
     }
     if {[llength $peak_where] > 0} {
         lassign $peak_where name pair at
-        measure::note [format "worst forward bias at any time: %s %s, %.4g mV at %.6g ns" \
-            $name $pair [expr {$peak * 1e3}] [expr {[lindex $time $at] * 1e9}]]
+        measure::note [format "worst forward bias at any time: %s%s %s, %.4g mV at %.6g ns" \
+            $prefix(peak_where) $name $pair [expr {$peak * 1e3}] [expr {$at * 1e9}]]
     } else {
         measure::note "worst forward bias at any time: none, every junction is reversed"
     }
-    list vmax_v $vmax forward_mv [expr {$forward * 1e3}] peak_forward_mv [expr {$peak * 1e3}]
+    set figures [list vmax_v $vmax]
+    if {!$peaks_only} {
+        lappend figures forward_mv [expr {$forward * 1e3}]
+    }
+    lappend figures peak_forward_mv [expr {$peak * 1e3}]
 }

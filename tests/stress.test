@@ -87,4 +87,57 @@ test stress-1.10 {a garbled settled bound is refused} -body {
     support::refused [support::run stress --settled-before soon [stress_case garbled]]
 } -result 1
 
+# a second record with a higher voltage and a lower junction peak
+proc second_record {folder} {
+    set text [support::read_file [file join $folder stress.dat]]
+    set text [string map {-3.500000000e-01 -4.500000000e-01 " 1.400000000e+00\n" " 1.600000000e+00\n"} $text]
+    set channel [open [file join $folder other.dat] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc peaks {result} {
+    lmap name {vmax_v peak_forward_mv} {support::figure $result $name}
+}
+
+proc notes {result} {
+    lmap line [lsearch -all -inline -not -regexp [split [string trim [dict get $result stdout]] \n] {^\w+ = }] {
+        string trim [join [lrange [split $line :] 1 end] :]
+    }
+}
+
+test stress-2.1 {each figure is the worst of the records, in either order} -body {
+    set folder [stress_case records]
+    second_record $folder
+    set first [support::run stress --peaks-only --record stress.dat --record other.dat $folder]
+    set second [support::run stress --peaks-only --record other.dat --record stress.dat $folder]
+    list [peaks $first] [peaks $second] [notes $first] [expr {[notes $first] eq [notes $second]}]
+} -result {{2.25 400} {2.25 400} {{other.dat: xth.xcore.xmp |vgs|, 2.25 V at 20 ns} {stress.dat: xth.xcore.xmp source-body, 400 mV at 14.1 ns}} 1}
+
+test stress-2.2 {peaks alone need no settled phase end and print no phase-end figure} -body {
+    set folder [stress_case peaks]
+    set text [support::read_file [file join $folder stress.dat]]
+    set lines [split [string trim $text] \n]
+    set flat [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend flat [lreplace $line 1 1 0.000000000e+00]
+    }
+    set channel [open [file join $folder stress.dat] w]
+    puts $channel [join $flat \n]
+    close $channel
+    set result [support::run stress --peaks-only $folder]
+    list [peaks $result] [dict exists [dict get $result figures] forward_mv] \
+        [string match "*phase end*" [dict get $result stdout]] [support::refused [support::run stress $folder]]
+} -result {{2.15 400} 0 0 1}
+
+test stress-2.3 {a missing record is refused} -body {
+    support::refused [support::run stress --peaks-only --record stress.dat --record other.dat [stress_case lost]]
+} -result 1
+
+test stress-2.4 {a record outside the run folder and an unknown option are refused} -body {
+    set folder [stress_case options]
+    list [support::refused [support::run stress --record ../stress.dat $folder]] \
+        [support::refused [support::run stress --peaks $folder]]
+} -result {1 1}
+
 support::finish
