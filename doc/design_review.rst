@@ -197,3 +197,8 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - serious
      - Not done here: two-terminal Cw_ for every coupling of 0.1 fF or more between signal nets, and a schematic configuration with a tt corner and one project compensation row, come with the balance of R24 and R25.
      - Open, with R25 (signoff/pending, compensation_schematic).
+   * - R36
+     - After a long clock stop, the first edge overstressed both doublers: 2.79 V at tt.
+     - serious
+     - Keepers on the doubler nodes, a 4 um cross-coupled pair.
+     - Closed: restart rows, extracted, at most 2.097 V and 138 mV.

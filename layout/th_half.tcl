@@ -9,8 +9,10 @@ array set size {
 
     bm.MINVP    {8 1 0.15}
     bm.MINVN    {4 1 0.15}
-    bm.M1       {1 1 0.15}
-    bm.M2       {1 1 0.15}
+    bm.M1       {4 1 0.15}
+    bm.M2       {4 1 0.15}
+    bm.MKEEP1   {0.42 1 0.15}
+    bm.MKEEP2   {0.42 1 0.15}
     bm.MPRE     {12 4 0.15}
     bm.MCHG     {4 1 0.15}
     bm.MBOT     {8 1 0.15}
@@ -29,13 +31,15 @@ array set size {
     bm.MDIS     {20 4 0.15}
     bm.MLIFT    {2 1 0.15}
     bm.CB       {15.75 15.75}
-    bm.C1       {4 4}
-    bm.C2       {4 4}
+    bm.C1       {4.5 4.5}
+    bm.C2       {4.5 4.5}
 
     ba.MINVP    {8 1 0.15}
     ba.MINVN    {4 1 0.15}
-    ba.M1       {1 1 0.15}
-    ba.M2       {1 1 0.15}
+    ba.M1       {4 1 0.15}
+    ba.M2       {4 1 0.15}
+    ba.MKEEP1   {0.42 1 0.15}
+    ba.MKEEP2   {0.42 1 0.15}
     ba.MPRE     {0.42 1 0.15}
     ba.MCHG     {2 1 0.15}
     ba.MBOT     {2 1 0.15}
@@ -51,8 +55,8 @@ array set size {
     ba.MINVDN   {1 1 0.15}
     ba.MBON     {2 1 0.15}
     ba.CB       {20 20}
-    ba.C1       {4 4}
-    ba.C2       {4 4}
+    ba.C1       {4.5 4.5}
+    ba.C2       {4.5 4.5}
 }
 
 # boost cells, from the switches outward: device, type (n, nlvt or p), drain, gate, source; the devices
@@ -63,7 +67,8 @@ set boot_main {
     MREL n pg g bot       MBIN n bot g s          MKICK n pg clk bot
     MBOT n bot clkbd vss  MPRE nlvt vdd vdd top/2    MCHG n vdd d1 top/2
     MDIS n dis clkb vss   MLIFT p dis clkb vdd    M1 n vdd d2 d1
-    M2 n vdd d1 d2        MINVN n clkb clk vss    MINVP p clkb clk vdd
+    M2 n vdd d1 d2        MKEEP1 n vdd vdd d1     MKEEP2 n vdd vdd d2
+    MINVN n clkb clk vss  MINVP p clkb clk vdd
     MDLY1N n clkbm clkb vss  MDLY1P p clkbm clkb vdd
     MLOADN n vss clkbm vss   MLOADP p vdd clkbm vdd
     MDLY2N n clkbd clkbm vss MDLY2P p clkbd clkbm vdd
@@ -73,7 +78,8 @@ set boot_aux {
     MPU p pg g top        MREL n pg g bot       MBIN n bot g s          MBON n bot clkd s
     MKICK n pg clkd bot   MBOT n bot clkb vss     MPRE n vdd vdd top/2
     MCHG n vdd d1 top/2     MDIS n dis clkb vss     M1 n vdd d2 d1
-    M2 n vdd d1 d2        MINVN n clkb clk vss    MINVP p clkb clk vdd
+    M2 n vdd d1 d2        MKEEP1 n vdd vdd d1     MKEEP2 n vdd vdd d2
+    MINVN n clkb clk vss  MINVP p clkb clk vdd
     MINVDN n clkd clkb vss   MINVDP p clkd clkb vdd
 }
 

@@ -26,26 +26,38 @@ C {lab_pin.sym} 80 -180 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 120 -210 0 1 {name=l6 lab=clkb}
 C {lab_pin.sym} 120 -150 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 120 -180 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -300 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {34 fF lifts d1 by about 0.75 vdd against its load} 370 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -300 0 0 {name=C1 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+T {about 43 fF lifts d1 by about 0.75 vdd against its load, the 4 um pair included} 370 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -330 0 1 {name=l9 lab=d1}
 C {lab_pin.sym} 340 -270 0 1 {name=l10 lab=clkb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -180 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -180 0 0 {name=C2 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 T {mirror of C1} 370 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -210 0 1 {name=l11 lab=d2}
 C {lab_pin.sym} 340 -150 0 1 {name=l12 lab=clk}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -60 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {refills d1 only, small} 380 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -60 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 um, so that at the first edge after a long clock stop it refills the falling node before the rising one is a full lift above it} 380 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -60 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 360 -90 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 360 -30 0 1 {name=l15 lab=d1}
 C {lab_pin.sym} 360 -60 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 60 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 60 0 0 {name=M2 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {mirror of M1} 380 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 60 0 0 {name=l17 lab=d1}
 C {lab_pin.sym} 360 30 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 360 90 0 1 {name=l19 lab=d2}
 C {lab_pin.sym} 360 60 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 180 0 0 {name=MKEEP1 W=0.42 L=0.15 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds d1 at vdd less a threshold while the clock is stopped, where it would leak to 0.1 V and the first edge would pull it a supply below ground. Standard threshold, minimum size: a low-threshold keeper sat higher and took MCHG to 2.11 V at the first edge at 1.98 V, 125 C} 380 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 180 0 0 {name=lk1 lab=vdd}
+C {lab_pin.sym} 360 150 0 1 {name=lk2 lab=vdd}
+C {lab_pin.sym} 360 210 0 1 {name=lk3 lab=d1}
+C {lab_pin.sym} 360 180 0 1 {name=lk4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 300 0 0 {name=MKEEP2 W=0.42 L=0.15 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror of MKEEP1} 380 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 300 0 0 {name=lk5 lab=vdd}
+C {lab_pin.sym} 360 270 0 1 {name=lk6 lab=vdd}
+C {lab_pin.sym} 360 330 0 1 {name=lk7 lab=d2}
+C {lab_pin.sym} 360 300 0 1 {name=lk8 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MPRE W=12 L=0.15 nf=4 mult=1 ad=2.61 as=1.74 pd=19.74 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {holds top near vdd - vt at power-up, so the first doubled gate stays under 2.1 V. Wide and low-threshold, so that top passes g while the supply ramps with the clock idle high: MLIFT lifts g to vdd - vt through MCAS at once and MBIN pulls the plates toward the input, and a 0.42 um device left g 0.49 V above top on the drain junction of MP at ff_cold. Off in operation, where top stays at or above vdd} 740 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -300 0 0 {name=l21 lab=vdd}

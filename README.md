@@ -47,7 +47,7 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone on 2026-1
 | power (mW) | at most 2.5 | 0.31 | | | | met |
 | model_sndr (dB) | at least 56 | 78.9 | 76.9 | 78.0 | 79.3 | met (model) |
 | model_agreement (dB) | -3 to 3 | +0.81 | -1.43 | -1.61 | +1.85 | met (model against extracted) |
-| area (um2) | reported | 7106.9 | | | | reported |
+| area (um2) | reported | 7441.3 | | | | reported |
 | startup_tracks (mV) | at most 4 | 0.009 | 0.16 | 0.026 | 0.29 | met (project row) |
 | order_margin, 0.5 V differential (ps) | at least 20 | 92 | 133 | 95 | 77 | met (project row) |
 | order_margin_ends, 1.0 V differential (ps) | at least 20 | 90 | 131 | 93 | 75 | met (project row) |
@@ -90,7 +90,7 @@ The plot shows the falling main gate, the rising dummy gate and the held differe
 |---|---|---|
 | phase_gen | xschem/phase_gen.sch | cross-coupled NAND pair with MOS-loaded delay, buffered phases |
 | drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters) and the enable latch with a gate capacitor on its inner node; the dummy chain carries a gate capacitor for the order of the edges |
-| boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release, a PMOS (MLIFT) that holds the discharge node at vdd in the track phase and a wide low-threshold precharge of the boost capacitor |
+| boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release, a PMOS (MLIFT) that holds the discharge node at vdd in the track phase a wide low-threshold precharge of the boost capacitor and a keeper on each node of the clock doubler |
 | boot_aux | xschem/boot_aux.sch | the same booster, for MD, with MLIFT lifting g_dummy from the supply |
 | th_half | xschem/th_half.sch, layout/th_half.tcl | MS (20 um), MD (13 um), MSR (20 um, off), MSA (4 um), CH, CA and both boosters, drawn in Magic |
 | th_top | spice/th_top.spice | phase_gen, two drivers and two th_half, each half's inx on the other half's input (hand-written) |
@@ -100,7 +100,7 @@ The reason for each size is written beside the device in its schematic. th_half 
 
 ![Layout of the pair](doc/plots/th_half_layout.png)
 
-The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 7106.9 um2.
+The picture shows th_half and its mirror image, drawn from build/layout/th_pair.gds by doc/plots/th_half_layout.py (`make plots`). th_half measures 7441.3 um2.
 
 ## Model
 

@@ -27,11 +27,11 @@ phase_gen turns the clock into non-overlapping track and hold phases. Each drive
 
 ## Use
 
-The clock runs at 49.9712 MHz with a 50 % duty cycle. Edges of 100 ps through 50 ohm are assumed in every figure below. The track window, from g_main at 90 % to the cut-off of MS, is at least 8.55 ns at every corner and level (8.56 ns at ss_cold at 1.0 V differential), and the held differential stays within 0.49 mV (a quarter LSB) of its final value from at most 1.80 ns after the falling clock edge (ss_cold, 0.5 V differential; the dummy gate is up within 0.79 ns of the main gate at every corner and level, 783 ps at ss_cold at 1.0 V). The figures below take the held value as its average over the last nanosecond of the hold. Each input is driven from 50 ohm or less, and each output is loaded by the comparator input, about 2 fF. After power-up the held value is within 0.5 mV of its final value from the third hold.
+The clock runs at 49.9712 MHz with a 50 % duty cycle. Edges of 100 ps through 50 ohm are assumed in every figure below. The track window, from g_main at 90 % to the cut-off of MS, is at least 8.55 ns at every corner and level (8.56 ns at ss_cold at 1.0 V differential), and the held differential stays within 0.49 mV (a quarter LSB) of its final value from at most 1.80 ns after the falling clock edge (ss_cold, 0.5 V differential; the dummy gate is up within 0.79 ns of the main gate at every corner and level, 783 ps at ss_cold at 1.0 V). The figures below take the held value as its average over the last nanosecond of the hold. Each input is driven from 50 ohm or less, and each output is loaded by the comparator input, about 2 fF. After power-up the held value is within 0.5 mV of its final value from the third hold. The clock may stop in either state for any time while the supply is up, and may start long after the supply; the first edges after it starts meet the 2.1 V limit at the corners of the figures below (restart rows).
 
 en is latched inside drivers while phi_track is high, so a change of en never cuts into a hold that has started. With en low the dummies stay off and the held error is that of the main switch alone, about -0.46 mV at 0.5 V differential at tt.
 
-The drawn core (th_half) measures 7106.9 um2 (146.64 by 48.47 um), and the pair of mirrored halves about twice that. The area is reported, not binding.
+The drawn core (th_half) measures 7441.3 um2 (153.54 by 48.47 um), and the pair of mirrored halves about twice that. The area is reported, not binding.
 
 ## Figures
 
@@ -56,7 +56,7 @@ All figures come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at 
 | model_agreement, model less transistor SFDR (dB) | -3 to 3 | +0.81 | -1.43 | -1.61 | +1.85 | model and extracted | met |
 | kT/C noise of one half, rms, used by the model (uV) | estimate | 57.0 | 62.1 | 47.5 | 53.2 | kT/C on the held node, extracted | reported |
 | kT/C noise from .noise of the track-phase network (uV) | estimate | 53.1 | 58.0 | 44.2 | 49.1 | .noise, extracted | reported |
-| area of th_half (um2) | reported | 7106.9 | | | | layout | not binding |
+| area of th_half (um2) | reported | 7441.3 | | | | layout | not binding |
 
 Project rows of the same run (tt, ss_hot, ss_cold, ff_cold): order margin 92, 133, 95 and 77 ps at 0.5 V differential and 90, 131, 93 and 75 ps at 1.0 V; dummy done 449, 641, 725 and 337 ps; track window 9.09, 8.72, 8.63 and 9.36 ns; hold settling 1.17, 1.63, 1.80 and 0.87 ns (at most 2 ns); aux node at the end of a hold at 0.4 V a side 273, 283, 290 and 257 mV; largest transient forward bias 124, 125, 139 and 117 mV; hold-mode feed-through from 3 ns after the clock's fall 0.0015, 0.0014, 0.0005 and 0.0025 % of the input's change over a hold (at most 0.08 %). The gain of g_dummy over the held differential is 0.767, 0.784, 0.789 and 0.749, against 0.963, 0.966, 0.965 and 0.960 over the aux node, and a_m is 0.895, 0.904, 0.904 and 0.884. th_half.toml signs off the drawn core alone (DRC, LVS, extraction and the hold error at every corner): SIGNOFF PASS.
 

@@ -157,21 +157,27 @@ On the extracted th_half with the delay chain of boot_main mended, the stress be
 | ff_cold | 0.0249 | source of XM35 in drivers |
 | ff, 1.98 V, 125 C, R and C low | 0.0083 | drain of XM6 in phase_gen |
 
-## Open: doubler at the first clock edges after power-up
+## Doubler after a long clock stop
 
-The stress bench ramps the supply with the clock idle high, so the first edges meet empty boost capacitors. MPRE holds the boosted plate near vdd less a threshold from power-up. The doubler itself is not yet protected. At power-up the node on the high clock plate (d1 of boot_aux, d2 of boot_main) follows the supply ramp to about 0.95 vdd instead of 2 vdd, and the other node sits at vdd less a threshold. At the first edge the low node falls by the whole lift, to about 0.15 V, in 20 ps, faster than the cross-coupled device can refill it, while the other node is lifted to about 3.0 V. The cross-coupled devices then reach 2.17 V (boot_aux, tt), 2.35 V (boot_aux, ff_cold), 2.41 V (boot_aux, ff, 1.98 V, 125 C) and 2.22 V (boot_main, ff_cold) from gate to source. MCHG of boot_aux reaches 2.13 V at ff_cold on the next edge, because the boosted plate still sits near vdd less a threshold when d1 is lifted.
+Nothing keeps the clock running while the supply is up, so the boosters must survive a clock that starts after a long stop, or long after the supply. While the clock is stopped nothing refreshes the doubler nodes d1 and d2, and they leak to their operating point, about 0.1 V at tt (the cross-coupled pair is off at equal gate and source). The restart bench (benches/restart.sp) starts the transient from that point with the supply up, once with the clock stopped low and once stopped high, at 1.4 and 0.4 V a side, and reads the first two periods. Before the repair the first edge pulled one doubler node a supply below 0.1 V, where only its source junction held it near -1 V, and the cross-coupled device with its drain on vdd saw vdd plus that. On the extracted th_half of commit 52e3903 at tt (`signoff sim signoff/muntrackhold.toml restart --corner tt --samples 0`) it read 2.789 V from gate to drain on M1 of boot_main with the clock stopped high, 2.785 V on M1 of boot_aux with it stopped low, and 989 mV of forward bias on the source of M2 of boot_main. On the schematic it read 2.743, 2.436, 2.624 and 3.010 V at tt, ss_hot, ss_cold and ff_cold. The stress bench had missed it because its supply ramp couples the doubler nodes up to near vdd before the first edge.
 
-A diode-connected NMOS from vdd on each doubler node (1 and 2 um) changed little (2.31 and 2.25 V at ff_cold), because the plate charge of C1 leaves within 20 ps. Driving each doubler capacitor from its own inverter, with a slow edge where the node lifts and a fast edge where MCHG must turn off, brought the cross-coupled devices and MCHG to 2.02 to 2.05 V at ff_cold. The bottom plates of C1 and C2 then float during the fast edge of the other node, and their driver devices reached 2.11 to 2.27 V. That drive also takes C1 off clkb, which moved the hold error at tt from -0.03 to +0.14 mV, so it was not kept.
+Attempts, on copies of the restart deck with th_half as its schematic and the boost cells changed in the netlist (figures are the largest voltage on the doubler pair and MCHG):
 
-The figures above come from the schematic. On the extracted th_half the wiring on d1 and d2 divides both the coupling of the supply ramp and the first lift. At ff_cold, d1 of boot_aux sits at 1.59 V before the first edge (1.875 V in the schematic) and d2 at 0.94 V (1.21 V), and d2 then peaks at 2.42 V (3.10 V). The cross-coupled devices then stay at or below 1.94 V and MCHG at or below 1.80 V at every corner, so the doubler meets the 2.1 V row on the extraction. The schematic still reads 2.35 V at ff_cold, and no device has been added, so the entry stays open for the schematic.
+| Change in both boosters | tt (V) | ff_cold (V) | ss_cold | Result |
+|---|---|---|---|---|
+| low-threshold cross-coupled pair | 2.70 | | | the operating point of the nodes rose only to 0.39 V |
+| keeper on each node (low-threshold NMOS 0.42 um, gate and drain on vdd) | 2.53 | | | the nodes sit at 1.54 V, and the first edge lifts one node a full lift above the other while the pair refills it |
+| keepers, pair 2 um | 2.08 | 2.21 | | the pair refills too slowly |
+| keepers, pair 4 um | 1.96 (MCHG) | 1.90 (MCHG) | no forward bias | kept |
+| standard-threshold keepers, pair 4 um | 1.88 (MCHG) | | 103 mV forward on the source of M2 | |
 
-| Corner (extracted, stress) | Cross-coupled pair of boot_main (V) | Cross-coupled pair of boot_aux (V) | MCHG of boot_main (V) | MCHG of boot_aux (V) | MCAS of boot_aux (V) |
-|---|---|---|---|---|---|
-| tt | 1.71 | 1.70 | 1.61 | 1.59 | 2.06 |
-| ss_hot | 1.58 | 1.60 | 1.53 | 1.50 | 2.02 |
-| ss_cold | 1.54 | 1.55 | 1.46 | 1.49 | 2.08 |
-| ff_cold | 1.85 | 1.80 | 1.68 | 1.68 | 2.04 |
-| ff, 1.98 V, 125 C, R and C low | 1.94 | 1.84 | 1.64 | 1.80 | 2.04 |
+The wider pair loads d1 and d2, so C1 and C2 went from 4 to 4.5 um to hold the lift of d1 and the charge of the boost capacitor where they were. With 4 um capacitors the drive of MCHG fell, the boost capacitor of boot_main charged more slowly at the end of the off phase at ss_cold, and the coupling of that tail through MCHG and C1 left clkb 3.7 uV above vdd at a phase end (stress_junction); with 4.5 um it read 2.2 uV.
+
+On the extraction the keepers then had to be set against the twelve crossings of tt, ss and ff with 1.62 and 1.98 V and -40 and 125 C (`signoff sim` of the restart bench on a configuration of those corners, not kept in the project). With low-threshold keepers MCHG of boot_aux reached 2.11 V at 1.98 V and 125 C with every process: a stop in the hold leaves the boost capacitor drained (top 1.63 V, bottom plate 1.59 V), so the first edge pulls top down to 1.04 V while d1 rises from its higher resting level to 3.17 V. Standard-threshold keepers rest lower and read 2.04 V there, and the source junction of M2 of boot_main at ss_cold is forward-biased by 46 mV at the first edge, below the 138 mV that the same runs read elsewhere in the circuit. The keepers are standard-threshold devices of 0.42 um.
+
+On the extracted th_half with the repair the restart bench reads 2.008, 1.990, 1.977 and 2.097 V at tt, ss_hot, ss_cold and ff_cold, and 127.5, 128.3, 137.8 and 116.8 mV of forward bias (`signoff sim signoff/muntrackhold.toml restart --samples 0`). These are the devices of the running state, MCAS of boot_aux and the overshoot of dummy_0 in drivers at ff_cold. The doubler pair and MCHG of either cell stay at or below 1.73 V, with MCHG of boot_aux the largest, and at the crossings at or below 2.04 V. With half the step and reltol 1e-7 the bench reads 2.0078 V (tt) and 1.9766 V (ss_cold) against 2.0078 and 1.9771 V, and 127.6 and 138.3 mV against 127.5 and 137.8 mV.
+
+The keepers also protect the first edges after power-up, which the stress bench still runs. Its largest voltage on the doubler and MCHG is 1.78 V (MCHG of boot_aux at ff_cold), and the pair no longer sets any figure. In the running state the wider pair drains part of d2's lift while clk rises ahead of clkb, so at ff_cold d2 reaches only vdd plus 0.77 V and M1 holds d1 at vdd through subthreshold conduction. d1 then settles a few millivolts above vdd through the boost phase, and its decay through C1 holds clkb 4.6 uV below ground at a phase end, the stress_junction figure at that corner.
 
 ## Delay inverters of boot_main kicked their outputs past the rails
 
