@@ -202,3 +202,8 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - serious
      - Keepers on the doubler nodes, a 4 um cross-coupled pair.
      - Closed: restart rows, extracted, at most 2.097 V and 138 mV.
+   * - R37
+     - The schematic's mismatch row read 12.69 mV: MBON lifted the plate ahead of MKICK, and the keeper won.
+     - serious
+     - MBON 0.42 um.
+     - Closed: 0.82 mV (schematic.toml); kick wins at half width.

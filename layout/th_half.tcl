@@ -53,7 +53,7 @@ array set size {
     ba.MDIS     {3 1 0.15}
     ba.MINVDP   {2 1 0.15}
     ba.MINVDN   {1 1 0.15}
-    ba.MBON     {2 1 0.15}
+    ba.MBON     {0.42 1 0.15}
     ba.CB       {20 20}
     ba.C1       {4.5 4.5}
     ba.C2       {4.5 4.5}

@@ -94,7 +94,7 @@ C {lab_pin.sym} 1120 -210 0 1 {name=l40 lab=top}
 C {lab_pin.sym} 1120 -150 0 1 {name=l41 lab=pg}
 C {lab_pin.sym} 1120 -180 0 1 {name=l42 lab=top}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=MKICK W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {pulls pg to the bottom plate once MDIS has let go of g, so MP never drains the boost capacitor into the discharge path. Wide, because MBON lifts the plate toward the aux node meanwhile} 1140 -20 0 0 0.2 0.2 {}
+T {pulls pg to the bottom plate once MDIS has let go of g, so MP never drains the boost capacitor into the discharge path. Wins against the keeper at half its width, or with a keeper of twice its width, at every corner and level of the schematic} 1140 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -60 0 0 {name=l43 lab=clkd}
 C {lab_pin.sym} 1120 -90 0 1 {name=l44 lab=pg}
 C {lab_pin.sym} 1120 -30 0 1 {name=l45 lab=bot}
@@ -136,8 +136,8 @@ C {lab_pin.sym} 80 660 0 0 {name=l93 lab=clkb}
 C {lab_pin.sym} 120 630 0 1 {name=l94 lab=clkd}
 C {lab_pin.sym} 120 690 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 120 660 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=MBON W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {feeds the bottom plate from the aux node until MBIN conducts, so the plate stays near ground while g draws its charge} 1340 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=MBON W=0.42 L=0.15 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {feeds the bottom plate from the aux node until MBIN conducts, so the plate stays near ground while g draws its charge and at turn-off. Minimum size, so that the plate follows the aux node only after MKICK has pulled pg down: at 2 um MBON lifted the plate ahead of the kick and the keeper won on two of 30 mismatch seeds of the schematic} 1340 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 60 0 0 {name=l97 lab=clkd}
 C {lab_pin.sym} 1320 30 0 1 {name=l98 lab=bot}
 C {lab_pin.sym} 1320 90 0 1 {name=l99 lab=s}

@@ -115,7 +115,7 @@ The project needs the SKY130 PDK under $PDK_ROOT, xschem, ngspice, Magic, Verila
 | `make` | netlists every schematic, draws th_half, runs every bench at tt side by side with `signoff sim` (logs in build/benches) and ends with the table of their figures and rows; it exits non-zero while a bench misses a row (today stress, on stress_junction) |
 | `make layout` | draws th_half and the mirrored pair into build/layout with Magic |
 | `make model` | builds the real-number model into build/model/th_model with Verilator |
-| `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`), muntrackhold.toml and th_half.toml |
+| `make test` | the tcltest cases of the measurement scripts (`make tests`) and `signoff run` on every configuration in signoff/ (`make signoff`), muntrackhold.toml, th_half.toml and schematic.toml, which runs the mismatch row with th_half as its schematic |
 | `make crossings` | hold, comp, stress, feedthrough and the clocking bench at the five crossings of the specification's ranges, outside CI, and doc/crossings.md from their logs |
 | `make plots` | the sampling-edge plot, the model's spectrum and static error and the layout picture, from the sign-off run in build/signoff and from `make records` |
 | `make records` | the static linearity over the 1024 codes and a 16384-point spectrum on the model, with the parameters of the sign-off run, into doc/long-records.md |

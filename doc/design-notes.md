@@ -310,6 +310,25 @@ With the delay chain of boot_main mended, the largest forward bias of the stress
 
 MPU is now 1/0.15 um, as in boot_main. pg is then back on the plate while g_dummy falls, and MP lets go sooner. On copies of the stress deck that signoff wrote at ff_cold (extracted th_half, with M38 in drivers), pg reaches -0.117 V instead of -0.241 V and the bottom plate -0.126 V instead of -0.133 V. A 2/0.15 um keeper reached -0.081 V on pg and -0.122 V on the plate, but changes the turn-on more, and was not kept.
 
+## Kick of boot_aux against its keeper
+
+With th_half as its schematic, the mismatch row at tt (signoff/schematic.toml, 30 fixed seeds of the hold bench) read 12.69 mV against 3 mV on commit da378de: seeds 9 and 21 held -15.5 and -15.4 mV, and the other 28 held 0.36 to 0.66 mV. The extracted th_half read 0.31 mV over the same seeds. In the failing halves MKICK never pulled pg down to the bottom plate. MKICK and MBON share their gate (clkd) and their source (the bottom plate), and MBON (2 um) lifted the plate toward the aux node as a source follower, so MKICK kept only about a threshold of gate drive while the keeper MPU (1/0.15 um) held pg on the top plate with its gate on the low g. MP never turned on, g_dummy stopped at vdd less a threshold, and MD took back none of the channel charge. Without mismatch the schematic failed the same way at 1.0 V differential at ss_hot and ss_cold (edges bench, -12.5 and -12.3 mV). On the extraction the wiring of the drawn plate slowed the follower enough for the kick to win, with no margin that the design set.
+
+Each change below ran on copies of the edges bench at the four corners and of the hold bench of seeds 9 and 21, th_half as its schematic with boot_aux changed in the netlist. The margin test repeats the run with MKICK at half its width and, apart, with MPU at twice its width.
+
+| MKICK | MBON | Nominal | MKICK at half width | MPU at twice its width |
+|---|---|---|---|---|
+| 4 um | 2 um | fails (seeds 9 and 21, ss_hot and ss_cold at 1.0 V) | | |
+| 4 um low-threshold | 2 um | wins | fails at ss_cold | |
+| 8 um low-threshold | 2 um | wins | wins | wins |
+| 4 um | none | wins | wins at a quarter width | wins |
+| 4 um | 1 um | wins | fails at tt, ss_hot, ss_cold | fails at tt, ss_hot, ss_cold |
+| 4 um | 0.42 um | wins | wins | wins |
+
+On the extraction the 8 um low-threshold kick took the compensation at tt to 36.3 % (k a_out 0.746 against 0.767), past the 25 % limit, because it takes more charge out of the boost capacitor at turn-on. Without MBON the bottom plate dips further at the hold edge, where MBON still feeds it from the aux node while g_dummy falls, and junction_peak rose to 169.2 mV at ss_cold against its 170 mV bound. MBON is now 0.42 um, with MKICK at 4 um. The plate then follows the aux node only after the kick has pulled pg down, and MBON still supports it at turn-off.
+
+On the extraction (`signoff sim signoff/muntrackhold.toml BENCH --samples 0`) the hold error reads +0.016, -0.141, -0.021 and +0.321 mV at tt, ss_hot, ss_cold and ff_cold, the compensation at tt 3.35 % (1.64 % with the 2 um MBON), junction_peak 142.6, 141.0, 155.9 and 125.2 mV (127.7 to 140.6 mV before), stress_voltage at most 2.097 V, and the restart rows at most 2.097 V and 142.3 mV. The kick also wins on the extraction at half width and against a keeper of twice its width, at every corner at 1.0 V differential (k a_aux 0.959 to 0.967). With th_half as its schematic the mismatch row reads 0.82 mV (`signoff run signoff/schematic.toml`), the 30 seeds holding 0.36 to 0.73 mV.
+
 ## MP of boot_main forward-biased at power-up
 
 The stress bench ramps the supply in 5 ns with the clock idle high, so boot_main starts in its track state. MLIFT lifts g_main to vdd less a threshold of MCAS (1.28 V at ff_cold) at once, and MBIN holds the bottom plate at the input (0.4 V per side), so the top plate sits at the input plus the little charge that MPRE (0.42 um) has given the boost capacitor: 0.79 V at ff_cold. g_main, the drain of MP, then stood 0.49 V above top, which is MP's well, for 25 ns until the first clock edge: the largest forward bias of the run at every corner (366 mV at tt, 301 mV at ss_hot, 240 mV at ss_cold, 492 mV at ff_cold). The same state made the bottom plate of boot_main fall to -0.28 V at the first turn-on at ss_cold, where the boost capacitor held only what MPRE had given it and g_main rose too little for MBIN to conduct.
