@@ -5,7 +5,7 @@ CELLS := phase_gen drivers th_half
 CONFIG := signoff/muntrackhold.toml
 BENCHES := clocking func startup hold edges comp settle stress restart feedthrough power model
 CROSSINGS := crossings/crossings.toml
-CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot
+CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_supply tt_cold tt_hot ss_cold_high_supply ss_hot_high_supply tt_cold_high_supply
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlist layout model benches plots records crossings crossings-table test tests signoff clean
@@ -87,7 +87,7 @@ crossings: netlist layout
 	    echo "$$bench at $$corner: exit $$(cat $$folder/status), $$(( $$(date +%s) - bench_start )) s"; \
 	  done; done; \
 	}; \
-	lane stress & lane clocking & lane feedthrough & lane comp & lane hold & lane edges & wait; \
+	lane stress & lane restart & lane clocking & lane feedthrough & lane comp & lane hold & lane edges & wait; \
 	echo "seconds $$(( $$(date +%s) - start ))" >> build/crossings/run.txt
 	$(MAKE) --no-print-directory crossings-table
 
