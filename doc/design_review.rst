@@ -207,3 +207,8 @@ The cases R1 to R12 were found in the architecture before any circuit was design
      - serious
      - MBON 0.42 um.
      - Closed: 0.82 mV (schematic.toml); kick wins at half width.
+   * - R38
+     - At 1.98 V, ss or tt, stress reached 2.128 V: MCAS of boot_aux, kicks on fast edges.
+     - minor
+     - Gate capacitors on kicked nodes; MCHG of boot_aux 3 um.
+     - Closed: high_supply.toml, at most 2.096 V.

@@ -41,7 +41,7 @@ array set size {
     ba.MKEEP1   {0.42 1 0.15}
     ba.MKEEP2   {0.42 1 0.15}
     ba.MPRE     {0.42 1 0.15}
-    ba.MCHG     {2 1 0.15}
+    ba.MCHG     {3 1 0.15}
     ba.MBOT     {2 1 0.15}
     ba.MP       {3 1 0.15}
     ba.MPU      {1 1 0.15}
@@ -53,6 +53,7 @@ array set size {
     ba.MDIS     {3 1 0.15}
     ba.MINVDP   {2 1 0.15}
     ba.MINVDN   {1 1 0.15}
+    ba.MCLKB    {3 1 1}
     ba.MBON     {0.42 1 0.15}
     ba.CB       {20 20}
     ba.C1       {4.5 4.5}
@@ -80,7 +81,7 @@ set boot_aux {
     MCHG n vdd d1 top/2     MDIS n dis clkb vss     M1 n vdd d2 d1
     M2 n vdd d1 d2        MKEEP1 n vdd vdd d1     MKEEP2 n vdd vdd d2
     MINVN n clkb clk vss  MINVP p clkb clk vdd
-    MINVDN n clkd clkb vss   MINVDP p clkd clkb vdd
+    MINVDN n clkd clkb vss   MINVDP p clkd clkb vdd   MCLKB n vss clkb vss
 }
 
 # boost cell ports as seen from th_half

@@ -65,8 +65,8 @@ C {lab_pin.sym} 680 -300 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 720 -330 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 720 -270 0 1 {name=l23 lab=top}
 C {lab_pin.sym} 720 -300 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -180 0 0 {name=MCHG W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {refills the boost capacitor well inside the track phase} 740 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -180 0 0 {name=MCHG W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {refills the boost capacitor well inside the track phase. 3 um, so that top follows the doubled gate at the first edge after the supply returns: at 2 um MCHG saw 2.10 V from gate to source there at ss, 1.98 V, 125 C} 740 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -180 0 0 {name=l25 lab=d1}
 C {lab_pin.sym} 720 -210 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 720 -150 0 1 {name=l27 lab=top}
@@ -148,3 +148,9 @@ C {lab_pin.sym} 1280 -60 0 0 {name=l101 lab=clkd}
 C {lab_pin.sym} 1320 -90 0 1 {name=l102 lab=vdd}
 C {lab_pin.sym} 1320 -30 0 1 {name=l103 lab=g}
 C {lab_pin.sym} 1320 -60 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MCLKB W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitor on clkb. The rising ck_dummy couples clkb 0.11 V above vdd through the gate-drain capacitance of MINVP and MINVN before MINVN conducts, and at 1.98 V every device on clkb saw up to 2.12 V; it also slows the discharge at turn-off, so MCAS holds less of the boosted level} 140 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 800 0 0 {name=lcb1 lab=clkb}
+C {devices/lab_pin.sym} 120 770 0 1 {name=lcb2 lab=vss}
+C {devices/lab_pin.sym} 120 830 0 1 {name=lcb3 lab=vss}
+C {devices/lab_pin.sym} 120 800 0 1 {name=lcb4 lab=vss}

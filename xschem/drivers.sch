@@ -737,3 +737,15 @@ C {devices/lab_pin.sym} 3180 3800 0 0 {name=l157 lab=track_n}
 C {devices/lab_pin.sym} 3220 3770 0 1 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 3220 3830 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 3220 3800 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 4100 0 0 {name=M40 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitor on main_0, matched by M41 on dummy_0. The phase edges couple the weak NAND output past the rails through the gate-drain capacitance of its devices: dummy_0 stood 0.12 V above vdd at tt, 1.98 V, -40 C, and M18 saw 2.104 V} 3240 4140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3180 4100 0 0 {name=lm401 lab=main_0}
+C {devices/lab_pin.sym} 3220 4070 0 1 {name=lm402 lab=vss}
+C {devices/lab_pin.sym} 3220 4130 0 1 {name=lm403 lab=vss}
+C {devices/lab_pin.sym} 3220 4100 0 1 {name=lm404 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 4400 0 0 {name=M41 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matches M40} 3240 4440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3180 4400 0 0 {name=lm411 lab=dummy_0}
+C {devices/lab_pin.sym} 3220 4370 0 1 {name=lm412 lab=vss}
+C {devices/lab_pin.sym} 3220 4430 0 1 {name=lm413 lab=vss}
+C {devices/lab_pin.sym} 3220 4400 0 1 {name=lm414 lab=vss}

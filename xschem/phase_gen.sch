@@ -486,3 +486,15 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1400 470 0 1 {name=l99 lab=phi_hold}
 C {devices/lab_pin.sym} 1400 530 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M25 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitor on the NAND stack node. While the supply is off the running clock leaves the floating stack node 0.12 V below ground through the channel charge of M4, and once the supply is back M3 saw 2.10 V until the next rising clock} 1640 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=lm251 lab=track_stack}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=lm252 lab=vss}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=lm253 lab=vss}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=lm254 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M26 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror of M25} 1640 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=lm261 lab=hold_stack}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=lm262 lab=vss}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=lm263 lab=vss}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=lm264 lab=vss}

@@ -88,10 +88,10 @@ The plot shows the falling main gate, the rising dummy gate and the held differe
 
 | Cell | Source | Contents |
 |---|---|---|
-| phase_gen | xschem/phase_gen.sch | cross-coupled NAND pair with MOS-loaded delay, buffered phases |
-| drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters) and the enable latch with a gate capacitor on its inner node; the dummy chain carries a gate capacitor for the order of the edges |
+| phase_gen | xschem/phase_gen.sch | cross-coupled NAND pair with MOS-loaded delay, gate capacitors on the NAND stack nodes, buffered phases |
+| drivers | xschem/drivers.sch | two matched chains (NAND2 and three inverters, a gate capacitor on each NAND output) and the enable latch with a gate capacitor on its inner node; the dummy chain carries a gate capacitor for the order of the edges |
 | boot_main | xschem/boot_main.sch | Abo-Gray booster for MS and MSA, with a delayed bottom-plate release, a PMOS (MLIFT) that holds the discharge node at vdd in the track phase a wide low-threshold precharge of the boost capacitor and a keeper on each node of the clock doubler |
-| boot_aux | xschem/boot_aux.sch | the same booster, for MD, with MLIFT lifting g_dummy from the supply |
+| boot_aux | xschem/boot_aux.sch | the same booster, for MD, with MLIFT lifting g_dummy from the supply and a gate capacitor on the output of its clock inverter |
 | th_half | xschem/th_half.sch, layout/th_half.tcl | MS (20 um), MD (13 um), MSR (20 um, off), MSA (4 um), CH, CA and both boosters, drawn in Magic |
 | th_top | spice/th_top.spice | phase_gen, two drivers and two th_half, each half's inx on the other half's input (hand-written) |
 | th_model | model/th_model.sv | real-number model of the pair, built by Verilator |

@@ -389,6 +389,29 @@ M38 is kept. latch_n drives only the gates of M31 and M32, and the enable pin is
 
 The held error at 0.5 V differential with the dummies enabled moves from -0.019 to -0.030 mV at tt (a hold deck like the comp bench, 2 ps steps, extracted th_half), and the comp bench on the redrawn layout reads -0.034 mV against -0.374 mV, a residual of 9.1 % (`signoff sim signoff/muntrackhold.toml comp --corner tt --samples 0`). On the same layout the stress bench at ff_cold reads 2.084 V and a largest forward bias of 104 mV.
 
+## Stress at 1.98 V with slow or typical transistors
+
+The locked corners never put ss or tt at 1.98 V, where the boost is largest and the devices slowest. signoff/high_supply.toml runs the stress and restart benches at ss, 1.98 V, -40 C and 125 C (R and C high) and at tt, 1.98 V, -40 C, and the dropout bench (benches/dropout.sp) there and at ff_cold. The dropout bench lets the supply fall in 10 ns, stay off for 100 ns and return in 10 ns with the clock running and en on the same supply, and judges two periods from the moment the supply is back at its value; while it is off, the boosted plates keep their charge above the collapsed supply, outside the specification's range. On commit 86c0ce6 the configuration read 2.1254 V at ss, -40 C (MCAS of boot_aux, drain to source), 2.1031 V at ss, 125 C (MBOT of boot_aux, gate to drain) and 2.1080 V at tt, -40 C (MINVDN of boot_aux, with clkb 0.13 V above vdd at the first hold after power-up), and the dropout bench 2.1282, 2.1152 (MCHG of boot_aux at the first edge after the return), 2.1035 (M18 of drivers) and 2.0967 V. At 1.98 V every logic node that a fast edge drives stood 0.08 to 0.13 V beyond a rail, kicked through the gate-drain capacitance of the stage that the edge switches: dummy_0 and main_0 of drivers 0.12 V, clkb of boot_aux 0.11 V (0.13 V at the first edge after power-up, where the doubler refills d1 through C1), the discharge node of boot_main 0.11 V. At the hold edge MDIS of boot_aux pulled its discharge node down about 100 ps before g_dummy followed, and the boost capacitor, still joined to g_dummy through MP, drained into the discharge path and pulled the bottom plate 0.12 V below ground.
+
+Attempts, each on copies of the decks that signoff wrote (extracted th_half, the change made in the netlist), at the three new corners and with the hold, comp and stress benches at the locked corners:
+
+| Change | Result | Kept |
+|---|---|---|
+| MDIS of boot_aux 1.5 um | MCAS no longer the largest; at the first turn-off after a stop g_dummy stood above the top plate, 203 mV of forward bias on MP at ss_hot | no |
+| a PMOS holding the discharge node of boot_aux at vdd through the hold, as in boot_main | MCAS 2.175 V at ss, 1.98 V, -40 C | no |
+| MCAS of boot_aux 4.5 um | MCAS met, MBOT of boot_aux 2.113 V at ss, 1.98 V, 125 C | no |
+| MBOT of boot_aux 2.5 and 3 um | MBOT met, MCHG 2.16 and 2.25 V at the first edge after the return, 155 and 191 mV of forward bias in the restart bench at ss_hot | no |
+| MDIS of boot_aux gated by a NOR of ck_dummy and clkd, so that it waits for MBOT | g_dummy below ground, MLIFT 2.18 V, forward bias up to 481 mV | no |
+| output stage of drivers at half width | the kick on clkb of boot_aux fell only from 0.128 to 0.119 V, order margin at ss_cold 65 ps against 103 ps | no |
+| MINVP of boot_aux 4 um | the kick on clkb unchanged, order margin at ss_cold 31 ps | no |
+| gate capacitors of 2 by 1 um on main_0 and dummy_0 | the drivers' nodes met, hold settling at ss_cold 1.89 ns and order margin 54 ps | at 1 by 1 um |
+| gate capacitor of 2 by 1 um on clkb of boot_aux | clkb 0.107 V above vdd; slower MDIS, so MCAS met | at 3 by 1 um |
+| gate capacitors of 1 by 1 um on the stack nodes of phase_gen | M3 of phase_gen met after the return | yes |
+| C1 of boot_aux 4 um, less lift at the first edge after the return | MCHG met, but clkb lost part of its load and MBOT read 2.106 V | no |
+| MCHG of boot_aux 3 um, so that the top plate follows the doubled gate | MCHG and MBOT met, every junction peak lower | yes |
+
+The kept design adds M40 and M41 (1 by 1 um) to drivers, M25 and M26 (1 by 1 um) to phase_gen and MCLKB (3 by 1 um) to boot_aux, and widens MCHG of boot_aux to 3 um. On the extracted th_half, `signoff run signoff/high_supply.toml` reads at most 2.096 V in the stress, restart and dropout benches and 126.7 mV of forward bias. The largest figure at 1.98 V is now MDIS of boot_main, from drain to source, at every sampling edge: the rising clkb kicks the discharge node 0.11 V above vdd through the gate-drain capacitance of MLIFT and MDIS. That node sets the slope of the sampling edge, on which the balance rests, and was left as it is. `signoff sim signoff/muntrackhold.toml BENCH --samples 0` reads stress_voltage 1.954, 1.972, 1.998 and 2.088 V at tt, ss_hot, ss_cold and ff_cold (2.016, 2.001, 2.047 and 2.097 V in the CI run on commit 3fed62c), junction_peak 108 to 142 mV, stress_junction 0.155, 0.304, 0.288 and 4.61 uV (4.57 uV at ff_cold before these changes), the compensation at tt 1.04 %, hold settling at ss_cold 1.847 ns (1.759 ns before) and the order margin at ss_cold 91 ps (103 ps before).
+
 ## Open: misses at the corner crossings
 
 `make crossings` on commit 3d145c0 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.23 mV, the order margin at 80 ps or more, the aux node at 276 mV or more, stress_voltage at 2.08 V or less and junction_peak at 141 mV or less at all five crossings, and the residual on the slope stays between 26 and 46 %. Only stress_junction misses, by 5 to 12 uV at every crossing, for the numerical reason given in the entry on the stack node of the enable latch. The figures are in the corner crossings table.
