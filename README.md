@@ -81,7 +81,7 @@ The plot shows the falling main gate, the rising dummy gate and the held differe
 | inp, inn | in | differential input, 0.9 V common mode, 1 Vpp a side full scale |
 | outp, outn | out | held outputs, the top plates of the sampling capacitors |
 | clk | in | sampling clock, high to track, sampled on the falling edge |
-| en | in | static; high enables the dummy switches. The latch in drivers passes it while phi_track is high, up to 0.5 ns after the falling clock edge, so a change never disturbs a hold that has started |
+| en | in | static; high enables the dummy switches. The latch in drivers passes it while phi_track is high, so a change never disturbs a hold that has started, and a change near the falling clock edge can take effect one hold later |
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
 
 ## Blocks
