@@ -414,7 +414,7 @@ The kept design adds M40 and M41 (1 by 1 um) to drivers, M25 and M26 (1 by 1 um)
 
 ## Open: misses at the corner crossings
 
-`make crossings` on commit 3d145c0 (extracted th_half, schematic phase_gen and drivers) meets the hold error within 0.23 mV, the order margin at 80 ps or more, the aux node at 276 mV or more, stress_voltage at 2.08 V or less and junction_peak at 141 mV or less at all five crossings, and the residual on the slope stays between 26 and 46 %. Only stress_junction misses, by 5 to 12 uV at every crossing, for the numerical reason given in the entry on the stack node of the enable latch. The figures are in the corner crossings table.
+`make crossings` on commit 9e782c4 (extracted th_half, schematic phase_gen and drivers) runs eight crossings, the earlier five and ss and tt at 1.98 V. It meets the hold error within 0.31 mV, the order margin at 84 ps or more, the aux node at 236 mV or more, stress_voltage and the restart bench at 2.096 V or less and junction_peak at 150 mV or less at every crossing, and the residual on the slope runs from 1 to 83 %. Only stress_junction misses, by 0.35 to 13.6 uV at every crossing. The largest, at ss, 1.62 V, -40 C with R and C low, is clkb of boot_main held above vdd at a phase end by the slow settling of d1 through C1 (entry on the doubler after a long clock stop); the same bench on commit bca597d, before the changes for the stress at 1.98 V, read 13.4 uV, and on commit 5d4ac45, before the doubler keepers, 5.6 uV. The figures are in the corner crossings table.
 
 ## Model bench on the three blocks
 
